@@ -17,45 +17,45 @@ vwl  vwl 0 {vwlv}
 
 * clock, 100 MHz, rising at 5 ns and every 10 ns after
 vclk   clk_s 0 pulse(0 {vdd} 5n {tr} {tr} {5n-tr} 10n)
-rclk   clk_s clk 1k
+rsclk  clk_s clk 1k
 
 * retention until 11 ns, idle edge at 15 ns
 vsleep  sleep_s 0 pwl(0 {vdd} 11n {vdd} {11n+tr} 0)
-rsleep  sleep_s sleep 1k
+rssleep sleep_s sleep 1k
 
 * read row 5 column 1 at 25 ns, write row 10 column 0 at 35 ns
 ven     en_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-ren     en_s en 1k
+rsen    en_s en 1k
 vwe     we_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-rwe     we_s we 1k
-va0     a0_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0 40n 0 {40n+tr} 0)
-ra0     a0_s a0 1k
-va1     a1_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0 40n 0 {40n+tr} 0)
-ra1     a1_s a1 1k
-va2     a2_s 0 pwl(0 0 20n 0 {20n+tr} 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-ra2     a2_s a2 1k
-va3     a3_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0 40n 0 {40n+tr} 0)
-ra3     a3_s a3 1k
-va4     a4_s 0 pwl(0 0 20n 0 {20n+tr} 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-ra4     a4_s a4 1k
+rswe    we_s we 1k
+va0     a0_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0)
+rsa0    a0_s a0 1k
+va1     a1_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0)
+rsa1    a1_s a1 1k
+va2     a2_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
+rsa2    a2_s a2 1k
+va3     a3_s 0 pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0)
+rsa3    a3_s a3 1k
+va4     a4_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
+rsa4    a4_s a4 1k
 
 * write data 0x5a
-vd0     d0_s 0 pwl(0 0 30n 0 {30n+tr} 0 40n 0 {40n+tr} 0)
-rd0     d0_s d0 1k
+vd0     d0_s 0 0
+rsd0    d0_s d0 1k
 vd1     d1_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-rd1     d1_s d1 1k
-vd2     d2_s 0 pwl(0 0 30n 0 {30n+tr} 0 40n 0 {40n+tr} 0)
-rd2     d2_s d2 1k
+rsd1    d1_s d1 1k
+vd2     d2_s 0 0
+rsd2    d2_s d2 1k
 vd3     d3_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-rd3     d3_s d3 1k
+rsd3    d3_s d3 1k
 vd4     d4_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-rd4     d4_s d4 1k
-vd5     d5_s 0 pwl(0 0 30n 0 {30n+tr} 0 40n 0 {40n+tr} 0)
-rd5     d5_s d5 1k
+rsd4    d4_s d4 1k
+vd5     d5_s 0 0
+rsd5    d5_s d5 1k
 vd6     d6_s 0 pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-rd6     d6_s d6 1k
-vd7     d7_s 0 pwl(0 0 30n 0 {30n+tr} 0 40n 0 {40n+tr} 0)
-rd7     d7_s d7 1k
+rsd6    d6_s d6 1k
+vd7     d7_s 0 0
+rsd7    d7_s d7 1k
 
 * =============================================================================
 * Row path
@@ -226,6 +226,56 @@ csae   sae     vss 60f   $ 8 sense amplifiers of 5 fF and 100 um of wire
 .meas tran t_high_off   when v(xdecoder.high1)={vdd/2}     fall=1 td=34n
 .meas tran address_slack_ns param='(t_wlen_write-max(max(t_low_on,t_high_on),max(t_low_off,t_high_off)))*1e9'
 .meas tran t_row_stage_ns   param='(t_wl_write-t_wlen_write)*1e9'
+
+* phase outputs sampled in the idle, read, precharge and write phases
+.meas tran at_csel1_18    find v(csel1) at=18n
+.meas tran at_csel0_18    find v(csel0) at=18n
+.meas tran at_wden_18     find v(wden) at=18n
+.meas tran at_rden_18     find v(rden) at=18n
+.meas tran at_wlen_18     find v(wlen) at=18n
+.meas tran at_pre_b_18    find v(pre_b) at=18n
+.meas tran at_csel1_b_18  find v(csel1_b) at=18n
+.meas tran at_csel0_b_18  find v(csel0_b) at=18n
+.meas tran at_csel1_28    find v(csel1) at=28n
+.meas tran at_csel0_28    find v(csel0) at=28n
+.meas tran at_wden_28     find v(wden) at=28n
+.meas tran at_rden_28     find v(rden) at=28n
+.meas tran at_wlen_28     find v(wlen) at=28n
+.meas tran at_pre_b_28    find v(pre_b) at=28n
+.meas tran at_csel1_b_28  find v(csel1_b) at=28n
+.meas tran at_csel0_b_28  find v(csel0_b) at=28n
+.meas tran at_csel1_38    find v(csel1) at=38n
+.meas tran at_csel0_38    find v(csel0) at=38n
+.meas tran at_wden_38     find v(wden) at=38n
+.meas tran at_rden_38     find v(rden) at=38n
+.meas tran at_wlen_38     find v(wlen) at=38n
+.meas tran at_pre_b_38    find v(pre_b) at=38n
+.meas tran at_csel1_b_38  find v(csel1_b) at=38n
+.meas tran at_csel0_b_38  find v(csel0_b) at=38n
+.meas tran at_csel1_33    find v(csel1) at=33n
+.meas tran at_csel0_33    find v(csel0) at=33n
+.meas tran at_wden_33     find v(wden) at=33n
+.meas tran at_rden_33     find v(rden) at=33n
+.meas tran at_wlen_33     find v(wlen) at=33n
+.meas tran at_pre_b_33    find v(pre_b) at=33n
+.meas tran at_csel1_b_33  find v(csel1_b) at=33n
+.meas tran at_csel0_b_33  find v(csel0_b) at=33n
+.meas tran at_din0_38     find v(din0) at=38n
+.meas tran at_din1_38     find v(din1) at=38n
+.meas tran at_din2_38     find v(din2) at=38n
+.meas tran at_din3_38     find v(din3) at=38n
+.meas tran at_din4_38     find v(din4) at=38n
+.meas tran at_din5_38     find v(din5) at=38n
+.meas tran at_din6_38     find v(din6) at=38n
+.meas tran at_din7_38     find v(din7) at=38n
+.meas tran at_slp_8       find v(slp) at=8n
+.meas tran at_slp_18      find v(slp) at=18n
+* glitches on the enables as the flops change after a read and after a write
+.meas tran glitch_rden  max v(rden)  from=34.5n to=36.5n
+.meas tran glitch_csel1 max v(csel1) from=34.5n to=36.5n
+.meas tran glitch_wden  max v(wden)  from=44.5n to=46.5n
+.meas tran glitch_csel0 max v(csel0) from=44.5n to=46.5n
+.meas tran phase_errors param='(glitch_rden>0.3*vdd)+(glitch_csel1>0.3*vdd)+(glitch_wden>0.3*vdd)+(glitch_csel0>0.3*vdd)+(at_csel1_18>vdd/2)+(at_csel0_18>vdd/2)+(at_wden_18>vdd/2)+(at_rden_18>vdd/2)+(at_wlen_18>vdd/2)+(at_pre_b_18<vdd/2)+(at_csel1_b_18<vdd/2)+(at_csel0_b_18<vdd/2)+(at_csel1_28<vdd/2)+(at_csel0_28>vdd/2)+(at_wden_28>vdd/2)+(at_rden_28<vdd/2)+(at_wlen_28<vdd/2)+(at_pre_b_28<vdd/2)+(at_csel1_b_28>vdd/2)+(at_csel0_b_28<vdd/2)+(at_csel1_38>vdd/2)+(at_csel0_38<vdd/2)+(at_wden_38<vdd/2)+(at_rden_38>vdd/2)+(at_wlen_38<vdd/2)+(at_pre_b_38<vdd/2)+(at_csel1_b_38<vdd/2)+(at_csel0_b_38>vdd/2)+(at_csel1_33>vdd/2)+(at_csel0_33>vdd/2)+(at_wden_33>vdd/2)+(at_rden_33>vdd/2)+(at_wlen_33>vdd/2)+(at_pre_b_33>vdd/2)+(at_csel1_b_33<vdd/2)+(at_csel0_b_33<vdd/2)+(at_din0_38>vdd/2)+(at_din1_38<vdd/2)+(at_din2_38>vdd/2)+(at_din3_38<vdd/2)+(at_din4_38<vdd/2)+(at_din5_38>vdd/2)+(at_din6_38<vdd/2)+(at_din7_38>vdd/2)+(at_slp_8<vdd/2)+(at_slp_18>vdd/2)'
 
 * rows that rise above 30 % out of turn, or the addressed row that stays below 50 %
 .meas tran peak_idle0 max v(wl0) from=0n to=24n

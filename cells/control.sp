@@ -60,18 +60,19 @@ xwlate3 wlate  wlate2  vdd vss sg13g2_inv_1
 xpre    pre_or ck slp wlate vdd vss sg13g2_or3_1
 xpreb   pre_b pre_or   vdd vss sg13g2_buf_8
 
-* column select
-xcs1n   cs1_n ck ena a0_q  vdd vss sg13g2_nand3_1
+* column select, write and read enables
+* These follow wlen, not ck, because the flops still show the previous access
+* for a clock-to-Q delay after the rising edge. A write followed by a read of
+* the same column would otherwise drive old data onto the released bit lines.
+xcs1n   cs1_n  wlen a0_q  vdd vss sg13g2_nand2_1
 xcs1    csel1   cs1_n  vdd vss sg13g2_inv_2
 xcs1b   csel1_b csel1  vdd vss sg13g2_inv_2
-xcs0n   cs0_n ck ena a0_qb vdd vss sg13g2_nand3_1
+xcs0n   cs0_n  wlen a0_qb vdd vss sg13g2_nand2_1
 xcs0    csel0   cs0_n  vdd vss sg13g2_inv_2
 xcs0b   csel0_b csel0  vdd vss sg13g2_inv_2
-
-* write and read enables
-xwdenn  wden_n ck ena we_q  vdd vss sg13g2_nand3_1
-xwden   wden  wden_n   vdd vss sg13g2_inv_2
-xrdenn  rden_n ck ena we_qb vdd vss sg13g2_nand3_1
-xrden   rden  rden_n   vdd vss sg13g2_inv_2
+xwdenn  wden_n wlen we_q  vdd vss sg13g2_nand2_1
+xwden   wden   wden_n vdd vss sg13g2_inv_2
+xrdenn  rden_n wlen we_qb vdd vss sg13g2_nand2_1
+xrden   rden   rden_n vdd vss sg13g2_inv_2
 
 .ends control

@@ -5,7 +5,7 @@
 .subckt wl_driver wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rwlb
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vwl vss
 
-.param wp = 2.0u   $ about 27 fF of line rises 10-90 % in 0.14 ns at ss, 1.08 V
+.param wp = 2.0u   $ a 16-cell line rises 10-90 % in 0.14 ns at ss, 1.08 V
 .param wn = 1.0u   $ discharges the line ahead of the precharge
 
 * row drivers

@@ -1,0 +1,107 @@
+# Raglan-Wordline
+
+Raglan-Wordline is a 256-bit single-port 6T SRAM macro, 32 words of 8 bits,
+for the frame-statistics buffer of an image sensor. It is built from IHP
+SG13G2 sg13_lv devices and works from 1.08 V to 1.32 V and from -40 C to
+85 C. The array has 16 rows and 16 columns, and a 2:1 column multiplexer
+gives the 8-bit word.
+
+The word lines have their own supply, VWL. In normal operation VWL is VDD.
+For write-margin screening an on-chip level generator lowers it to 90, 83 or
+75 % of VDD. The access device then stays saturated during a write, the
+accelerated write margin AWNM = WNM(VWL) + alpha (VDD - VWL) is close to
+normal, and the write-failure probability follows from few samples as
+P_WF = Phi(-mu/sigma). The headline figure is mu/sigma of AWNM.
+
+## 1 Block diagram
+
+The macro is organised as follows.
+
+```
+            LVL[1:0]                       VDD
+               |                            |
+        +------v-------+   VWL    +---------v-----------------------------+
+        |  level_gen   |--------->| wl_driver x16 (n-well on VWL) -> WL   |
+        |  op-amp, 2pF |--------->| replica word line ---+                |
+        +------+-------+          +---^------------------|----------------+
+               | 100k        RA   +----+-------+    +-----v---+  +------------------+
+        VWL pin<-+   +---------+  | row_decoder|    | se_delay|  | array 16 x 16    |
+CLK,EN,WE,A,D ------>| control |->+------------+    +----+----+  | 8 x (core+column)|
+SLEEP -------------->| flops,  |--PRE,WLEN,CSEL,WDEN,SLP--|----->| precharge, mux   |
+                     | phases  |                          +-SAE->| io: WD, SA, latch|--> Q[7:0]
+                     +---------+     hold_bias x16 (footer, clamp) on the array source
+```
+
+## 2 Ports
+
+The macro has the following ports.
+
+| Port     | Direction | Description                                                        |
+|----------|-----------|--------------------------------------------------------------------|
+| CLK      | input     | Clock. The rising edge starts an access, the low phase precharges  |
+| EN       | input     | Access enable, sampled at the rising edge of CLK                   |
+| WE       | input     | Write enable, sampled at the rising edge of CLK                    |
+| A[4:0]   | input     | Address. A[4:1] selects the row and A[0] the column of each pair   |
+| D[7:0]   | input     | Write data, sampled at the rising edge of CLK                      |
+| Q[7:0]   | output    | Read data, held until the next read                                |
+| LVL[1:0] | input     | Word-line level code, static, see Table 1                          |
+| SLEEP    | input     | Retention. Changed only with CLK low and EN low                    |
+| VWL      | analog    | Word-line supply monitor, 100 kohm in series, at most 20 pF        |
+| VDD, VSS | supply    | 1.08 V to 1.32 V                                                   |
+
+The level codes are given in Table 1. After a change of LVL no access is
+made until VWL has settled (row `level_settling`, 1 us).
+
+| LVL | VWL        | Amplifier | Bypass |
+|-----|------------|-----------|--------|
+| 00  | VDD        | off       | on     |
+| 01  | 0.900 VDD  | on        | off    |
+| 10  | 0.833 VDD  | on        | off    |
+| 11  | 0.750 VDD  | on        | off    |
+
+In retention (SLEEP high) the bit-line precharge is released, the input
+flip-flops are cleared and the array source is lifted by about 0.1 V. The
+first access may start one cycle after SLEEP falls.
+
+## 3 Results
+
+RESULTS
+
+## 4 Use
+
+Two commands do all the set-up on a fresh machine. The first runs the whole
+macro at every level code at the typical corner, and the second runs the
+tests.
+
+```
+make levels
+make test
+```
+
+`signoff` is a tool that the project needs: it judges every bench against
+the specification's limits (`signoff/raglan.limits.toml`, copied from the
+locked limits) and the project's own rows (`signoff/raglan.toml`). Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which CI
+prints. The continuous-integration job `.ci/run` runs the tests and then
+`signoff run` on every configuration in `signoff/`. One bench at one corner
+runs with `make sim BENCH=access CORNER=slow`.
+
+The tools used are ngspice, Python 3 with NumPy and pytest, make and patch,
+with the IHP SG13G2 kit under `$PDK_ROOT`.
+
+## 5 Files
+
+The sources are laid out as follows.
+
+| Path                        | Content                                                      |
+|-----------------------------|--------------------------------------------------------------|
+| `cells/`                    | One SPICE subcircuit a block, hand-written                   |
+| `cells/raglan_wordline.sp`  | Macro top, included by the benches                           |
+| `benches/`                  | ngspice testbenches, one a row                               |
+| `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake) |
+| `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
+| `tests/`                    | Tests of the extractor, planted faults in `tests/faults/`    |
+| `signoff/`                  | Sign-off configuration, locked limits and pending list       |
+| `doc/design_review.rst`     | Review findings and the runs that cover them                 |
+| `doc/design_notes.rst`      | Design failures met and their fixes                          |
