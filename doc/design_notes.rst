@@ -45,3 +45,13 @@ met 55 degrees at the five corners but gave 54.9 degrees at ss, -40 C,
 large nulling resistor flattened the loop gain near its crossover. The
 resistor was halved to 15 kohm and Cc raised to 1.5 pF, after which the
 worst margin over the corners and that crossing was 79 degrees.
+
+1.4 Wake-up run started with the array source grounded
+------------------------------------------------------
+
+The first wake bench set both storage nodes of every cell by ``.ic``. At
+fast (``signoff run signoff/raglan.toml``, wake bench) the array source sat
+at 1 uV at the start instead of being lifted, so the run did not start
+settled in retention. The node held at 0 was forced to ground and tied the
+array source to it through the driver that is on. The bench now sets only
+the node that holds 1.

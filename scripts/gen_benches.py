@@ -352,12 +352,15 @@ def wake():
     # SLEEP falls with CLK and EN low, one full cycle before the first access
     fall = 2 * PERIOD + SETUP
     sleep = [(0.0, 1), (fall, 1), (fall + EDGE, 0)]
+    # Only the node at 1 is set. Forcing the 0 node would tie the array
+    # source to ground through the driver and undo the retention lift.
     ics = []
     for word in range(WORDS):
         for bit in range(BITS):
             value = retained(word) >> bit & 1
             node = cell_node(word, bit)
-            ics.append(f".ic v({node}.q)={{{value}*vdd}} v({node}.qb)={{{1 - value}*vdd}}")
+            high = "q" if value else "qb"
+            ics.append(f".ic v({node}.{high})={{vdd}}")
     control = [saves() + " v(xmem.vsrc)",
                f"tran {STEP}n {seq.stop}n",
                "let lift_mv = 1000 * v(xmem.vsrc)[0]",
