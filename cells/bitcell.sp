@@ -8,8 +8,11 @@
 * Pull-up W 0.3 L 0.5. At W 0.15 the read SNM at ff 85 C was 78 mV mean and
 * 12 mV sigma over 20 samples, short of mean minus 4 sigma of 30 mV. The
 * stronger load also lifts the write trip by about 30 mV, so more samples
-* keep the access device saturated at the 83 % level at ss 85 C. The long
-* channel holds the load's off current down.
+* keep the access device saturated at the 83 % level at ss 85 C. A load
+* strong enough to keep all of them saturated needs a stronger write path
+* at the 75 % code, which takes the supply current over its limit
+* (Raglan-Wordline design notes, section 1.5). The long channel holds the
+* load's off current down.
 *
 * Junctions are given for a mirrored cell rather than taken from the kit's
 * isolated-device default (0.34 um extension). Contacts on bl, vdd and vsrc

@@ -55,3 +55,72 @@ at 1 uV at the start instead of being lifted, so the run did not start
 settled in retention. The node held at 0 was forced to ground and tied the
 array source to it through the driver that is on. The bench now sets only
 the node that holds 1.
+
+1.5 Access device linear at the 90 % and 83 % levels at ss 85 C
+----------------------------------------------------------------
+
+With the load of W 0.3 um the butterfly bench at slow, 85 C and 1.08 V with
+100 samples (``signoff sim signoff/raglan.toml butterfly --corner slow --at
+temp=85``, schematic) found the access device linear at the write trip in
+every sample at the 90 % level (saturation margin -62.9 mV mean, -102 mV
+worst) and in 31 samples at the 83 % level (7.8 mV mean, -32 mV worst), so
+the bench gave no AWNM figure for them. The device is saturated at the
+write trip when V_trip + Vth >= VWL. At this point Vth of the access device
+is 381 mV and VWL at the 90 % code is 972 mV, so the trip must reach
+591 mV, 0.55 VDD, and about 45 mV more to cover 100 samples. The trip is set
+by the ratio of load to access device. Three ways to raise it were run on
+copies of the cell, each with the same bench and point (20 samples unless
+stated):
+
+- Driver width. W 0.18 um gave a mean margin at 90 % of +2 mV against the
+  cell, W 0.30 um gave -11 mV. The driver hardly sets the trip.
+- Access device. W 0.20, 0.25 and 0.30 um gave +5, -1 and -8 mV; L 0.18 and
+  0.25 um gave -51 and -88 mV.
+- Load width, 100 samples. W 0.6 um at L 0.5 um gave +26 mV (83 % worst
+  -3 mV, 99 of 100 samples saturated). W 0.9 um at L 0.5 um gave an 83 %
+  mean of 50 mV and worst of 14 mV and, at 90 %, a mean of -22 mV with 7 of
+  100 samples saturated, but raised the supply current at typical to
+  199.9 uA against 200 uA (supply bench). W 0.6 um at L 0.3 um gave an 83 %
+  mean of 45.9 mV and worst of 11.8 mV, all 100 samples saturated, and at
+  90 % a mean of -25.8 mV with 1 of 100 samples saturated.
+
+Only the load moves the trip, by about 40 mV for three times its strength.
+A longer driver (L 0.18 um, 100 samples) lowered the trip instead: 41 of 100
+samples linear at 83 % with a load of W 0.6 um at L 0.5 um, and the read SNM
+at fast fell to 107 mV mean.
+
+The stronger load costs write margin, and the macro writes with a real bit
+line. The whole-macro levels deck as configured by ``signoff sim
+signoff/raglan.toml levels --corner typical``, cut to its 75 % transient and
+run with ngspice, wrote and read all 64 bits with loads of W 0.3 um at
+L 0.5 um, W 0.45 um at L 0.4 um and W 0.6 um at L 0.5 um, but only 32 of 64
+with W 0.6 um at L 0.4, 0.35 and 0.3 um and W 0.9 um at L 0.5 um, and 48
+with W 0.7 um at L 0.4 um. With W 0.6 um at L 0.3 um the selected bit line
+sat at 60 mV during the write, held up by the cell load through a mux leg of 0.6 um
+and a write driver of 1.5 um, and the cell stayed at 0.98 V. On copies the mux NMOS was
+widened to 1.2 um and the write driver to 3 um, which holds the bit line
+within 1 mV of ground. The loads of W 0.6 um at L 0.4 and 0.35 um then wrote
+all 64 bits, W 0.7 um at L 0.4 um wrote 51 and W 0.6 um at L 0.3 um 32.
+
+The supply bench at typical (``signoff sim signoff/raglan.toml supply
+--corner typical``, schematic) then gave 207.6 uA against the limit of
+200 uA with the load of W 0.6 um at L 0.4 um, the mux of 1.2 um and the
+driver of 3 um; 202.3 uA with the mux of 1.2 um and the driver of 1.5 um;
+and 203.0 uA with the mux of 0.6 um and the driver of 3 um. Both of the
+last two wrote all 64 bits at the 75 % code. The cell as it stands gives
+195.4 uA. With that load the butterfly bench (``signoff sim
+signoff/raglan.toml butterfly``, 100 samples, schematic) kept the 83 % level
+saturated in all 100 samples at ss 85 C (40.1 mV mean, 4.0 mV worst), with
+AWNM sigma/mean 0.091, and 0.101 at -40 C; the 90 % level stayed linear in
+all 100 (-31.5 mV mean).
+
+The cell is left at W 0.3 um and L 0.5 um. Every load that keeps the 83 %
+level saturated at ss 85 C either fails to write at the 75 % code at
+typical or, with the write path that lets it write, exceeds the supply
+current limit, and the 90 % level needs about 110 mV more trip than any
+load that still writes. Both rows stay open with the figures of the cell
+as it stands. An estimate, not a simulation, puts about 35 uA of the supply
+current in the bit lines of all 16 columns, which discharge fully in every
+cycle because the word line stays high for the whole high phase. Ending
+the word line of a read soon after SAE would free part of it, and is the
+next step to try.

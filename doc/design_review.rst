@@ -124,8 +124,12 @@ with the same columns.
        the spread row passes on an optimistic figure.
      - Major
      - No AWNM figure is printed for a level whose saturation margin is not
-       positive, so its row fails.
-     - Rows ``awnm_*`` and the butterfly extractor's tests.
+       positive, so its row fails. Sizing cannot keep the 83 % and 90 %
+       levels saturated at ss 85 C within the 75 % write and the supply
+       current limit (design notes, section 1.5), so their rows stay open in
+       ``signoff/pending`` with their figures.
+     - Rows ``awnm_*`` (butterfly bench, 100 samples at slow -40 C and
+       85 C) and the butterfly extractor's tests.
    * - R2-3
      - No run writes data, enters retention, wakes and reads, so a weak clamp
        or a late precharge restore passes every row.

@@ -11,7 +11,10 @@ For write-margin screening an on-chip level generator lowers it to 90, 83 or
 75 % of VDD. The access device then stays saturated during a write, the
 accelerated write margin AWNM = WNM(VWL) + alpha (VDD - VWL) is close to
 normal, and the write-failure probability follows from few samples as
-P_WF = Phi(-mu/sigma). The headline figure is mu/sigma of AWNM.
+P_WF = Phi(-mu/sigma). The headline figure is mu/sigma of AWNM. At the slow
+corner, 1.08 V and 85 C the 90 % code, and the 83 % code in some samples,
+leave the access device linear, so those codes give no AWNM figure there
+(section 3).
 
 ## 1 Block diagram
 
