@@ -108,7 +108,8 @@ The supply bench at typical (``signoff sim signoff/raglan.toml supply
 driver of 3 um; 202.3 uA with the mux of 1.2 um and the driver of 1.5 um;
 and 203.0 uA with the mux of 0.6 um and the driver of 3 um. Both of the
 last two wrote all 64 bits at the 75 % code. The cell as it stands gives
-195.4 uA. With that load the butterfly bench (``signoff sim
+195.4 uA (``signoff run signoff/raglan.toml`` in CI, commit 7c55587). With
+that load the butterfly bench (``signoff sim
 signoff/raglan.toml butterfly``, 100 samples, schematic) kept the 83 % level
 saturated in all 100 samples at ss 85 C (40.1 mV mean, 4.0 mV worst), with
 AWNM sigma/mean 0.091, and 0.101 at -40 C; the 90 % level stayed linear in

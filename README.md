@@ -68,7 +68,48 @@ first access may start one cycle after SLEEP falls.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from one run, `signoff run signoff/raglan.toml`
+in `.ci/run` on a clean clone of commit 7c55587 on 2026-12-25, and every
+one is a schematic figure: nothing is drawn or extracted yet, and there is
+no model yet. The run ended `SIGNOFF OPEN` (19 of 31 rows met; the rest
+are listed in `signoff/pending`) and took 3103 s on 8 cores, of which the
+pattern bench at the slow corner took 3099 s. That is over the aim of
+30 minutes and within 120.
+
+| Row                          | Figure                      | Limit             | Where              | Status |
+|------------------------------|-----------------------------|-------------------|--------------------|--------|
+| function_typical             | 256 bits                    | 256               | typical, 4 codes   | met    |
+| function_every_corner        | 512 bits                    | 512               | 5 corners          | met    |
+| read_access                  | 3.27 ns                     | at most 4 ns      | ss 1.08 V 85 C     | met    |
+| read_access (stretch)        | 3.27 ns                     | at most 3 ns      | ss 1.08 V 85 C     | missed, gates nothing |
+| awnm_75_spread (sigma/mean)  | 0.141                       | at most 0.222     | ss 1.08 V 85 C     | met    |
+| awnm_75_spread (stretch)     | 0.141                       | at most 0.167     | ss 1.08 V 85 C     | met    |
+| awnm_75_mean                 | 545 mV                      | at least 0        | ss 1.08 V 85 C     | met    |
+| awnm_83_spread, awnm_83_mean | no figure in 31 of 100 samples (access device linear); 0.074 at -40 C | at most 0.222 | ss 1.08 V 85 C | open |
+| awnm_90_spread, awnm_90_mean | no figure in 100 of 100 samples (access device linear); 0.027 at -40 C | at most 0.222 | ss 1.08 V 85 C | open |
+| rsnm mean, sigma             | 106.1 mV, 16.9 mV           | mean - 4 sigma at least 30 mV: 38.6 mV | ff 1.32 V 85 C | met |
+| hold_leakage                 | 0.634 nA a bit, mean of 10  | at most 1.5 nA    | ff 1.32 V 85 C     | met    |
+| supply_current               | 195.4 uA                    | at most 200 uA    | typical, 90 % code | met    |
+| buffer_phase_margin          | 82.8 deg                    | at least 55 deg   | worst of 30 points | met    |
+| buffer_startup               | 0.37 %                      | within 2 %        | worst of 15 points | met    |
+| level_settling               | 421 ns                      | at most 1000 ns   | ss                 | met    |
+| sae_after_wordline           | 0.76 ns                     | at least 0.5 ns   | ff                 | met    |
+| wake_read                    | 256 bits                    | 256               | ss and ff          | met    |
+| hold_data                    | 0 cells                     | 0                 | 5 corners          | met    |
+| hold_restore                 | 0.71 ns                     | at most 5 ns      | ss                 | met    |
+| row_select                   | 0 rows                      | 0                 | 5 corners          | met    |
+| address_before_wlen          | 0.13 ns                     | at least 0        | ss                 | met    |
+| precharge_before_wordline    | 0.49 ns                     | at least 0        | ff                 | met    |
+| wordline_before_precharge    | 0.17 ns                     | at least 0        | ff                 | met    |
+| control_phases               | 0 signals                   | 0                 | 5 corners          | met    |
+| model_agreement, logic_bench, logic_reset, flow_* | not built yet | | | open   |
+
+The figure given for a row over several points is its worst. The AWNM
+rows at 83 % and 90 % stay open: at the slow corner, 1.08 V and 85 C the
+access device is linear at the write trip (saturation margin 7.8 mV mean
+and -32.4 mV worst at 83 %, -62.9 mV mean at 90 %, same run), so the bench
+gives no AWNM figure there. The sizing tried on the way is in the
+Raglan-Wordline design notes, section 1.5.
 
 ## 4 Use
 
