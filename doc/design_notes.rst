@@ -96,11 +96,12 @@ run with ngspice, wrote and read all 64 bits with loads of W 0.3 um at
 L 0.5 um, W 0.45 um at L 0.4 um and W 0.6 um at L 0.5 um, but only 32 of 64
 with W 0.6 um at L 0.4, 0.35 and 0.3 um and W 0.9 um at L 0.5 um, and 48
 with W 0.7 um at L 0.4 um. With W 0.6 um at L 0.3 um the selected bit line
-sat at 60 mV during the write, held up by the cell load through a mux leg of 0.6 um
-and a write driver of 1.5 um, and the cell stayed at 0.98 V. On copies the mux NMOS was
-widened to 1.2 um and the write driver to 3 um, which holds the bit line
-within 1 mV of ground. The loads of W 0.6 um at L 0.4 and 0.35 um then wrote
-all 64 bits, W 0.7 um at L 0.4 um wrote 51 and W 0.6 um at L 0.3 um 32.
+sat at 60 mV during the write, held up by the cell load through a mux leg
+of 0.6 um and a write driver of 1.5 um, and the cell stayed at 0.98 V. On
+copies the mux NMOS was widened to 1.2 um and the write driver to 3 um,
+which holds the bit line within 1 mV of ground. The loads of W 0.6 um at
+L 0.4 and 0.35 um then wrote all 64 bits, W 0.7 um at L 0.4 um wrote 51
+and W 0.6 um at L 0.3 um 32.
 
 The supply bench at typical (``signoff sim signoff/raglan.toml supply
 --corner typical``, schematic) then gave 207.6 uA against the limit of
@@ -109,17 +110,19 @@ driver of 3 um; 202.3 uA with the mux of 1.2 um and the driver of 1.5 um;
 and 203.0 uA with the mux of 0.6 um and the driver of 3 um. Both of the
 last two wrote all 64 bits at the 75 % code. The cell as it stands gives
 195.4 uA (``signoff run signoff/raglan.toml`` in CI, commit 7c55587). With
-that load the butterfly bench (``signoff sim
+the load of W 0.6 um at L 0.4 um the butterfly bench (``signoff sim
 signoff/raglan.toml butterfly``, 100 samples, schematic) kept the 83 % level
 saturated in all 100 samples at ss 85 C (40.1 mV mean, 4.0 mV worst), with
 AWNM sigma/mean 0.091, and 0.101 at -40 C; the 90 % level stayed linear in
 all 100 (-31.5 mV mean).
 
-The cell is left at W 0.3 um and L 0.5 um. Every load that keeps the 83 %
-level saturated at ss 85 C either fails to write at the 75 % code at
-typical or, with the write path that lets it write, exceeds the supply
-current limit, and the 90 % level needs about 110 mV more trip than any
-load that still writes. Both rows stay open with the figures of the cell
+The cell is left at W 0.3 um and L 0.5 um. Of the loads tried, each one
+that keeps the 83 % level saturated at ss 85 C either fails to write at the
+75 % code at typical or, with the write path that lets it write, exceeds
+the supply current limit (W 0.6 um at L 0.4 um, the one whose supply
+current was run with that path; W 0.6 um at L 0.35 um was not run on the
+supply bench). The 90 % level needs about 110 mV more trip than any load
+that still writes. Both rows stay open with the figures of the cell
 as it stands. An estimate, not a simulation, puts about 35 uA of the supply
 current in the bit lines of all 16 columns, which discharge fully in every
 cycle because the word line stays high for the whole high phase. Ending
