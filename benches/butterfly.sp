@@ -8,6 +8,7 @@ Raglan-Wordline butterfly bench
 
 .param wlfrac = 1
 .param blfrac = 1
+.param shift  = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and bit-line conditions
@@ -25,34 +26,29 @@ vsw   in   0 0
 * -----------------------------------------------------------------------------
 * Both halves see the swept node on their input, so one sweep gives both
 * curves. The mismatch draw survives alterparam and reset, so every
-* butterfly below belongs to the same sample cell.
-xsl  in  q_s   bl  wl vdd 0 0 bitcell_half mm=1
+* butterfly below belongs to the same sample cell. The gate of the sample's
+* bl-side access device sits on its own source, which the tracking test
+* moves by 20 mV either way.
+vshift wls  wl  {shift}
+xsl  in  q_s   bl  wls vdd 0 0 bitcell_half mm=1
 xsr  in  qb_s  blb wl vdd 0 0 bitcell_half mm=1
 xrl  in  q_r   bl  wl vdd 0 0 bitcell_half mm=0
 xrr  in  qb_r  blb wl vdd 0 0 bitcell_half mm=0
-
-* -----------------------------------------------------------------------------
-* Access threshold replica
-* -----------------------------------------------------------------------------
-* Same size as the access device, out of the mismatch draw, 50 mV across it.
-vds   dvth 0 0.05
-vgs   gvth 0 0
-xvth  dvth gvth 0 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
 
 .control
 op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* access threshold
-dc vgs 0 $supply 2m
-wrdata vth_access.dat i(vds)
-
 * read butterfly
 dc vsw 0 $supply 1m
 wrdata read.dat v(q_s) v(qb_s) v(q_r) v(qb_r) v(wl) v(vdd)
 
 * write butterflies, 0 into q from bl
+* Each lowered level is swept again with the bl-side access gate 20 mV up
+* and down, and PSP's saturation voltage of that device is kept beside it.
+save v(q_s) v(qb_s) v(q_r) v(qb_r) v(wl) v(vdd) @n.xsl.xax.nsg13_lv_nmos[vdss]
+alterparam blfrac = 0
 foreach level 100 90 83 75
   let fraction = $level/100
   if $level = 83
@@ -60,10 +56,21 @@ foreach level 100 90 83 75
   end
   set fraction = "$&fraction"
   alterparam wlfrac = $fraction
-  alterparam blfrac = 0
+  alterparam shift = 0
   reset
   dc vsw 0 $supply 1m
   wrdata write_{$level}.dat v(q_s) v(qb_s) v(q_r) v(qb_r) v(wl) v(vdd)
+  if $level < 100
+    wrdata vdss_{$level}.dat @n.xsl.xax.nsg13_lv_nmos[vdss]
+    alterparam shift = 0.02
+    reset
+    dc vsw 0 $supply 1m
+    wrdata write_{$level}_up.dat v(q_s) v(qb_s) v(q_r) v(qb_r) v(wl) v(vdd)
+    alterparam shift = -0.02
+    reset
+    dc vsw 0 $supply 1m
+    wrdata write_{$level}_down.dat v(q_s) v(qb_s) v(q_r) v(qb_r) v(wl) v(vdd)
+  end
 end
 .endc
 

@@ -20,9 +20,11 @@ LEVELS = (100, 90, 83, 75)
 LOWERED = (90, 83, 75)
 GRID = 4001
 
-# Threshold of the access device at 100 nA per um of width, 50 mV across it
-ACCESS_WIDTH_UM = 0.15
-VTH_CURRENT_A = 100e-9 * ACCESS_WIDTH_UM
+# Tracking test: the bl-side access gate is moved by SHIFT_V either way, and
+# a sample tracks where -dWNM/dVth is at least TRACKING_V_PER_V. Linear
+# samples of the first-cut cell gave 0.07 to 0.45 V/V, saturated ones 1 to 2.6.
+SHIFT_V = 0.02
+TRACKING_V_PER_V = 0.5
 
 
 class InputError(Exception):
@@ -129,18 +131,6 @@ def trip_point(sweep, qb):
     return float(sweep[i] + t * (sweep[i + 1] - sweep[i]))
 
 
-def threshold(vgs, current):
-    """Gate voltage at which the drain current reaches VTH_CURRENT_A."""
-    magnitude = np.maximum(np.abs(np.asarray(current)), 1e-30)
-    above = np.nonzero(magnitude >= VTH_CURRENT_A)[0]
-    if above.size == 0 or above[0] == 0:
-        raise InputError("threshold current not crossed in the sweep")
-    i = above[0]
-    low, high = math.log(magnitude[i - 1]), math.log(magnitude[i])
-    t = (math.log(VTH_CURRENT_A) - low) / (high - low)
-    return float(vgs[i - 1] + t * (vgs[i] - vgs[i - 1]))
-
-
 def fit_alpha(lift, wnm):
     """Least-squares slope of WNM over the word-line level, in V/V.
 
@@ -154,17 +144,46 @@ def fit_alpha(lift, wnm):
     return -float(slope)
 
 
+def sensitivity(wnm_up, wnm_down):
+    """-dWNM/dVth in V/V from the gate moved up and down by SHIFT_V.
+
+    Raising the gate by SHIFT_V acts as a threshold SHIFT_V lower, so the
+    margin with the gate up less the one with it down is -dWNM/dVth over
+    twice the shift.
+    """
+    return (wnm_up - wnm_down) / (2 * SHIFT_V)
+
+
+def saturation_at_trip(sweep, q, vdss, trip):
+    """vdss and Vds - vdss of the bl-side access at the write trip, in V.
+
+    The point taken is the first on the bl-side curve whose q lies nearest
+    the trip of the other half. The access device has its source on bl at
+    0 V there, so its Vds is q.
+    """
+    q = np.asarray(q, dtype=float)
+    index = int(np.argmin(np.abs(q - trip)))
+    return float(vdss[index]), float(q[index] - vdss[index])
+
+
+def bend(lift, wnm):
+    """WNM at the smallest lift less the line through the other two, in V."""
+    (lift_a, lift_b, lift_c), (wnm_a, wnm_b, wnm_c) = lift, wnm
+    slope = (wnm_c - wnm_b) / (lift_c - lift_b)
+    return wnm_a - (wnm_b + slope * (lift_a - lift_b))
+
+
 # -----------------------------------------------------------------------------
 # One run folder
 # -----------------------------------------------------------------------------
 
 def analyse(folder):
-    """Figures in mV (alpha in V/V) and notes for one run folder."""
-    read = load_sweep(os.path.join(folder, "read.dat"))
-    writes = {level: load_sweep(os.path.join(folder, f"write_{level}.dat"))
-              for level in LEVELS}
-    vth_data = load_table(os.path.join(folder, "vth_access.dat"), 2)
-    vth = threshold(vth_data[:, 0], vth_data[:, 1])
+    """Figures in mV (alpha and sensitivities in V/V) and notes for one run folder."""
+    def sweep_of(name):
+        return load_sweep(os.path.join(folder, f"{name}.dat"))
+
+    read = sweep_of("read")
+    writes = {level: sweep_of(f"write_{level}") for level in LEVELS}
 
     figures = {}
     notes = []
@@ -182,22 +201,31 @@ def analyse(folder):
     alpha = fit_alpha([lift[level] for level in LOWERED],
                       [wnm_reference[level] for level in LOWERED])
     figures["alpha"] = alpha
+    figures["bend_mv"] = 1e3 * bend([lift[level] for level in LOWERED],
+                                    [wnm_reference[level] for level in LOWERED])
 
-    # Saturation margin = V_trip + Vth - VWL, with V_trip the q level at which
-    # the blb-side half switches and Vth the access threshold at this corner.
-    # The access device (source on bl at 0 V) is saturated while it is positive.
     for level in LOWERED:
         sweep = writes[level]
+        margins = [write_margin(shifted["sweep"], shifted["q_sample"], shifted["qb_sample"])
+                   for shifted in (sweep_of(f"write_{level}_up"),
+                                   sweep_of(f"write_{level}_down"))]
+        tracking = sensitivity(*margins)
+        figures[f"sens_{level}_vv"] = tracking
+
+        vdss = load_table(os.path.join(folder, f"vdss_{level}.dat"), 2)[:, 1]
+        if vdss.size != sweep["sweep"].size:
+            raise InputError(f"vdss_{level}.dat: {vdss.size} rows against "
+                             f"{sweep['sweep'].size} in its sweep")
         trip = trip_point(sweep["sweep"], sweep["qb_sample"])
-        margin = 1e3 * (trip + vth - sweep["wl"])
-        figures[f"satm_{level}_mv"] = margin
-        if margin > 0:
+        saturation, margin = saturation_at_trip(sweep["sweep"], sweep["q_sample"], vdss, trip)
+        figures[f"vdss_{level}_mv"] = 1e3 * saturation
+        figures[f"vsat_{level}_mv"] = 1e3 * margin
+
+        if tracking >= TRACKING_V_PER_V:
             figures[f"awnm_{level}_mv"] = 1e3 * (wnm[level] + alpha * lift[level])
         else:
-            notes.append(f"awnm_{level}_mv not given because the access device is linear "
-                         f"at the write trip ({margin:.1f} mV saturation margin)")
-
-    figures["vth_access_mv"] = 1e3 * vth
+            notes.append(f"awnm_{level}_mv not given because WNM does not track the "
+                         f"access threshold ({tracking:.2f} V/V)")
     return figures, notes
 
 

@@ -49,23 +49,24 @@ def sweep_file(path, q_sample, qb_sample, q_reference, qb_reference, wl):
                        np.full_like(SWEEP, wl), np.full_like(SWEEP, VDD)])
 
 
-def threshold_file(path, vth):
-    """Subthreshold slope of 50 mV/e through the threshold current at vth."""
-    vgs = np.arange(0.0, VDD + 0.001, 0.002)
-    current = -butterfly.VTH_CURRENT_A * np.exp((vgs - vth) / 0.05)
-    np.savetxt(path, np.column_stack([vgs, current]), fmt="%.10e")
-
-
 FRACTION = {100: 1.0, 90: 0.9, 83: 2.5 / 3, 75: 0.75}
 
 
-def run_folder(folder, vth=0.4):
+# -dWNM/dVth given to each lowered level by its shifted sweeps
+SENSITIVITY = {90: 0.2, 83: 1.5, 75: 2.0}
+VDSS = {90: 0.25, 83: 0.30, 75: 0.35}
+
+
+def run_folder(folder, sensitivity=None):
     """Complete run folder with a known answer.
 
     The bl-side half is pulled to h = 0.1 V + lift, so both cells have
-    WNM = VDD/2 - h = 0.5 V - lift and alpha = 1. The blb-side half trips at
-    VDD/2, so the saturation margin is 0.6 V + vth - VWL.
+    WNM = VDD/2 - h = 0.5 V - lift and alpha = 1. The gate moved up by 20 mV
+    lowers h by 20 mV times the level's sensitivity, and moved down raises
+    it, so -dWNM/dVth is that sensitivity. vdss is flat, and the bl-side
+    curve comes nearest the blb-side trip (0.6 V) at q = h.
     """
+    sensitivity = sensitivity or SENSITIVITY
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sweep_file(folder / "read.dat", step(0.4), step(0.5), step(0.6), step(0.6), VDD)
@@ -74,7 +75,14 @@ def run_folder(folder, vth=0.4):
         held = 0.1 + (VDD - wl)
         curve = step(0.6, high=held)
         sweep_file(folder / f"write_{level}.dat", curve, step(0.6), curve, step(0.6), wl)
-    threshold_file(folder / "vth_access.dat", vth)
+        if level == 100:
+            continue
+        for name, sign in (("up", -1), ("down", 1)):
+            moved = step(0.6, high=held + sign * 0.02 * sensitivity[level])
+            sweep_file(folder / f"write_{level}_{name}.dat", moved, step(0.6), curve,
+                       step(0.6), wl)
+        np.savetxt(folder / f"vdss_{level}.dat",
+                   np.column_stack([SWEEP, np.full_like(SWEEP, VDSS[level])]), fmt="%.10e")
     return folder
 
 
@@ -148,10 +156,27 @@ def test_trip_point():
     assert butterfly.trip_point(SWEEP, step(0.45)) == pytest.approx(0.45, abs=0.002)
 
 
-def test_threshold():
-    vgs = np.arange(0.0, 1.2, 0.002)
-    current = -butterfly.VTH_CURRENT_A * np.exp((vgs - 0.37) / 0.05)
-    assert butterfly.threshold(vgs, current) == pytest.approx(0.37, abs=1e-4)
+def test_sensitivity_sign():
+    # gate up writes more easily, so a tracking cell has a positive figure
+    assert butterfly.sensitivity(0.32, 0.28) == pytest.approx(1.0)
+    assert butterfly.sensitivity(0.28, 0.32) == pytest.approx(-1.0)
+
+
+def test_saturation_at_trip_takes_nearest_point():
+    q = np.linspace(1.0, 0.0, 11)
+    vdss = np.linspace(0.2, 0.4, 11)
+    saturation, margin = butterfly.saturation_at_trip(np.arange(11), q, vdss, 0.62)
+    assert saturation == pytest.approx(0.28)
+    assert margin == pytest.approx(0.6 - 0.28)
+
+
+@pytest.mark.parametrize("wnm, expected", [
+    ((0.30, 0.20, 0.05), 0.30 - 0.32),     # bent down at the highest level
+    ((0.34, 0.20, 0.05), 0.34 - 0.32),     # bent up
+    ((0.32, 0.20, 0.05), 0.0),             # straight
+])
+def test_bend(wnm, expected):
+    assert butterfly.bend((0.12, 0.2, 0.3), wnm) == pytest.approx(expected)
 
 
 def test_alpha_is_positive_for_falling_margin():
@@ -172,23 +197,45 @@ def test_folder_figures(tmp_path):
     assert values["wnm_100_mv"] == pytest.approx(500, abs=5)
     assert values["wnm_75_mv"] == pytest.approx(500 - 300, abs=5)
     assert values["alpha"] == pytest.approx(1.0, abs=0.02)
+    assert values["bend_mv"] == pytest.approx(0, abs=3)
 
-    # Margin 0.6 + 0.4 - VWL is -80 mV at 90 % and +100 mV at 75 %
-    assert values["satm_90_mv"] == pytest.approx(-80, abs=5)
-    assert values["satm_75_mv"] == pytest.approx(100, abs=5)
+    for level, expected in SENSITIVITY.items():
+        assert values[f"sens_{level}_vv"] == pytest.approx(expected, abs=0.15)
+        assert values[f"vdss_{level}_mv"] == pytest.approx(1e3 * VDSS[level], abs=1)
+        held = 0.1 + VDD * (1 - FRACTION[level])
+        assert values[f"vsat_{level}_mv"] == pytest.approx(1e3 * (held - VDSS[level]), abs=3)
+
     assert values["awnm_75_mv"] == pytest.approx(500, abs=8)
+    assert values["awnm_83_mv"] == pytest.approx(500, abs=8)
     assert "awnm_90_mv" not in values
     assert "awnm_90_mv not given" in result.stdout
 
 
-def test_linear_levels_withhold_awnm(tmp_path):
-    # A low threshold puts every lowered level in the linear region
-    result = run_script(run_folder(tmp_path, vth=0.2))
+def test_swapped_shifts_withhold_awnm(tmp_path):
+    # Up and down exchanged turn every sensitivity negative
+    folder = run_folder(tmp_path)
+    for level in butterfly.LOWERED:
+        up, down = folder / f"write_{level}_up.dat", folder / f"write_{level}_down.dat"
+        text = up.read_text()
+        up.write_text(down.read_text())
+        down.write_text(text)
+    result = run_script(folder)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     for level in butterfly.LOWERED:
-        assert values[f"satm_{level}_mv"] < 0
+        assert values[f"sens_{level}_vv"] < 0
         assert f"awnm_{level}_mv" not in values
+
+
+def test_threshold_of_tracking_in_both_orders(tmp_path):
+    result = run_script(run_folder(tmp_path, {90: 0.55, 83: 0.45, 75: 0.55}))
+    values = figures(result.stdout)
+    assert "awnm_90_mv" in values and "awnm_75_mv" in values
+    assert "awnm_83_mv" not in values
+    result = run_script(run_folder(tmp_path, {90: 0.45, 83: 0.55, 75: 0.45}))
+    values = figures(result.stdout)
+    assert "awnm_83_mv" in values
+    assert "awnm_90_mv" not in values and "awnm_75_mv" not in values
 
 
 # -----------------------------------------------------------------------------
@@ -228,3 +275,18 @@ def test_nan_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_shifted_sweep_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    os.remove(folder / "write_90_down.dat")
+    result = run_script(folder)
+    assert result.returncode != 0
+    assert "write_90_down.dat" in result.stderr
+
+
+def test_short_vdss_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    lines = (folder / "vdss_83.dat").read_text().splitlines()
+    (folder / "vdss_83.dat").write_text("\n".join(lines[:-40]) + "\n")
+    assert run_script(folder).returncode != 0
