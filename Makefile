@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff check-generated crossings clean
+.PHONY: setup test benches levels sim signoff check-generated crossings rules clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -45,6 +45,14 @@ sim: setup
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Layout rules
+# -----------------------------------------------------------------------------
+
+# LU.b and wide-metal spacing, beside the PDK's own DRC
+rules:
+	$(PYTHON) scripts/layout_rules.py build/gds/core.gds
 
 clean:
 	rm -rf build
