@@ -128,3 +128,51 @@ current in the bit lines of all 16 columns, which discharge fully in every
 cycle because the word line stays high for the whole high phase. Ending
 the word line of a read soon after SAE would free part of it, and is the
 next step to try.
+
+1.6 Cell too easy to write for the method at 83 and 90 %
+--------------------------------------------------------
+
+The load of W 0.3 um at L 0.5 um left the access device linear at the write
+trip at the 90 % level (section 1.5), and a bench that judged saturation by
+the square law could not say whether WNM still followed the access
+threshold. The butterfly bench now shifts the threshold of each sample's
+bl-side access device by +20 mV and -20 mV in the same run and reports
+-dWNM/dVth. A sample tracks where that is at least 0.5 V/V, and AWNM is
+given only for samples that track.
+
+The load was changed to W 0.4 um at L 0.2 um, which raises the write trip
+enough for the access device to stay in the region where WNM follows its
+threshold. The butterfly bench at slow with 100 samples (``signoff sim
+signoff/raglan.toml butterfly --corner slow --samples 100``, schematic, the
+cell of commit d9c6a33) gave the figures below. Every sample tracks at every
+lowered level at both temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 C
+     - ss 85 C
+   * - Smallest -dWNM/dVth at 90 / 83 / 75 %
+     - 1.011 / 0.973 / 1.054
+     - 0.749 / 0.942 / 1.019
+   * - AWNM mean at 90 / 83 / 75 %, mV
+     - 364.8 / 359.4 / 357.8
+     - 421.5 / 414.6 / 418.2
+   * - AWNM sigma/mean at 90 / 83 / 75 %
+     - 0.124 / 0.101 / 0.105
+     - 0.106 / 0.087 / 0.087
+   * - Bend of the reference cell's WNM at 90 %, mV
+     - -2.5
+     - 7.7
+   * - Read SNM mean / smallest, mV
+     - 229.9 / 185.6
+     - 206.9 / --
+
+PSP's saturation margin (vsat) of the access device reads as low as -75 mV
+at 90 % and -40 C in some samples that still track, so vsat alone is not a
+test of the method and the bench prints it only beside the sensitivity.
+
+The stronger load makes the write through the real bit line harder. The
+levels bench at typical read back 32 of 64 bits at the 75 % code with the
+first cut's write path (mux NMOS W 0.6 um, write driver W 1.5 um).

@@ -221,6 +221,7 @@ def analyse(folder):
         figures[f"vdss_{level}_mv"] = 1e3 * saturation
         figures[f"vsat_{level}_mv"] = 1e3 * margin
 
+        figures[f"tracks_{level}"] = float(tracking >= TRACKING_V_PER_V)
         if tracking >= TRACKING_V_PER_V:
             figures[f"awnm_{level}_mv"] = 1e3 * (wnm[level] + alpha * lift[level])
         else:

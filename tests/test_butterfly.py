@@ -209,6 +209,7 @@ def test_folder_figures(tmp_path):
     assert values["awnm_83_mv"] == pytest.approx(500, abs=8)
     assert "awnm_90_mv" not in values
     assert "awnm_90_mv not given" in result.stdout
+    assert [values[f"tracks_{level}"] for level in (90, 83, 75)] == [0, 1, 1]
 
 
 def test_swapped_shifts_withhold_awnm(tmp_path):
@@ -232,6 +233,7 @@ def test_threshold_of_tracking_in_both_orders(tmp_path):
     values = figures(result.stdout)
     assert "awnm_90_mv" in values and "awnm_75_mv" in values
     assert "awnm_83_mv" not in values
+    assert [values[f"tracks_{level}"] for level in (90, 83, 75)] == [1, 0, 1]
     result = run_script(run_folder(tmp_path, {90: 0.45, 83: 0.55, 75: 0.45}))
     values = figures(result.stdout)
     assert "awnm_83_mv" in values
