@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff check-generated crossings rules clean
+.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -47,12 +47,35 @@ signoff: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # -----------------------------------------------------------------------------
+# Crossing cases
+# -----------------------------------------------------------------------------
+
+# Outside CI, one bench at a time on one core, several hours in all. Each
+# case and its figures go to build/crossings/summary.txt, failed runs too.
+crossings: setup
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF)
+
+# -----------------------------------------------------------------------------
 # Layout rules
 # -----------------------------------------------------------------------------
 
 # LU.b and wide-metal spacing, beside the PDK's own DRC
 rules:
 	$(PYTHON) scripts/layout_rules.py build/gds/core.gds
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	$(KLAYOUT) -zz -r scripts/draw_core.py -rd out=build/gds/core.gds
+
+plot-layout: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -63,7 +63,7 @@ rsd7    d7_s d7 1k
 
 xcontrol clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 sleep
 + ra0 ra1 ra2 ra3 wlen pre_b csel0 csel0_b csel1 csel1_b wden rden
-+ din0 din1 din2 din3 din4 din5 din6 din7 slp vdd vss control
++ din0 din1 din2 din3 din4 din5 din6 din7 slp sae vdd vss control
 
 xdecoder ra0 ra1 ra2 ra3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rwlb vdd vss row_decoder
 
@@ -189,8 +189,8 @@ csae   sae     vss 60f   $ 8 sense amplifiers of 5 fF and 100 um of wire
 .meas tran t_wl_read   when v(wl5)={vwlv/2}   rise=1 td=24n
 .meas tran t_sae_read  when v(sae)={vdd/2}    rise=1 td=24n
 .meas tran t_pre_off   when v(pre_b)={vdd/2}  rise=1 td=24n
-.meas tran t_wl_off    when v(wl5)={vwlv/2}   fall=1 td=29n
-.meas tran t_pre_on    when v(pre_b)={vdd/2}  fall=1 td=29n
+.meas tran t_wl_off    when v(wl5)={vwlv/2}   fall=1 td=25n
+.meas tran t_pre_on    when v(pre_b)={vdd/2}  fall=1 td=25n
 .meas tran t_wl10      when v(wl5)={0.1*vwlv} rise=1 td=24n
 .meas tran t_wl90      when v(wl5)={0.9*vwlv} rise=1 td=24n
 .meas tran wl_rise_ns       param='(t_wl90-t_wl10)*1e9'
@@ -198,12 +198,19 @@ csae   sae     vss 60f   $ 8 sense amplifiers of 5 fF and 100 um of wire
 .meas tran sae_margin_ns    param='(t_sae_read-t_wl_read)*1e9'
 .meas tran t_sae_ns         param='(t_sae_read-t_clk_read)*1e9'
 .meas tran pre_to_wl_ns     param='(t_wl_read-t_pre_off)*1e9'
-.meas tran wl_to_pre_ns     param='(t_pre_on-t_wl_off)*1e9'
+.meas tran t_wl_off_write when v(wl10)={vwlv/2} fall=1 td=35n
+.meas tran t_pre_on_write when v(pre_b)={vdd/2} fall=1 td=35n
+.meas tran wl_to_pre_read_ns  param='(t_pre_on-t_wl_off)*1e9'
+.meas tran wl_to_pre_write_ns param='(t_pre_on_write-t_wl_off_write)*1e9'
+* The read word line now ends long before precharge, so the write cycle sets the margin.
+.meas tran wl_to_pre_ns     param='min(wl_to_pre_read_ns,wl_to_pre_write_ns)'
 
 * SAE release after the replica word line falls
-.meas tran t_rwl_off    when v(rwl)={vwlv/2}   fall=1 td=29n
-.meas tran t_sae_off    when v(sae)={vdd/2}    fall=1 td=29n
+.meas tran t_rwl_off    when v(rwl)={vwlv/2}   fall=1 td=25n
+.meas tran t_sae_off    when v(sae)={vdd/2}    fall=1 td=25n
 .meas tran sae_release_ns   param='(t_sae_off-t_rwl_off)*1e9'
+.meas tran sae_width_ns     param='(t_sae_off-t_sae_read)*1e9'
+.meas tran read_wl_width_ns param='(t_wl_off-t_wl_read)*1e9'
 
 * retention, then precharge restored ahead of the idle edge at 15 ns
 .meas tran pre_sleep_v  min v(pre_b) from=1n to=10.5n
@@ -236,14 +243,20 @@ csae   sae     vss 60f   $ 8 sense amplifiers of 5 fF and 100 um of wire
 .meas tran at_pre_b_18    find v(pre_b) at=18n
 .meas tran at_csel1_b_18  find v(csel1_b) at=18n
 .meas tran at_csel0_b_18  find v(csel0_b) at=18n
-.meas tran at_csel1_28    find v(csel1) at=28n
+.meas tran at_csel1_sae   find v(csel1) when v(sae)={vdd/2} rise=1 td=24n
 .meas tran at_csel0_28    find v(csel0) at=28n
 .meas tran at_wden_28     find v(wden) at=28n
-.meas tran at_rden_28     find v(rden) at=28n
-.meas tran at_wlen_28     find v(wlen) at=28n
+.meas tran at_rden_sae    find v(rden) when v(sae)={vdd/2} rise=1 td=24n
+.meas tran at_wlen_sae    find v(wlen) when v(sae)={vdd/2} rise=1 td=24n
 .meas tran at_pre_b_28    find v(pre_b) at=28n
-.meas tran at_csel1_b_28  find v(csel1_b) at=28n
+.meas tran at_csel1_b_sae find v(csel1_b) when v(sae)={vdd/2} rise=1 td=24n
 .meas tran at_csel0_b_28  find v(csel0_b) at=28n
+.meas tran at_wlen_295    find v(wlen) at=29.5n
+.meas tran at_rden_295    find v(rden) at=29.5n
+.meas tran at_csel1_295   find v(csel1) at=29.5n
+.meas tran at_csel1_b_295 find v(csel1_b) at=29.5n
+.meas tran at_wlen_395    find v(wlen) at=39.5n
+.meas tran at_wden_395    find v(wden) at=39.5n
 .meas tran at_csel1_38    find v(csel1) at=38n
 .meas tran at_csel0_38    find v(csel0) at=38n
 .meas tran at_wden_38     find v(wden) at=38n
@@ -275,7 +288,9 @@ csae   sae     vss 60f   $ 8 sense amplifiers of 5 fF and 100 um of wire
 .meas tran glitch_csel1 max v(csel1) from=34.5n to=36.5n
 .meas tran glitch_wden  max v(wden)  from=44.5n to=46.5n
 .meas tran glitch_csel0 max v(csel0) from=44.5n to=46.5n
-.meas tran phase_errors param='(glitch_rden>0.3*vdd)+(glitch_csel1>0.3*vdd)+(glitch_wden>0.3*vdd)+(glitch_csel0>0.3*vdd)+(at_csel1_18>vdd/2)+(at_csel0_18>vdd/2)+(at_wden_18>vdd/2)+(at_rden_18>vdd/2)+(at_wlen_18>vdd/2)+(at_pre_b_18<vdd/2)+(at_csel1_b_18<vdd/2)+(at_csel0_b_18<vdd/2)+(at_csel1_28<vdd/2)+(at_csel0_28>vdd/2)+(at_wden_28>vdd/2)+(at_rden_28<vdd/2)+(at_wlen_28<vdd/2)+(at_pre_b_28<vdd/2)+(at_csel1_b_28>vdd/2)+(at_csel0_b_28<vdd/2)+(at_csel1_38>vdd/2)+(at_csel0_38<vdd/2)+(at_wden_38<vdd/2)+(at_rden_38>vdd/2)+(at_wlen_38<vdd/2)+(at_pre_b_38<vdd/2)+(at_csel1_b_38<vdd/2)+(at_csel0_b_38>vdd/2)+(at_csel1_33>vdd/2)+(at_csel0_33>vdd/2)+(at_wden_33>vdd/2)+(at_rden_33>vdd/2)+(at_wlen_33>vdd/2)+(at_pre_b_33>vdd/2)+(at_csel1_b_33<vdd/2)+(at_csel0_b_33<vdd/2)+(at_din0_38>vdd/2)+(at_din1_38<vdd/2)+(at_din2_38>vdd/2)+(at_din3_38<vdd/2)+(at_din4_38<vdd/2)+(at_din5_38>vdd/2)+(at_din6_38<vdd/2)+(at_din7_38>vdd/2)+(at_slp_8<vdd/2)+(at_slp_18>vdd/2)'
+* wlen must not come back when read done is cleared as the clock falls
+.meas tran glitch_wlen  max v(wlen)  from=29.5n to=32n
+.meas tran phase_errors param='(glitch_rden>0.3*vdd)+(glitch_csel1>0.3*vdd)+(glitch_wden>0.3*vdd)+(glitch_csel0>0.3*vdd)+(glitch_wlen>0.3*vdd)+(at_csel1_18>vdd/2)+(at_csel0_18>vdd/2)+(at_wden_18>vdd/2)+(at_rden_18>vdd/2)+(at_wlen_18>vdd/2)+(at_pre_b_18<vdd/2)+(at_csel1_b_18<vdd/2)+(at_csel0_b_18<vdd/2)+(at_csel1_sae<vdd/2)+(at_csel0_28>vdd/2)+(at_wden_28>vdd/2)+(at_rden_sae<vdd/2)+(at_wlen_sae<vdd/2)+(at_pre_b_28<vdd/2)+(at_csel1_b_sae>vdd/2)+(at_csel0_b_28<vdd/2)+(at_csel1_38>vdd/2)+(at_csel0_38<vdd/2)+(at_wden_38<vdd/2)+(at_rden_38>vdd/2)+(at_wlen_38<vdd/2)+(at_pre_b_38<vdd/2)+(at_wlen_295>vdd/2)+(at_rden_295>vdd/2)+(at_csel1_295>vdd/2)+(at_csel1_b_295<vdd/2)+(at_wlen_395<vdd/2)+(at_wden_395<vdd/2)+(at_csel1_b_38<vdd/2)+(at_csel0_b_38>vdd/2)+(at_csel1_33>vdd/2)+(at_csel0_33>vdd/2)+(at_wden_33>vdd/2)+(at_rden_33>vdd/2)+(at_wlen_33>vdd/2)+(at_pre_b_33>vdd/2)+(at_csel1_b_33<vdd/2)+(at_csel0_b_33<vdd/2)+(at_din0_38>vdd/2)+(at_din1_38<vdd/2)+(at_din2_38>vdd/2)+(at_din3_38<vdd/2)+(at_din4_38<vdd/2)+(at_din5_38>vdd/2)+(at_din6_38<vdd/2)+(at_din7_38>vdd/2)+(at_slp_8<vdd/2)+(at_slp_18>vdd/2)'
 
 * rows that rise above 30 % out of turn, or the addressed row that stays below 50 %
 .meas tran peak_idle0 max v(wl0) from=0n to=24n

@@ -39,9 +39,9 @@ xeq      bl  pre_b blb vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm}
 * Column mux
 * -----------------------------------------------------------------------------
 * The NMOS carries the write, so it is the wider leg.
-xmux_n_bl  bl  csel   dl  vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm}
+xmux_n_bl  bl  csel   dl  vss sg13_lv_nmos w=1.2u l=0.13u mm_ok={mm}
 xmux_p_bl  bl  csel_b dl  vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm}
-xmux_n_blb blb csel   dlb vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm}
+xmux_n_blb blb csel   dlb vss sg13_lv_nmos w=1.2u l=0.13u mm_ok={mm}
 xmux_p_blb blb csel_b dlb vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm}
 
 .ends

@@ -11,17 +11,28 @@ xpdlb dlb pre_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xpeq  dl  pre_b dlb vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * write driver
-* two series NMOS of 1.5 um pull a 15 fF bit line through the mux leg in
-* well under 1 ns and overpower the 0.5 um long cell load
+* two series NMOS of 3 um pull the bit line through the 1.2 um mux leg hard
+* enough to overpower the cell load of W 0.4 um at L 0.2 um at the 75 % level;
+* 1.5 um wrote 32 of 64 bits there at typical (design notes, section 1.7)
 xdinv dinb din vdd vss sg13g2_inv_1
-xwen0 dl  wden wn0 vss sg13_lv_nmos w=1.5u l=0.13u
-xwdt0 wn0 dinb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xwen1 dlb wden wn1 vss sg13_lv_nmos w=1.5u l=0.13u
-xwdt1 wn1 din  vss vss sg13_lv_nmos w=1.5u l=0.13u
+xwen0 dl  wden wn0 vss sg13_lv_nmos w=3u l=0.13u
+xwdt0 wn0 dinb vss vss sg13_lv_nmos w=3u l=0.13u
+xwen1 dlb wden wn1 vss sg13_lv_nmos w=3u l=0.13u
+xwdt1 wn1 din  vss vss sg13_lv_nmos w=3u l=0.13u
+
+* high-side hold
+* The line that stays high is held at VDD while writing. Left floating, it
+* was discharged through the selected cell's 0 node within the high phase
+* and took away the pull-up that a write at the 75 % level needs.
+xwhn0 wh0_b wden din  vdd vss sg13g2_nand2_1
+xwhn1 wh1_b wden dinb vdd vss sg13g2_nand2_1
+xwhp0 dl  wh0_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xwhp1 dlb wh1_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * latch-type sense amplifier
-* input pair W 2 um L 0.25 um gives a Vth sigma of 3.9 mV um / sqrt(0.5 um^2),
-* about 5.5 mV, inside the 8 mV offset budget
+* input pair W 2 um L 0.25 um: 7.5 mV of input-referred offset sigma alone;
+* the whole latch, with its short cross-coupled pairs, gives 36.1 mV (io bench,
+* 100 samples at typical), which a data-line split of over 1 V at SAE covers
 xsin0 x0  dl  tail vss sg13_lv_nmos w=2u l=0.25u
 xsin1 x1  dlb tail vss sg13_lv_nmos w=2u l=0.25u
 xstl  tail sae vss vss  sg13_lv_nmos w=2u l=0.13u

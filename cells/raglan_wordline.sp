@@ -8,7 +8,7 @@
 * control and row path
 xctl clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 sleep
 + ra0 ra1 ra2 ra3 wlen pre_b csel0 csel0_b csel1 csel1_b wden rden
-+ din0 din1 din2 din3 din4 din5 din6 din7 slp vdd vss control
++ din0 din1 din2 din3 din4 din5 din6 din7 slp sae vdd vss control
 xdec ra0 ra1 ra2 ra3 wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9
 + wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rwlb vdd vss row_decoder
 xwld wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12

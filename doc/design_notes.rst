@@ -176,3 +176,107 @@ test of the method and the bench prints it only beside the sensitivity.
 The stronger load makes the write through the real bit line harder. The
 levels bench at typical read back 32 of 64 bits at the 75 % code with the
 first cut's write path (mux NMOS W 0.6 um, write driver W 1.5 um).
+
+1.7 Write at the 75 % code with the stronger load
+-------------------------------------------------
+
+With the load of W 0.4 um at L 0.2 um (section 1.6) the levels bench at
+typical (``signoff sim signoff/raglan.toml levels --corner typical``,
+schematic) read back 32 of 64 bits at the 75 % code and all 64 at the other
+codes with the first cut's write path (mux NMOS W 0.6 um, write driver
+W 1.5 um).
+
+Cause: the data line of the side that stays high floats while the driver
+pulls the other one down. Through the mux leg it shares charge with the bit
+line, and within the high phase the selected cell's 0 node discharges it.
+The cell's high side then loses the pull-up that a write at 75 % needs,
+because the access device at 0.75 VDD barely lifts the 0 node against the
+stronger load.
+
+Attempts, each the levels bench at typical on the schematic:
+
+- Mux NMOS W 1.2 um and write driver W 3 um, no hold: 244 of 256 bits, the
+  misses all at 75 % (a run on a copy earlier in this step; its log was lost
+  when the machine was shut down, the figure is the one recorded then).
+- High-side hold (a PMOS of 1 um on each data line, on while writing and
+  the line's data is high) with the first cut's mux and driver: 224 of 256,
+  32 of 64 at 75 %.
+- Both, with the read word line of section 1.8: 256 of 256, and the word-line
+  level within 0.2 % of each code (vwl_ratio 0.9988 / 0.8983 / 0.8321 /
+  0.7491).
+
+Fix: the mux NMOS is W 1.2 um, the write driver W 3 um in two series
+devices, and each data line has a high-side hold PMOS of W 1 um driven by a
+NAND2 of the write enable and its data.
+
+1.8 Supply current with the stronger write path
+-----------------------------------------------
+
+The review of the first cut measured 197.2 uA at the true 90 % code with
+the load of W 0.4 um at L 0.2 um and the first cut's write path, 1.4 %
+under the specification's 200 uA. With the write path of section 1.7 the
+supply bench at typical gave more than the limit, and three changes were
+tried, each run as ``signoff sim signoff/raglan.toml supply --corner
+typical`` on the schematic:
+
+- The read word line ends a fixed delay after SAE (section 2.1 of the
+  design review). 207.2 uA, 112 of 112 bits. The bit lines still swing
+  almost fully, because SAE comes at least 0.5 ns after the word line and
+  the selected bit line reaches ground within that time (the access bench
+  prints a data-line split at SAE of 1,161 mV at slow and -40 C).
+- The same run with a 1 ohm resistor in the supply of each block, on a copy,
+  split the 207.2 uA into control 118 uA, core columns with io 39 uA,
+  partner columns 17 uA, level generator 21 uA, se_delay 7 uA, decoder
+  4 uA. The 15 input flops are clocked in every cycle, and the data pins of
+  the bench change in every cycle, so the data flops and the write drivers'
+  gates switched in reads as well.
+- The data flops are now clocked only in a write, through a clock gate
+  (sg13g2_lgcp_1) enabled by the raw EN and WE inputs. 196.8 uA, 112 of 112
+  bits, word-line level 0.8996 of VDD.
+
+1.9 SAE timing and the split at SAE
+-----------------------------------
+
+The delay line of se_delay sets SAE against the replica word line. Its four
+stages had L 0.5 um, and the access bench at slow printed a data-line split
+at SAE of about 1 V. The stages were shortened, and the rowpath bench
+(``signoff sim signoff/raglan.toml rowpath``, schematic) gave the interval
+from the word line at 50 % to SAE below. The specification's row asks for at
+least 0.5 ns at every corner, and the shortest interval is at ff and -40 C
+(``--corner fast --at temp=-40``), a point inside the operating range that
+no named corner covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage length
+     - typical
+     - slow
+     - fast
+     - sf
+     - fs
+     - ff -40 C
+   * - L 0.4 um, ns
+     - 0.751
+     - 1.026
+     - 0.610
+     - 0.855
+     - 0.701
+     - 0.505
+   * - L 0.3 um, ns
+     - --
+     - --
+     - 0.477
+     - --
+     - --
+     - --
+
+L 0.4 um is kept. It brings SAE 0.18 ns forward at slow against L 0.5 um and
+leaves 5 ps at ff -40 C. L 0.3 um fails the row at fast. The split at SAE
+stays above 1 V (1,161 mV at slow -40 C, 1,171 mV at slow 85 C, 1,011 mV at
+typical and the 75 % code), because the cell of section 1.6 discharges the
+bit line within the 0.5 ns that the row requires. SAE can move further
+forward only with a delay that tracks the bit line more closely than
+long-channel inverters do (a replica bit line), which has not been built.
+The sense amplifier's row (io bench) resolves 600 mV, with 36.1 mV of
+offset sigma at typical.

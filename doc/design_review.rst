@@ -138,3 +138,134 @@ with the same columns.
        drops SLEEP and reads every word from the first permitted edge. The
        hold bench also counts flipped cells.
      - Row ``wake_read`` (wake bench at slow and fast).
+
+3 Review of the first cut
+=========================
+
+The first cut, the whole macro on transistors at typical, was reviewed
+against its netlists, benches and notes, with small runs of the review's
+own. The findings are listed below with the same columns. The figures in
+the last column are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The bench generator's code for the 90 % level selected the 83 %
+       tap, so supply current was measured at 83 % and the levels bench
+       swapped its 90 % and 83 % transients.
+     - Blocker
+     - One code table, read by the bench generator, matching the decoder
+       of level_gen. Every whole-macro bench prints vwl_ratio.
+     - Unit test of the table against the decoder's netlist
+       (``tests/test_level_codes.py``). Rows ``supply_level`` and
+       ``levels_level_*``: 0.8996, and 0.9988 / 0.8983 / 0.8321 / 0.7491
+       at typical.
+   * - RV-2
+     - Saturation of the access device was judged by the square law at the
+       wrong point, not by whether WNM follows the access threshold.
+     - Blocker
+     - The butterfly bench shifts each sample's bl-side access gate by
+       +-20 mV and reports -dWNM/dVth. A sample tracks at 0.5 V/V or more,
+       and AWNM is withheld where it does not. vdss and vsat are printed
+       beside it.
+     - Extractor tests of the sensitivity on known curves. Rows
+       ``tracking_90``, ``tracking_83`` and ``tracking_75`` (100 samples at
+       slow, both temperatures).
+   * - RV-3
+     - The cell was too easy to write, so the access device was linear at
+       the write trip at 83 % and 90 %, and WNM at 90 % lay 142 mV below the
+       line through 75 % and 83 % at ss -40 C.
+     - Blocker
+     - Load W 0.4 um at L 0.2 um (design notes, section 1.6). The write path
+       was strengthened so that the macro still writes at 75 % at typical
+       (design notes, section 1.7).
+     - Rows ``tracking_*``, ``wnm_bend`` and ``awnm_*`` (butterfly bench at
+       slow), ``function_typical`` and the levels bench (256 of 256 bits at
+       typical).
+   * - RV-4
+     - CI took 52 to 58 minutes, most of it the pattern bench at slow.
+     - Major
+     - KLU and saves of only Q and the supplies in the whole-macro decks.
+       The configurations run side by side in CI.
+     - Each bench's wall time in the CI log. The README states the time of
+       a clean-clone run.
+   * - RV-5
+     - ``make crossings`` ran nothing.
+     - Minor
+     - A target that runs the crossing cases one bench at a time outside
+       CI and writes each result.
+     - Results in the design notes, section 2.
+   * - RV-6
+     - The read word line stayed up for the whole high phase, so every bit
+       line of the row discharged fully, with supply 1.5 % under its limit.
+     - Major
+     - The read word line ends a fixed delay after SAE, set by a read-done
+       latch in control. The write word line keeps the whole high phase.
+       The change was read once before it was built (section 4).
+     - Rows of the rowpath bench at every corner, ``supply_current``
+       (196.8 uA at typical, design notes, section 1.8), ``function_*``.
+   * - RV-7
+     - SAE came about 1 ns after the split was enough.
+     - Major
+     - The delay line of se_delay was shortened to L 0.4 um, which leaves
+       0.505 ns at ff -40 C against the 0.5 ns of ``sae_after_wordline``.
+       The split at SAE stays above 1 V (design notes, section 1.9).
+     - Rows ``sae_after_wordline``, ``sense_resolve`` and ``sense_offset``
+       (io bench, 100 samples at every corner), ``read_access``. No weak cell
+       is placed in the access bench yet.
+
+4 Review of the read word-line change
+=====================================
+
+The read-done latch was read before it was built, by a separate run that
+built four variants of control on a copy and ran the rowpath bench on them.
+Its logs were lost when the machine was shut down. What it found is kept in
+the comments of control and in the checks that it added to the rowpath
+bench, and the project re-ran the rowpath bench on the built change at
+typical, slow, fast, sf, fs and ff -40 C (schematic), where every row was
+met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RW-1
+     - Folding read done into the enable gate of the word line made the
+       first access after an idle cycle late, because ena rises only
+       0.08 ns ahead of ckd at ss -40 C.
+     - Major
+     - en_qb keeps its own two-input gate, and read done enters through an
+       OR with SLEEP.
+     - Row ``address_before_wlen`` (0.131 ns at slow).
+   * - RW-2
+     - A clear of read done that came before the fall of CK pulsed the word
+       line again at the end of a read.
+     - Blocker
+     - The clear is taken from ck_n through a delay gate.
+     - ``glitch_wlen`` in the phase count of ``control_phases``.
+   * - RW-3
+     - The phase checks sampled the read at a fixed 28 ns, after the read
+       word line now ends.
+     - Major
+     - Checks at SAE for the read, and at 29.5 ns that wlen, rden and the
+       column select are off.
+     - Row ``control_phases``.
+   * - RW-4
+     - With the read word line ending early, the gap between word line and
+       precharge would be measured only in the read, where it is long.
+     - Minor
+     - The gap is also measured in the write cycle, and the smaller one is
+       the figure.
+     - Row ``wordline_before_precharge`` (0.162 ns at ff -40 C).
