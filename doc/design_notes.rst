@@ -258,9 +258,9 @@ no named corner covers.
      - ff -40 C
    * - L 0.4 um, ns
      - 0.751
-     - 1.026
+     - 1.031
      - 0.610
-     - 0.855
+     - 0.856
      - 0.701
      - 0.505
    * - L 0.3 um, ns
@@ -280,3 +280,24 @@ forward only with a delay that tracks the bit line more closely than
 long-channel inverters do (a replica bit line), which has not been built.
 The sense amplifier's row (io bench) resolves 600 mV, with 36.1 mV of
 offset sigma at typical.
+
+1.10 Supply current with the extracted core
+-------------------------------------------
+
+The macro's benches still simulate the core's schematic, which carries no
+wire loads. On a copy whose configuration gave the core its layout
+(``build/gds/core.gds``, capacitance-only extraction), the supply bench at
+typical (``signoff sim signoff/raglan.toml supply --corner typical``,
+extracted core in all 8 bits, partner columns schematic with their
+estimated loads) gave 252.3 uA against the specification's 200 uA, with
+word-line level 0.8989 of VDD, at commit e71bc1e.
+
+The extraction gives the data lines 23 to 24 fF each, against the 1 fF
+that the partner column adds in the schematic, and 5 to 12 fF on each
+internal node of the sense amplifier, its output latch and the high-side
+hold. The data lines run from the mux at the foot of the column across the
+two rows of io devices on metal 3, and one of them swings fully in every
+access. A tighter io layout, with the sense amplifier and write driver
+under the column and the data lines kept short, is the next step. Until
+then the macro's rows are schematic figures, and the core's layout key
+stays out of the macro's configuration (``signoff/pending``).

@@ -248,7 +248,7 @@ met.
      - Major
      - en_qb keeps its own two-input gate, and read done enters through an
        OR with SLEEP.
-     - Row ``address_before_wlen`` (0.131 ns at slow).
+     - Row ``address_before_wlen`` (0.137 ns at ff -40 C, 0.173 ns at slow).
    * - RW-2
      - A clear of read done that came before the fall of CK pulsed the word
        line again at the end of a read.
