@@ -4,10 +4,9 @@ Raglan-Wordline sense amplifier testbench
 * =============================================================================
 
 * The smallest data-line split at SAE that the access and levels benches
-* printed on the schematic was 1011 mV (levels bench, typical, 75 % code) and
-* 1161 mV (access bench, slow, -40 C). The bench resolves 600 mV, well under
-* both, and the offset row asks for six sigmas within it.
-.param split_mv = 600
+* printed on the schematic was 509 mV (levels bench, slow, 75 % code). The
+* bench resolves 400 mV, and the offset row asks for six sigmas within it.
+.param split_mv = 400
 
 .options method=gear reltol=1e-4
 

@@ -32,7 +32,7 @@ xwhp1 dlb wh1_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 * latch-type sense amplifier
 * input pair W 2 um L 0.25 um: 7.5 mV of input-referred offset sigma alone;
 * the whole latch, with its short cross-coupled pairs, gives 36.1 mV (io bench,
-* 100 samples at typical), which a data-line split of over 1 V at SAE covers
+* 100 samples at typical), a fourteenth of the smallest split at SAE (509 mV)
 xsin0 x0  dl  tail vss sg13_lv_nmos w=2u l=0.25u
 xsin1 x1  dlb tail vss sg13_lv_nmos w=2u l=0.25u
 xstl  tail sae vss vss  sg13_lv_nmos w=2u l=0.13u

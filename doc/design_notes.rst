@@ -273,13 +273,17 @@ no named corner covers.
 
 L 0.4 um is kept. It brings SAE 0.18 ns forward at slow against L 0.5 um and
 leaves 5 ps at ff -40 C. L 0.3 um fails the row at fast. The split at SAE
-stays above 1 V (1,161 mV at slow -40 C, 1,171 mV at slow 85 C, 1,011 mV at
-typical and the 75 % code), because the cell of section 1.6 discharges the
-bit line within the 0.5 ns that the row requires. SAE can move further
+stays large (1,161 mV in the access bench at slow -40 C, 1,011 mV in the
+levels bench at typical and the 75 % code, and 509 mV at slow and the 75 %
+code, section 2), because the cell of section 1.6 discharges the bit line
+quickly within the 0.5 ns that the row requires. SAE can move further
 forward only with a delay that tracks the bit line more closely than
 long-channel inverters do (a replica bit line), which has not been built.
-The sense amplifier's row (io bench) resolves 600 mV, with 36.1 mV of
-offset sigma at typical.
+The sense amplifier's rows (io bench) resolve 400 mV and hold the offset
+sigma under a sixth of it. The whole latch gave 35.1 to 36.7 mV over the
+five corners with 100 samples each, and no wrong decision at 600 mV
+(``signoff sim signoff/raglan.toml io --corner C``, schematic, commit
+e71bc1e with the bench at 600 mV).
 
 1.10 Supply current with the extracted core
 -------------------------------------------

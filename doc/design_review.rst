@@ -216,7 +216,8 @@ the last column are from the schematic.
      - Major
      - The delay line of se_delay was shortened to L 0.4 um, which leaves
        0.505 ns at ff -40 C against the 0.5 ns of ``sae_after_wordline``.
-       The split at SAE stays above 1 V (design notes, section 1.9).
+       The smallest split at SAE is 509 mV, at slow and the 75 % code
+       (design notes, section 1.9).
      - Rows ``sae_after_wordline``, ``sense_resolve`` and ``sense_offset``
        (io bench, 100 samples at every corner), ``read_access``. No weak cell
        is placed in the access bench yet.

@@ -11,10 +11,7 @@ For write-margin screening an on-chip level generator lowers it to 90, 83 or
 75 % of VDD. The access device then stays saturated during a write, the
 accelerated write margin AWNM = WNM(VWL) + alpha (VDD - VWL) is close to
 normal, and the write-failure probability follows from few samples as
-P_WF = Phi(-mu/sigma). The headline figure is mu/sigma of AWNM. At the slow
-corner, 1.08 V and 85 C the 90 % code, and the 83 % code in some samples,
-leave the access device linear, so those codes give no AWNM figure there
-(section 3).
+P_WF = Phi(-mu/sigma). The headline figure is mu/sigma of AWNM.
 
 ## 1 Block diagram
 
@@ -131,8 +128,18 @@ prints. The continuous-integration job `.ci/run` runs the tests and then
 `signoff run` on every configuration in `signoff/`. One bench at one corner
 runs with `make sim BENCH=access CORNER=slow`.
 
-The tools used are ngspice, Python 3 with NumPy and pytest, make and patch,
-with the IHP SG13G2 kit under `$PDK_ROOT`.
+The drawn core (one column of 16 cells with its precharge, mux leg, data-line
+precharge, write driver, sense amplifier and output latch) is written by
+`make gds` to `build/gds/core.gds` and judged by `signoff/core.toml`: DRC,
+LVS, capacitance extraction and the access bench on the extracted core.
+`python3 scripts/layout_rules.py build/gds/core.gds` measures the
+specification's own layout rules (LU.b and the wide-metal spacings), and
+`make plot-layout` draws `doc/core_layout.png`. `make crossings` runs the
+crossing cases outside CI, one bench at a time, and writes
+`build/crossings/summary.txt`.
+
+The tools used are ngspice, KLayout with its Python module, Python 3 with
+NumPy and pytest, make and patch, with the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## 5 Files
 
@@ -145,6 +152,9 @@ The sources are laid out as follows.
 | `benches/`                  | ngspice testbenches, one a row                               |
 | `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake) |
 | `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
+| `scripts/draw_core.py`      | Layout of the core with the kit's PCells (klayout.db)        |
+| `scripts/layout_rules.py`   | LU.b and wide-metal spacing rules of the specification       |
+| `scripts/crossings.py`      | Crossing cases outside CI (`make crossings`)                 |
 | `tests/`                    | Tests of the extractor, planted faults in `tests/faults/`    |
 | `signoff/`                  | Sign-off configuration, locked limits and pending list       |
 | `doc/design_review.rst`     | Review findings and the runs that cover them                 |
