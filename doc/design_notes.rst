@@ -305,3 +305,109 @@ access. A tighter io layout, with the sense amplifier and write driver
 under the column and the data lines kept short, is the next step. Until
 then the macro's rows are schematic figures, and the core's layout key
 stays out of the macro's configuration (``signoff/pending``).
+
+2 Crossing cases
+================
+
+The crossing cases run outside CI, one bench at a time on one core, with
+``make crossings`` (``scripts/crossings.py``), which writes each run's
+figures and rows to ``build/crossings/summary.txt``. The cases below were
+run at commit e71bc1e on the schematic, in three streams side by side. The
+passive corners (``scripts/crossings.toml``) put resistors and capacitors at
+one extreme and transistors at the other. Every row that names the slow
+corner already runs at -40 C in CI, so slow and cold needs no run of its
+own.
+
+The results are given in the following table. A row that is missed here is
+specified at another corner, and its miss is explained below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Where
+     - Result
+   * - rowpath
+     - ff, 85 C, 1.08 V
+     - All six rows met, SAE 0.807 ns after the word line
+   * - loop, startup
+     - ff, 85 C, 1.08 V
+     - Phase margin 79.3 deg, start-up error 0.43 %
+   * - levels
+     - ff, 85 C, 1.08 V
+     - 256 of 256 bits, smallest split at SAE 979 mV (75 %)
+   * - access
+     - ff, 85 C, 1.08 V
+     - 2.10 ns
+   * - levels
+     - slow (ss, 1.08 V, -40 C)
+     - 224 of 256 bits, 32 of 64 at the 75 % code. Split at SAE 813 mV
+       at 83 % and 509 mV at 75 %
+   * - levels
+     - sf
+     - 224 of 256 bits, 32 of 64 at the 75 % code. Split at SAE 848 mV
+       at 83 % and 579 mV at 75 %
+   * - levels
+     - fs
+     - 256 of 256 bits, smallest split at SAE 1,261 mV
+   * - butterfly, 100 samples
+     - sf, -40 C and 85 C
+     - Every sample tracks at every lowered level, bend -6.0 mV, AWNM
+       sigma/mean 0.105 at 90 %
+   * - butterfly, 100 samples
+     - fs, -40 C and 85 C
+     - At 90 % 80 of 200 sample runs do not track (smallest -dWNM/dVth
+       0.157 V/V), at 83 % one. Bend -27.8 mV at 85 C
+   * - hold, 100 samples
+     - ff, 1.32 V, 85 C
+     - Leakage 0.914 nA a bit (mean), no cell flipped, restore 0.30 ns
+   * - access
+     - sf, fs
+     - 2.51 ns and 1.80 ns
+   * - supply
+     - sf
+     - 174.9 uA, word-line level 0.8990 of VDD
+   * - supply
+     - fs (1.32 V, 85 C)
+     - 222.2 uA, word-line level 0.9001 of VDD
+   * - wake
+     - sf, fs
+     - 256 of 256 bits at both
+   * - access
+     - ss with best passives, -40 C and 85 C
+     - 3.04 ns
+   * - access
+     - ff with worst passives, -40 C and 85 C
+     - 1.56 ns at 85 C. At -40 C ngspice stopped at 0.56 ns with a time
+       step too small (node lvl0), so that run gave no figure
+   * - loop, lvlstep, startup
+     - ss with best passives, ff with worst passives
+     - Phase margin 89.2 and 84.7 deg, settling 301 and 296 ns, start-up
+       error 0.12 and 0.37 %
+
+At slow and sf the 75 % code lies below the write trip of the nominal cell
+(WNM at 75 % is negative at ss -40 C, section 1.6), so the writes that
+change a cell's state fail there and the levels bench reads back only the
+bits that already held their value. The method allows a negative WNM at
+the lowest level, and the specification holds function at each code at
+typical. A screen at the 75 % code therefore fails every written cell on
+slow silicon, and the datasheet must say so.
+
+At fs the fast access device against the slow load leaves the 90 % level
+linear at the write trip in 80 of the 200 runs, so those give no AWNM
+figure, and the reference cell's WNM bends by -27.8 mV at 85 C. The
+tracking and bend rows are specified at slow, where every sample tracks,
+and the bend row holds only where every sample tracks.
+
+The supply current at fs is 1.32 V and 85 C, above the typical point at
+which the specification holds it, and is recorded for the datasheet.
+
+The failed run at ff -40 C with worst passives has not been investigated
+yet. The level code inputs are static in the access bench, so the node
+that ngspice names is where the step control gave up rather than a place
+where the circuit moves. The access bench at ff -40 C with the fast corner's own best-case passives
+(``signoff sim signoff/raglan.toml access --corner fast --at temp=-40``,
+commit d49dce7) ran to the end with 1.36 ns, as did the rowpath bench at
+ff -40 C, so the failure comes with the worst-case passives.
+Every case of the list ran once; none is left unrun.
