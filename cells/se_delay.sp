@@ -15,7 +15,7 @@ xtruen  rwl_q rwl_b vss vss sg13_lv_nmos w=0.30u l=0.13u
 * delay line
 * Four long-channel stages set the interval from the word line to SAE. The
 * interval is shortest at ff -40 C, where it must still exceed 0.5 ns. L 0.4
-* gives 0.504 ns there and brings SAE 0.18 ns forward at slow against L 0.5.
+* gives 0.505 ns there and brings SAE 0.18 ns forward at slow against L 0.5.
 xd1p    n1    rwl_q vdd vdd sg13_lv_pmos w=0.30u l=0.40u
 xd1n    n1    rwl_q vss vss sg13_lv_nmos w=0.15u l=0.40u
 xd2p    n2    n1    vdd vdd sg13_lv_pmos w=0.30u l=0.40u
