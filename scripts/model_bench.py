@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_bench.py  Margin model against the transistors, one run
+# =============================================================================
+"""Simulate one cell at the run's corner and sample, fit the model at the 83
+and 75 % levels and compare its AWNM at 90 % with the transistors'.
+
+The bench is called by signoff with SIGNOFF_DIR, SIGNOFF_HEADER and
+SIGNOFF_NETLIST set, or by hand with the same three variables.
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import butterfly                      # noqa: E402
+from model import margins             # noqa: E402
+
+DECK_BODY = os.path.join(ROOT, "benches", "model_cell.sp")
+LEVELS = (100, 90, 83, 75)
+NGSPICE_LIMIT_S = 600
+
+
+class BenchError(Exception):
+    """The bench could not run or its output could not be read."""
+
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    values = {name: os.environ.get(name, "") for name in names}
+    for name, value in values.items():
+        if not value:
+            raise BenchError(f"{name} is not set")
+    for name in names[1:]:
+        if not os.path.isfile(values[name]):
+            raise BenchError(f"{name}: {values[name]} not found")
+    if not os.path.isdir(values["SIGNOFF_DIR"]):
+        raise BenchError(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} not a folder")
+    return values
+
+
+def simulate(folder, header, netlist):
+    """Write the deck and run ngspice in the run folder."""
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    spiceinit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise BenchError(f"{spiceinit} not found")
+    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+
+    with open(DECK_BODY) as source:
+        body = source.read()
+    deck = os.path.join(folder, "model.sp")
+    with open(deck, "w") as target:
+        target.write("Raglan-Wordline margin model, cell sweeps\n")
+        target.write(f".include {os.path.abspath(header)}\n")
+        target.write(f".include {os.path.abspath(netlist)}\n")
+        target.write(body)
+
+    for level in LEVELS:
+        for stem in ("write", "vdss"):
+            path = os.path.join(folder, f"{stem}_{level}.dat")
+            if os.path.exists(path):
+                os.remove(path)
+
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", "model.sp", "-o", "model.log"], cwd=folder,
+                                env=env, timeout=NGSPICE_LIMIT_S,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"ngspice: {error}") from error
+    with open(os.path.join(folder, "model.log"), errors="replace") as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "no such" in lowered:
+            raise BenchError(f"ngspice: {line.strip()}")
+
+
+# -----------------------------------------------------------------------------
+# Model against the transistors
+# -----------------------------------------------------------------------------
+
+def compare(folder):
+    """Figures of one run: the model's AWNM at 90 % and the transistors'."""
+    wnm, wnm_reference, wl, trip = {}, {}, {}, {}
+    vdd = None
+    try:
+        for level in LEVELS:
+            sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
+            wnm[level] = butterfly.write_margin(sweep["sweep"], sweep["q_sample"],
+                                                sweep["qb_sample"])
+            wnm_reference[level] = butterfly.write_margin(sweep["sweep"], sweep["q_reference"],
+                                                          sweep["qb_reference"])
+            wl[level] = sweep["wl"]
+            vdd = sweep["vdd"]
+            vdss = butterfly.load_table(os.path.join(folder, f"vdss_{level}.dat"), 2)[:, 1]
+            if vdss.size != sweep["sweep"].size:
+                raise BenchError(f"vdss_{level}.dat: {vdss.size} rows against "
+                                 f"{sweep['sweep'].size} in its sweep")
+            point = butterfly.trip_point(sweep["sweep"], sweep["qb_sample"])
+            saturation, headroom = butterfly.saturation_at_trip(
+                sweep["sweep"], sweep["q_sample"], vdss, point)
+            trip[level] = margins.TripPoint(wl=wl[level], vds=saturation + headroom,
+                                            vdss=saturation)
+    except butterfly.InputError as error:
+        raise BenchError(str(error)) from error
+
+    # model from the fit levels alone
+    line = margins.fit_line(wl, wnm_reference)
+    near, far = margins.FIT_LEVELS
+    model = margins.build_model(line.alpha, wl[near], wnm[near], trip[near], trip[far])
+    check = margins.CHECK_LEVEL
+    awnm_model = margins.awnm(model.wnm(wl[check]), line.alpha, vdd, wl[check])
+    awnm_line = margins.awnm(wnm[near], line.alpha, vdd, wl[near])
+    limit = margins.saturation_limit(trip[near], trip[far])
+
+    # transistors at the check level
+    awnm_transistors = margins.awnm(wnm[check], line.alpha, vdd, wl[check])
+
+    figures = {
+        "alpha": line.alpha,
+        "reference_bend_mv": 1e3 * margins.bend(line, wl[check], wnm_reference[check]),
+    }
+    for level in LEVELS:
+        figures[f"wnm_{level}_mv"] = 1e3 * wnm[level]
+    for level in LEVELS[1:]:
+        figures[f"headroom_{level}_mv"] = 1e3 * (trip[level].vds - trip[level].vdss)
+    figures["wnm_model_90_mv"] = 1e3 * model.wnm(wl[check])
+    figures["awnm_model_mv"] = 1e3 * awnm_model
+    figures["awnm_90_mv"] = 1e3 * awnm_transistors
+    figures["awnm_error_mv"] = 1e3 * (awnm_model - awnm_transistors)
+    figures["line_error_mv"] = 1e3 * (awnm_line - awnm_transistors)
+
+    if limit == float("inf"):
+        note = "the model keeps the access device saturated at every level"
+    else:
+        figures["saturation_limit_pct"] = 100 * limit / vdd
+        note = (f"the model puts the access device out of saturation at the write trip "
+                f"above {100 * limit / vdd:.1f} % of VDD, where tracking is expected to fail")
+    return figures, [note]
+
+
+def main():
+    try:
+        env = environment()
+        folder = env["SIGNOFF_DIR"]
+        simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        figures, notes = compare(folder)
+    except (BenchError, margins.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
