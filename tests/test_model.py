@@ -1,0 +1,171 @@
+# =============================================================================
+# test_model.py  Known-answer tests of the margin model
+# =============================================================================
+
+import importlib.util
+import math
+import random
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from model import margins                                  # noqa: E402
+import model_bench                                         # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("test_butterfly_curves",
+                                               ROOT / "tests" / "test_butterfly.py")
+curves = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(curves)
+
+VDD = curves.VDD
+WL = {level: VDD * fraction for level, fraction in margins.LEVEL_FRACTION.items()}
+
+
+def saturated(level):
+    return margins.TripPoint(wl=WL[level], vds=0.6, vdss=0.2)
+
+
+# -----------------------------------------------------------------------------
+# Line and AWNM
+# -----------------------------------------------------------------------------
+
+def test_alpha_of_a_known_slope_in_both_orders():
+    assert margins.fit_alpha(0.9, 0.30, 0.75, 0.12) == pytest.approx(1.2)
+    assert margins.fit_alpha(0.75, 0.12, 0.9, 0.30) == pytest.approx(1.2)
+
+
+def test_straight_wnm_gives_zero_bend():
+    wnm = {level: 0.05 + 1.5 * (WL[level] - WL[75]) for level in WL}
+    line = margins.fit_line(WL, wnm)
+    assert line.alpha == pytest.approx(1.5)
+    assert margins.bend(line, WL[90], wnm[90]) == pytest.approx(0, abs=1e-12)
+    assert margins.bend(line, WL[90], wnm[90] - 0.02) == pytest.approx(-0.02)
+
+
+def test_awnm_adds_alpha_times_the_lift():
+    assert margins.awnm(0.10, 1.5, 1.2, 0.9) == pytest.approx(0.10 + 1.5 * 0.3)
+
+
+def test_saturated_model_follows_the_line():
+    model = margins.build_model(1.5, WL[83], 0.20, saturated(83), saturated(75))
+    assert model.wnm(WL[90]) == pytest.approx(0.20 + 1.5 * (WL[90] - WL[83]), abs=1e-9)
+    assert margins.saturation_limit(saturated(83), saturated(75)) == math.inf
+
+
+def test_linear_access_halves_the_slope():
+    # Vds = vdss / 2 at both levels, so the slope is alpha / 2 throughout
+    half = [margins.TripPoint(wl=WL[level], vds=0.1, vdss=0.2) for level in (83, 75)]
+    model = margins.build_model(1.6, WL[83], 0.20, *half)
+    assert model.wnm(WL[90]) == pytest.approx(0.20 + 0.8 * (WL[90] - WL[83]), abs=1e-9)
+
+
+def test_saturation_limit_in_both_orders():
+    # headroom 0.2 V at 75 %, 0.1 V at 83 %, so zero at 0.75 + 2 x 0.0833 of VDD
+    low = margins.TripPoint(wl=WL[75], vds=0.5, vdss=0.3)
+    high = margins.TripPoint(wl=WL[83], vds=0.4, vdss=0.3)
+    expected = WL[75] + 2 * (WL[83] - WL[75])
+    assert margins.saturation_limit(low, high) == pytest.approx(expected)
+    assert margins.saturation_limit(high, low) == pytest.approx(expected)
+
+
+# -----------------------------------------------------------------------------
+# Statistics
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mu, sigma", [(0.36, 0.036), (0.30, 0.050)])
+def test_normal_set_gives_its_ratio_within_the_bound(mu, sigma):
+    draw = random.Random(7)
+    values = [draw.gauss(mu, sigma) for _ in range(300)]
+    fit = margins.fit_normal(values)
+    k = mu / sigma
+    assert fit.ratio_bound(z=1.645) <= k
+    assert k <= fit.ratio + (fit.ratio - fit.ratio_bound(z=3.0))
+    assert fit.mu == pytest.approx(mu, abs=3 * sigma / math.sqrt(300))
+
+
+def test_bound_narrows_with_the_sample_count():
+    few = margins.Margin(mu=0.3, sigma=0.05, count=20)
+    many = margins.Margin(mu=0.3, sigma=0.05, count=300)
+    assert few.ratio_bound() < many.ratio_bound() < many.ratio
+
+
+def test_failure_probability_known_values():
+    six = margins.Margin(mu=0.3, sigma=0.05, count=100)
+    assert six.p_fail_direction() == pytest.approx(9.8659e-10, rel=1e-3)
+    assert six.p_fail_cell() == pytest.approx(2 * 9.8659e-10, rel=1e-3)
+    assert margins.phi(-3) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert margins.normal_quantile(0.975) == pytest.approx(1.95996, abs=1e-4)
+
+
+# -----------------------------------------------------------------------------
+# Bad inputs
+# -----------------------------------------------------------------------------
+
+def test_missing_level_fails():
+    with pytest.raises(margins.ModelError):
+        margins.fit_line({83: 0.8}, {83: 0.1})
+
+
+@pytest.mark.parametrize("value", ["abc", float("nan"), None])
+def test_garbled_value_fails(value):
+    with pytest.raises(margins.ModelError):
+        margins.fit_alpha(0.9, value, 0.75, 0.1)
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(margins.ModelError):
+        margins.fit_normal([0.3, 0.31])
+
+
+# -----------------------------------------------------------------------------
+# Bench on a folder with a known answer
+# -----------------------------------------------------------------------------
+
+def model_folder(folder, bend_90=0.0):
+    """WNM = 0.5 V - lift for both cells, alpha = 1, access saturated.
+
+    The sample's WNM at 90 % is moved by bend_90, so the model's AWNM there
+    less the transistors' is -bend_90.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    for level, wl in WL.items():
+        held = 0.1 + (VDD - wl)
+        reference = curves.step(0.6, high=held)
+        sample = curves.step(0.6, high=held - (bend_90 if level == 90 else 0.0))
+        curves.sweep_file(folder / f"write_{level}.dat", sample, curves.step(0.6),
+                          reference, curves.step(0.6), wl)
+        curves.write_table(folder / f"vdss_{level}.dat", [np.full_like(curves.SWEEP, 0.05)])
+
+
+@pytest.mark.parametrize("bend_90", [0.0, 0.02, -0.02])
+def test_bench_reports_the_bend_with_its_sign(tmp_path, bend_90):
+    model_folder(tmp_path, bend_90)
+    figures, _ = model_bench.compare(str(tmp_path))
+    assert figures["alpha"] == pytest.approx(1.0, abs=0.01)
+    assert figures["awnm_error_mv"] == pytest.approx(-1e3 * bend_90, abs=3)
+
+
+def test_bench_fails_on_a_missing_sweep(tmp_path):
+    model_folder(tmp_path)
+    (tmp_path / "write_90.dat").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compare(str(tmp_path))
+
+
+def test_bench_fails_on_a_garbled_sweep(tmp_path):
+    model_folder(tmp_path)
+    (tmp_path / "vdss_83.dat").write_text("0.0 0.05\n0.001 nonsense\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compare(str(tmp_path))
+
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
