@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout clean
+.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -76,6 +76,18 @@ gds:
 
 plot-layout: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+# From the spec folder of a whole sign-off run and of a loop bench run:
+# make plots SPEC=build/signoff/raglan/spec LOOP=build/loop/spec
+SPEC ?= build/signoff/raglan/spec
+LOOP ?= build/loop/spec
+
+plots: setup
+	$(PYTHON) scripts/datasheet_plots.py --spec $(SPEC) --loop $(LOOP)
 
 clean:
 	rm -rf build

@@ -41,6 +41,9 @@ meas ac phase_ugf find gph at = ugf_hz
 meas ac dc_gain_db find gdb at = 10
 let pm = 180 + phase_ugf
 echo "pm_deg = $&pm"
+
+* curves for the datasheet
+wrdata loop_gain.dat gdb gph
 .endc
 
 .end

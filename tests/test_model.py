@@ -169,3 +169,34 @@ def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
+
+
+# -----------------------------------------------------------------------------
+# Access time
+# -----------------------------------------------------------------------------
+
+from model import access                                   # noqa: E402
+
+
+def test_access_is_the_sum_of_its_stages():
+    stages = access.stages_from_times(10e-9, 11.25e-9, 12.3e-9, 12.8e-9)
+    assert stages.t_wl_ns == pytest.approx(1.25)
+    assert stages.t_sae_ns == pytest.approx(1.05)
+    assert stages.t_sense_ns == pytest.approx(0.5)
+    assert stages.t_access_ns == pytest.approx(2.8)
+
+
+def test_split_at_sae_is_rate_times_interval_up_to_the_supply():
+    stages = access.Stages(1.0, 0.5, 0.4, discharge_mv_per_ns=600)
+    assert stages.split_at_sae_mv(1080) == pytest.approx(300)
+    assert access.Stages(1.0, 2.0, 0.4, 600).split_at_sae_mv(1080) == pytest.approx(1080)
+
+
+def test_times_out_of_order_fail():
+    with pytest.raises(margins.ModelError):
+        access.stages_from_times(10e-9, 12.3e-9, 11.25e-9, 12.8e-9)
+
+
+def test_garbled_stage_fails():
+    with pytest.raises(margins.ModelError):
+        access.Stages("x", 0.5, 0.4)

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# =============================================================================
+# datasheet_plots.py  Datasheet curves and margin statistics from runs
+# =============================================================================
+"""Draws the datasheet's plots and prints its margin statistics.
+
+--spec is the spec folder of a whole sign-off run (build/signoff/raglan/spec)
+and gives the butterflies and AWNM samples. --loop is the spec folder of a
+run of the loop bench, which writes its curves.
+"""
+
+import argparse
+import glob
+import math
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import butterfly                  # noqa: E402
+from model import margins         # noqa: E402
+
+LEVELS = (100, 90, 83, 75)
+LOWERED = (90, 83, 75)
+FIGURE = {"figsize": (5.0, 3.6), "dpi": 110}
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class RunError(Exception):
+    """A run folder is missing or incomplete."""
+
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+def figures_of(path):
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: missing")
+    values = {}
+    with open(path) as log:
+        for line in log:
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise RunError(f"{path}: no figures")
+    return values
+
+
+def samples(spec, bench, where):
+    folders = sorted(glob.glob(os.path.join(spec, bench, f"{where}_sample_*")),
+                     key=lambda f: int(f.rsplit("_", 1)[1]))
+    if not folders:
+        raise RunError(f"{spec}/{bench}: no samples at {where}")
+    return folders
+
+
+# -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
+
+def plot_butterflies(spec, where, out):
+    folder = os.path.join(spec, "butterfly", where)
+    read = butterfly.load_sweep(os.path.join(folder, "read.dat"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.8), dpi=110)
+
+    left.plot(read["sweep"], read["q_reference"], color="C0")
+    left.plot(read["qb_reference"], read["sweep"], color="C0")
+    left.set_title("Read, VWL = VDD")
+
+    for index, level in enumerate(LEVELS):
+        sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
+        right.plot(sweep["sweep"], sweep["q_reference"], color=f"C{index}", label=f"{level} %")
+        right.plot(sweep["qb_reference"], sweep["sweep"], color=f"C{index}")
+    right.set_title("Write 0 into q")
+    right.legend(fontsize=8, loc="upper right")
+
+    for axis in (left, right):
+        axis.set_xlabel("q (V)")
+        axis.set_ylabel("qb (V)")
+        axis.set_aspect("equal")
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Reference cell, {where.replace('_temp_', ' ')} C", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_wnm_levels(spec, where, out, count=12):
+    """WNM against level for samples, with the model fitted at 83 and 75 %."""
+    figure, axis = plt.subplots(**FIGURE)
+    errors = []
+    for index, folder in enumerate(samples(spec, "butterfly", where)[:count]):
+        wl, wnm, wnm_reference, trip = {}, {}, {}, {}
+        for level in LEVELS:
+            sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
+            wl[level] = sweep["wl"]
+            vdd = sweep["vdd"]
+            wnm[level] = butterfly.write_margin(sweep["sweep"], sweep["q_sample"],
+                                                sweep["qb_sample"])
+            wnm_reference[level] = butterfly.write_margin(sweep["sweep"], sweep["q_reference"],
+                                                          sweep["qb_reference"])
+            if level in margins.FIT_LEVELS:
+                vdss = butterfly.load_table(os.path.join(folder, f"vdss_{level}.dat"), 2)[:, 1]
+                point = butterfly.trip_point(sweep["sweep"], sweep["qb_sample"])
+                saturation, headroom = butterfly.saturation_at_trip(
+                    sweep["sweep"], sweep["q_sample"], vdss, point)
+                trip[level] = margins.TripPoint(wl[level], saturation + headroom, saturation)
+        line = margins.fit_line(wl, wnm_reference)
+        near, far = margins.FIT_LEVELS
+        model = margins.build_model(line.alpha, wl[near], wnm[near], trip[near], trip[far])
+        grid = [wl[75] + (vdd - wl[75]) * i / 40 for i in range(41)]
+        fraction = [100 * v / vdd for v in grid]
+        axis.plot([100 * wl[level] / vdd for level in LEVELS],
+                  [1e3 * wnm[level] for level in LEVELS], "o", color="C0", markersize=3,
+                  label="transistors" if index == 0 else None)
+        axis.plot(fraction, [1e3 * model.wnm(v) for v in grid], color="C1", linewidth=0.8,
+                  label="model, fitted at 83 and 75 %" if index == 0 else None)
+        errors.append(model.wnm(wl[90]) - wnm[90])
+    axis.set_xlabel("VWL (% of VDD)")
+    axis.set_ylabel("WNM (mV)")
+    axis.set_title(f"WNM against word-line level, {where.replace('_temp_', ' ')} C",
+                   fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return errors
+
+
+def plot_awnm_probability(spec, where, out):
+    values = {level: [] for level in LOWERED}
+    for folder in samples(spec, "butterfly", where):
+        figures = figures_of(os.path.join(folder, "post.log"))
+        for level in LOWERED:
+            if f"awnm_{level}_mv" in figures:
+                values[level].append(figures[f"awnm_{level}_mv"])
+    figure, axis = plt.subplots(**FIGURE)
+    fits = {}
+    for index, level in enumerate(LOWERED):
+        data = sorted(values[level])
+        fits[level] = margins.fit_normal(data)
+        quantiles = [margins.normal_quantile((i + 0.5) / len(data)) for i in range(len(data))]
+        axis.plot(data, quantiles, ".", color=f"C{index}", markersize=4,
+                  label=f"{level} %, mu/sigma {fits[level].ratio:.1f}")
+        fit = fits[level]
+        axis.plot([0, fit.mu + 3 * fit.sigma], [-fit.ratio, 3], color=f"C{index}",
+                  linewidth=0.7)
+    axis.axvline(0, color="k", linewidth=0.6)
+    axis.set_xlim(left=0)
+    axis.set_xlabel("AWNM (mV)")
+    axis.set_ylabel("Normal quantile (sigma)")
+    axis.set_title(f"AWNM, {len(data)} samples, {where.replace('_temp_', ' ')} C",
+                   fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return values, fits
+
+
+def plot_loop(loop_spec, corner, out):
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 4.6), dpi=110)
+    for index, level in enumerate(LOWERED):
+        path = os.path.join(loop_spec, "loop", f"{corner}_iload_0_level_{level}", "loop_gain.dat")
+        data = butterfly.load_table(path, 4)
+        gain.semilogx(data[:, 0], data[:, 1], color=f"C{index}", label=f"{level} %")
+        phase.semilogx(data[:, 0], data[:, 3], color=f"C{index}")
+    gain.axhline(0, color="k", linewidth=0.6)
+    gain.set_ylabel("Loop gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    gain.legend(fontsize=8)
+    for axis in (gain, phase):
+        axis.grid(alpha=0.3)
+    gain.set_title(f"Level generator loop, {corner}, no load current", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--spec", required=True, help="spec folder of a whole run")
+    parser.add_argument("--loop", required=True, help="spec folder of a loop bench run")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+
+    try:
+        plot_butterflies(args.spec, "slow_temp_-40", os.path.join(args.out, "butterflies.png"))
+        errors = plot_wnm_levels(args.spec, "slow_temp_-40",
+                                 os.path.join(args.out, "wnm_levels.png"))
+        plot_loop(args.loop, "typical", os.path.join(args.out, "loop_gain.png"))
+        print(f"wnm model at 90 % less transistors, {len(errors)} samples at slow -40 C: "
+              f"mean {1e3 * sum(errors) / len(errors):.1f} mV")
+        for where in ("slow_temp_-40", "slow_temp_85"):
+            name = "awnm_probability.png" if where == "slow_temp_-40" else None
+            out = os.path.join(args.out, name) if name else os.devnull
+            values, fits = plot_awnm_probability(args.spec, where, out)
+            for level in LOWERED:
+                fit = fits[level]
+                print(f"{where} {level} %: n {fit.count}, mu {fit.mu:.1f} mV, "
+                      f"sigma {fit.sigma:.1f} mV, mu/sigma {fit.ratio:.2f}, "
+                      f"95 % bound {fit.ratio_bound():.2f}, "
+                      f"P_WF cell {fit.p_fail_cell():.2e} (bound {fit.p_fail_cell_bound():.2e})")
+    except (RunError, butterfly.InputError, margins.ModelError, OSError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
