@@ -306,6 +306,30 @@ under the column and the data lines kept short, is the next step. Until
 then the macro's rows are schematic figures, and the core's layout key
 stays out of the macro's configuration (``signoff/pending``).
 
+1.11 Model of WNM over the level at fs
+--------------------------------------
+
+The first margin model took WNM over the lowered levels as the straight line
+through the reference cell's 83 and 75 % points and gave each sample the
+mean of its AWNM at those levels. Its AWNM at 90 % lay 27.1 mV above the
+transistors' on average at fs (20 samples, ``signoff sim signoff/raglan.toml
+model --corner fs --samples 20`` on the working tree ahead of commit
+53c7460), against the specification's 15 mV. The other corners were within
+11.3 mV.
+
+At fs the access device leaves saturation at the write trip between 83 and
+90 % (its Vds - vdss at the trip is -59 to -224 mV at 90 % in every sample),
+so its transconductance, and the slope of WNM over the level, fall there.
+The model now carries WNM from the 83 % point with the slope
+alpha min(1, Vds/vdss), where Vds and vdss at the trip are lines through the
+two fit levels. It reads nothing at 90 % but the transistors' figure that it
+is compared with. At commit 53c7460 the means were -10.4, -1.4, 9.5, 5.8 and
+5.9 mV at typical, slow, fast, sf and fs (model, against schematic cells),
+and the straight line, printed beside it as ``line_error_mv``, gave 26.5 mV
+at fs. The planted cell fault (the first cut's load) still fails the row by
+30 to 35 mV at fast and fs, where the access device is linear at every
+lowered level.
+
 2 Crossing cases
 ================
 

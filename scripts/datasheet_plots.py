@@ -25,12 +25,14 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import butterfly                  # noqa: E402
+from model import access          # noqa: E402
 from model import margins         # noqa: E402
 
 LEVELS = (100, 90, 83, 75)
 LOWERED = (90, 83, 75)
 FIGURE = {"figsize": (5.0, 3.6), "dpi": 110}
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?")
 
 
 class RunError(Exception):
@@ -53,6 +55,45 @@ def figures_of(path):
     if not values:
         raise RunError(f"{path}: no figures")
     return values
+
+
+def measures_of(path):
+    """ngspice measures: name to (value, targ, trig), the last two or None."""
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: missing")
+    values = {}
+    with open(path) as log:
+        for line in log:
+            match = MEASURE_LINE.match(line.strip())
+            if match:
+                try:
+                    values[match.group(1)] = tuple(
+                        float(group) if group is not None else None
+                        for group in match.groups()[1:])
+                except ValueError:
+                    continue
+    return values
+
+
+def access_from_stages(spec, row_corner="slow", access_where="slow_temp_-40"):
+    """Access model from the row path's stages and the access bench's sense stage.
+
+    The rowpath bench gives CLK to WL and WL to SAE, the access bench CLK to
+    SAE and to each Q, in its reads of cycles 4 and 5.
+    """
+    row = measures_of(os.path.join(spec, "rowpath", row_corner, "run.log"))
+    read = measures_of(os.path.join(spec, "access", access_where, "run.log"))
+    try:
+        t_wl, t_sae = row["t_wl_ns"][0], row["sae_margin_ns"][0]
+        sense = []
+        for cycle in (4, 5):
+            t_sense_sae = read[f"tsae_c{cycle}"][0]
+            sense += [read[f"tq{bit}_{cycle}"][1] - t_sense_sae for bit in range(8)]
+        measured = read["t_access_ns"][0]
+    except (KeyError, TypeError) as error:
+        raise RunError(f"access stages: {error} not found") from error
+    stages = access.Stages(t_wl_ns=t_wl, t_sae_ns=t_sae, t_sense_ns=1e9 * max(sense))
+    return stages, measured
 
 
 def samples(spec, bench, where):
@@ -206,6 +247,10 @@ def main():
         errors = plot_wnm_levels(args.spec, "slow_temp_-40",
                                  os.path.join(args.out, "wnm_levels.png"))
         plot_loop(args.loop, "typical", os.path.join(args.out, "loop_gain.png"))
+        stages, measured = access_from_stages(args.spec)
+        print(f"access model at slow -40 C: t_wl {stages.t_wl_ns:.3f} + t_sae "
+              f"{stages.t_sae_ns:.3f} + t_sense {stages.t_sense_ns:.3f} = "
+              f"{stages.t_access_ns:.3f} ns, access bench {measured:.3f} ns")
         print(f"wnm model at 90 % less transistors, {len(errors)} samples at slow -40 C: "
               f"mean {1e3 * sum(errors) / len(errors):.1f} mV")
         for where in ("slow_temp_-40", "slow_temp_85"):

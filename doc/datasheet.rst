@@ -1,0 +1,310 @@
+.. =============================================================================
+.. datasheet.rst  Raglan-Wordline 256-bit SRAM macro datasheet
+.. =============================================================================
+
+=========================
+Raglan-Wordline datasheet
+=========================
+
+1 Description
+=============
+
+Raglan-Wordline is a 256-bit single-port 6T SRAM macro, 32 words of 8 bits,
+built from IHP SG13G2 sg13_lv devices for 1.08 V to 1.32 V and -40 C to
+85 C. The array has 16 rows and 16 columns, and a 2:1 column multiplexer
+gives the 8-bit word. The word lines are fed from their own supply, VWL,
+which is VDD in normal operation and is lowered by an on-chip level
+generator to 90, 83 or 75 % of VDD for write-margin screening. A March C-
+sequencer in SystemVerilog runs the screen at a chosen level and reports
+the failing addresses.
+
+Each figure below names the run that made it and says whether it comes
+from the schematic, the extracted core or the model. Two runs recur:
+
+* CI 8f99962: `.ci/run` on a clean clone of commit 8f99962, 2026-12-25,
+  whose benches are unchanged since (the loop bench now also writes its
+  curves).
+* Model 53c7460: `signoff sim signoff/raglan.toml model --corner C
+  --samples 20` at each corner C, at commit 53c7460.
+
+2 Ports and timing
+==================
+
+The macro has the following ports.
+
+========== ========= =====================================================
+Port       Direction Description
+========== ========= =====================================================
+CLK        input     Clock. The rising edge starts an access, the low
+                     phase precharges
+EN         input     Access enable, sampled at the rising edge of CLK
+WE         input     Write enable, sampled at the rising edge of CLK
+A[4:0]     input     Address. A[4:1] selects the row and A[0] the column
+D[7:0]     input     Write data, sampled at the rising edge of CLK
+Q[7:0]     output    Read data, held until the next read
+LVL[1:0]   input     Word-line level code, static (section 3)
+SLEEP      input     Retention. Changed only with CLK low and EN low
+VWL        analog    Word-line supply monitor, 100 kohm in series, at
+                     most 20 pF
+VDD, VSS   supply    1.08 V to 1.32 V
+========== ========= =====================================================
+
+The cycle is 10 ns (100 MHz) with a 50 % duty. The timing figures are given
+in the following table (schematic, CI 8f99962 unless noted).
+
+============================== ========== ===================================
+Parameter                      Value      Condition
+============================== ========== ===================================
+CLK to Q, read                 3.04 ns    ss, 1.08 V, 85 C, worst bit
+CLK to Q, extracted core       3.57 ns    ss, 1.08 V, 85 C (signoff/core.toml)
+CLK to word line at 50 %       1.25 ns    ss, 1.08 V, -40 C (rowpath bench)
+Word line to SAE               0.61 ns    ff, 1.32 V, 85 C, shortest
+Address settled before WLEN    0.17 ns    ss, smallest slack
+First access after SLEEP falls 1 cycle    retention data read back at ss
+                                          and ff (256 of 256 bits)
+Level settling, t_lvl          421 ns     ss, code 00 to 11, worst change
+============================== ========== ===================================
+
+3 Word-line level codes
+=======================
+
+The level codes are given in the following table. The taps are ratios of one
+rppd divider, so the level tracks VDD. VWL/VDD was measured in the levels
+bench at the typical corner, and t_lvl is the worst settling time into the
+code over every change and corner in the lvlstep bench (CI 8f99962,
+schematic).
+
+===== ============ ============ ================ ===============
+LVL   VWL          VWL/VDD      Feedback tap     t_lvl, worst
+===== ============ ============ ================ ===============
+00    VDD          0.9988       none (bypass)    1.6 ns (ss)
+01    0.900 VDD    0.8984       5/6              317 ns (ss)
+10    0.833 VDD    0.8321       9/10             342 ns (ss)
+11    0.750 VDD    0.7491       1                421 ns (ss)
+===== ============ ============ ================ ===============
+
+No access may be made until VWL has settled. The sequencer of section 7
+waits 128 cycles (1.28 us) after it sets the code.
+
+The level generator's loop gain at the typical corner with no load current
+is shown in the figure below (`signoff sim signoff/raglan.toml loop
+--corner typical` at commit 12445eb, schematic). Its worst phase margin over
+30 points of corner, level and load is 82.8 deg (CI 8f99962).
+
+.. image:: plots/loop_gain.png
+
+4 Write margin
+==============
+
+4.1 Method
+----------
+
+The write noise margin (WNM) is taken for writing 0 into the node that holds
+1. At a lowered word line the access device stays saturated during the
+write, WNM moves linearly with its threshold, and the accelerated margin
+
+    AWNM = WNM(WLm) + alpha (VDD - WLm)
+
+is close to normal, as in Accelerated Evaluation Method for the SRAM Cell
+Write Margin using Word Line Voltage Shift, Section III. alpha is the slope
+of the reference cell's WNM over the level. The probability that a cell
+fails a write in either direction is P_WF = 2 Phi(-mu/sigma) (Section IV,
+eq. 2). The butterflies of the reference cell at slow, -40 C are shown in
+the figure below (CI 8f99962, schematic).
+
+.. image:: plots/butterflies.png
+
+4.2 Margins per level
+---------------------
+
+The margins at the slow corner, where the method is applied, are given in
+the following table. Each is from 100 mismatch samples of the butterfly
+bench (CI 8f99962, schematic). The bound on mu/sigma is one-sided at 95 %
+confidence from the sample count, and P_WF is the cell's probability of
+failing either direction at mu/sigma and at its bound.
+
+========== ======== ========= ======== ========= ========= ======== ==================== ===========
+Condition  Level    WNM mean  alpha    AWNM mu   AWNM      mu/sigma P_WF (bound)         Tracks
+                                                 sigma     (bound)
+========== ======== ========= ======== ========= ========= ======== ==================== ===========
+ss -40 C   90 %     196.1 mV  1.56 V/V 364.8 mV  45.5 mV   8.0      1.1e-15
+                                                           (7.1)    (1.6e-12)            100 of 100
+ss -40 C   83 %     78.2 mV   1.56 V/V 359.4 mV  36.4 mV   9.9      5.4e-23
+                                                           (8.7)    (3.1e-18)            100 of 100
+ss -40 C   75 %     -64.0 mV  1.56 V/V 357.8 mV  37.7 mV   9.5      2.4e-21
+                                                           (8.4)    (6.1e-17)            100 of 100
+ss 85 C    90 %     252.0 mV  1.57 V/V 421.5 mV  44.9 mV   9.4      5.9e-21
+                                                           (8.3)    (1.2e-16)            100 of 100
+ss 85 C    83 %     132.1 mV  1.57 V/V 414.6 mV  36.2 mV   11.5     2.2e-30
+                                                           (10.1)   (5.2e-24)            100 of 100
+ss 85 C    75 %     -5.6 mV   1.57 V/V 418.2 mV  36.7 mV   11.4     4.2e-30
+                                                           (10.1)   (8.5e-24)            100 of 100
+========== ======== ========= ======== ========= ========= ======== ==================== ===========
+
+The statistics were computed by `make plots` from the same run. A sample
+tracks where -dWNM/dVth of its bl-side access device is at least 0.5 V/V;
+the smallest sensitivity was 0.75 V/V (90 %, ss 85 C). AWNM and P_WF are
+quoted only where every sample tracks. At the fast corner 80 of 100 samples
+tracked at 90 % (CI 8f99962), so no AWNM is quoted there. The nominal cell's
+WNM is negative at 75 % at the slow corner, which the method allows: AWNM
+stays normal, and the macro's levels bench at ss writes 32 of 64 bits at
+that code (design notes, section 2).
+
+AWNM on a normal probability plot is shown in the figure below for each
+level at ss, -40 C (CI 8f99962, schematic). Each line is the normal fit,
+and it reaches AWNM = 0 at -mu/sigma.
+
+.. image:: plots/awnm_probability.png
+
+4.3 Model
+---------
+
+The margin model (`model/margins.py`) fits alpha on the reference cell at
+83 and 75 %, and carries WNM from the 83 % point to any level with the
+slope alpha min(1, Vds/vdss). Vds and vdss are those of the access device
+at the write trip, taken as lines through the two fit levels, so the slope
+falls as the device leaves saturation. The model row compares its AWNM at
+90 % with the transistors', sample by sample, at every corner. The results
+are given in the following table (Model 53c7460).
+
+========== ================ ================ ====================== ===========
+Corner     Model less       Straight line    Samples the model puts alpha
+           transistors,     less transistors out of saturation
+           mean of 20       (for reference)  at 90 %
+========== ================ ================ ====================== ===========
+typical    -10.4 mV         -10.3 mV         1 of 20                1.44 V/V
+slow       -1.4 mV          -1.4 mV          0 of 20                1.58 V/V
+fast       9.5 mV           11.3 mV          6 of 20                1.18 V/V
+sf         5.8 mV           5.8 mV           0 of 20                1.53 V/V
+fs         5.9 mV           26.5 mV          18 of 20               1.35 V/V
+========== ================ ================ ====================== ===========
+
+The limit is 15 mV either way. The model says where the tracking test fails:
+it puts the access device out of saturation at 90 % in some samples at
+typical, fast and fs, and in none at slow and sf, where the butterfly
+bench's tracking rows hold. At fast the butterfly bench found 20 of 100
+samples not tracking at 90 % (CI 8f99962). WNM against the level for 12
+samples at ss, -40 C, with the model fitted at 83 and 75 % beside them, is
+shown in the figure below (CI 8f99962 sweeps, drawn by `make plots`; the
+model at 90 % lies 1.9 mV below the transistors on average).
+
+.. image:: plots/wnm_levels.png
+
+5 Read, retention and supply
+============================
+
+The remaining cell and macro figures are given in the following table (CI
+8f99962, schematic unless noted).
+
+================================ ==================== =======================
+Parameter                        Value                Condition
+================================ ==================== =======================
+Read SNM                         164.3 mV mean,       ff, 1.32 V, 85 C,
+                                 16.0 mV sigma        100 samples
+Hold current per bit             0.914 nA             ff, 1.32 V, 85 C,
+                                                      retention, 10 samples
+Supply current                   196.8 uA             typical, write and read
+                                                      alternating at 100 MHz,
+                                                      90 % code
+Supply current, extracted core   252.3 uA             same, core extracted,
+                                                      commit e71bc1e (design
+                                                      notes, section 1.10)
+Sense-amplifier offset           36.7 mV sigma        ff, 100 samples
+Core area                        1,633 um^2           34.45 um by 47.41 um,
+                                                      one column of 16 cells
+                                                      with its periphery
+================================ ==================== =======================
+
+The drawn core is shown below (`make plot-layout`).
+
+.. image:: core_layout.png
+
+6 Read access
+=============
+
+A read is three stages in series: CLK to the selected word line, the word
+line to SAE through the replica word line and the delay chain, and SAE to
+Q. The access-time model (`model/access.py`) sums them. Its figures at the
+slow corner, -40 C are given in the following table (CI 8f99962; the first
+two stages from the rowpath bench, the third from the access bench).
+
+============================ ============ ==========
+Stage                        Model        Netlist
+============================ ============ ==========
+CLK to word line at 50 %     1.252 ns     schematic
+Word line to SAE             1.031 ns     schematic
+SAE to Q, worst bit          0.576 ns     schematic
+Sum                          2.860 ns     model
+Access bench, CLK to Q       2.833 ns     schematic
+Access bench, extracted core 3.39 ns      extracted
+============================ ============ ==========
+
+The sum lies 27 ps above the whole-path bench. The stages come from two
+benches with different loads on the row path, and the difference was not
+split further.
+
+7 March C- sequencer
+====================
+
+The sequencer (`rtl/march_sequencer.sv`) runs March C- over the 32 words
+with solid data (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down
+r0), on the macro's clock. On `start` it latches `level` onto LVL, waits 128
+cycles for VWL to settle, and then issues one access a cycle. Each read is
+compared one edge after the macro captures it. The first failing read of
+each address is logged with its element (0 to 5) and the wrong bits, up to
+16 addresses. Its ports are given in the following table.
+
+============= ========= ====================================================
+Port          Direction Description
+============= ========= ====================================================
+clk           input     Clock, also the macro's CLK
+rst_n         input     Asynchronous reset, active low
+start         input     Starts a run at `level`, sampled while idle
+level[1:0]    input     Word-line level code of the run
+busy, done    output    Run in progress, run finished
+mem_en,       output    EN, WE, A, D and LVL of the macro, from flops
+mem_we,
+mem_addr[4:0],
+mem_d[7:0],
+mem_lvl[1:0]
+mem_sleep     output    SLEEP of the macro, held low
+mem_q[7:0]    input     Q of the macro
+fail_count    output    Logged addresses, 0 to 16
+fail_overflow output    More failing addresses than the log holds
+log_index     input     Log entry to read
+log_addr,     output    Address, element and wrong bits of that entry
+log_element,
+log_bits
+============= ========= ====================================================
+
+The sequencer's results are given in section 8.
+
+8 Results
+=========
+
+The specification's rows are given in the following table. The figure of a
+row over several points is its worst. Rows marked schematic come from CI
+8f99962, the core's extracted row from the same run of `signoff/core.toml`,
+and the model row from Model 53c7460.
+
+=========================== ============================ ======================== ===================== ==========
+Row                         Figure                       Limit                    Where                 Netlist
+=========================== ============================ ======================== ===================== ==========
+function_typical            256 bits                     256                      typical, 4 codes      schematic
+function_every_corner       512 bits                     512                      5 corners             schematic
+read_access                 3.04 ns                      at most 4 ns             ss 1.08 V 85 C        schematic
+read_access_extracted       3.57 ns                      at most 4 ns             ss 1.08 V 85 C        extracted
+awnm_75 spread, mean        0.105, 357.8 mV              at most 0.222, above 0   ss                    schematic
+awnm_83 spread, mean        0.101, 359.4 mV              at most 0.222, above 0   ss                    schematic
+awnm_90 spread, mean        0.125, 364.8 mV              at most 0.222, above 0   ss                    schematic
+tracking_90, _83, _75       0.749, 0.942, 1.019 V/V      at least 0.5 V/V         ss, 100 samples       schematic
+wnm_bend                    7.7 mV                       within 15 mV             ss 85 C               schematic
+read SNM                    164.3 mV mean, 16.0 sigma    mean - 4 sigma >= 30 mV  ff                    schematic
+hold_leakage                0.914 nA a bit               at most 1.5 nA           ff 1.32 V 85 C        schematic
+supply_current              196.8 uA                     at most 200 uA           typical, 90 % code    schematic
+buffer_phase_margin         82.8 deg                     at least 55 deg          30 points             schematic
+buffer_startup              0.37 %                       within 2 %               15 points             schematic
+model_agreement             -10.4 mV (typical)           within 15 mV             5 corners, 20 samples model
+=========================== ============================ ======================== ===================== ==========
+
+The project's own rows and the sequencer's rows are listed in the README.
