@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout clean
+.PHONY: setup test benches levels sim signoff logic reset check-generated crossings rules gds plot-layout clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -45,6 +45,19 @@ sim: setup
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Sequencer logic
+# -----------------------------------------------------------------------------
+
+# cocotb bench of the March sequencer around the array model, in Icarus;
+# one line per case, then failures = N. Runs in build/logic.
+logic: setup
+	$(PYTHON) scripts/logic_bench.py build/logic
+
+# Reset test of the sequencer in Icarus; unknown_outputs = N. Runs in build/reset.
+reset:
+	$(PYTHON) scripts/reset_test.py build/reset
 
 # -----------------------------------------------------------------------------
 # Crossing cases
