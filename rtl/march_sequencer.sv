@@ -149,11 +149,13 @@ module march_sequencer #(
                     end
                 end
 
-                // Last read still in the pipeline
+                // Last read still in the pipeline. LVL goes back to the VDD
+                // code, which settles through the bypass within one cycle.
                 DRAIN: begin
                     if (!read_valid[0] && !read_valid[1]) begin
-                        done  <= 1'b1;
-                        state <= IDLE;
+                        mem_lvl <= 2'b00;
+                        done    <= 1'b1;
+                        state   <= IDLE;
                     end
                 end
 
@@ -228,8 +230,20 @@ module march_sequencer #(
         end
     end
 
-    assign log_addr    = entry_addr[log_index];
-    assign log_element = entry_elem[log_index];
-    assign log_bits    = entry_bits[log_index];
+    // Entries past fail_count read as zero, not as an earlier run's
+    logic entry_valid;
+    assign entry_valid = (INDEX_BITS+1)'(log_index) < fail_count;
+
+    assign log_addr    = entry_valid ? entry_addr[log_index] : '0;
+    assign log_element = entry_valid ? entry_elem[log_index] : '0;
+    assign log_bits    = entry_valid ? entry_bits[log_index] : '0;
+
+`ifndef SYNTHESIS
+    // An unknown Q would compare as a pass
+    always @(posedge clk) begin
+        if (rst_n && read_valid[1] && $isunknown(mem_q))
+            $error("march_sequencer: Q unknown at the compare of address %0d", read_addr[1]);
+    end
+`endif
 
 endmodule

@@ -99,6 +99,16 @@ def main(argv):
         print(f"case {name:26s} levels {where:16s} faults {len(faults):2d}  {state} "
               f"{count} mismatches" + (f"  ({notes})" if notes else ""))
 
+    # The sequencer's own check of an unknown Q at a compare
+    sim_log = out / "sim.log"
+    unknown = 0
+    if sim_log.is_file():
+        unknown = sum("Q unknown at the compare" in line
+                      for line in sim_log.read_text(errors="replace").splitlines())
+    if unknown:
+        print(f"sequencer compared an unknown Q {unknown} times")
+    failures += unknown
+
     print(f"failures = {failures}")
     if sim_error is not None and (broken or len(records) != len(CASES)):
         print(f"logic: simulation failed ({sim_error}); see {out / 'sim.log'}", file=sys.stderr)

@@ -191,7 +191,10 @@ class Macro:
             if we:
                 self.array.write(addr, data, lvl)
             else:
+                # Q is not valid until the access ends, so a compare made too
+                # early sees X and trips the sequencer's check
                 word = self.array.read(addr)
+                dut.mem_q.value = LogicArray("X" * 8)
                 await Timer(Q_DELAY_NS, unit="ns")
                 dut.mem_q.value = word
 
@@ -232,6 +235,9 @@ async def one_run(dut, macro, faults, percent):
     if bits_of(dut.busy) != 0:
         mismatches += 1
         notes.append("busy still high with done")
+    if bits_of(dut.mem_lvl) != 0:
+        mismatches += 1
+        notes.append("LVL not back at the VDD code after the run")
     count = bits_of(dut.fail_count)
     overflow = bits_of(dut.fail_overflow)
     if count is None or overflow is None:
@@ -242,6 +248,13 @@ async def one_run(dut, macro, faults, percent):
         dut.log_index.value = index
         await Timer(1, unit="ns")
         entries.append((bits_of(dut.log_addr), bits_of(dut.log_element), bits_of(dut.log_bits)))
+    if count < LOG_DEPTH:
+        dut.log_index.value = count
+        await Timer(1, unit="ns")
+        past = (bits_of(dut.log_addr), bits_of(dut.log_element), bits_of(dut.log_bits))
+        if past != (0, 0, 0):
+            mismatches += 1
+            notes.append(f"entry {count}, past fail_count, reads {past}")
     dut.log_index.value = 0
 
     expected = expected_failures(faults, code)
