@@ -270,3 +270,47 @@ met.
      - The gap is also measured in the write cycle, and the smaller one is
        the figure.
      - Row ``wordline_before_precharge`` (0.162 ns at ff -40 C).
+
+5 Review of the March C- sequencer
+==================================
+
+The sequencer was read by a separate run that had no part in its design. It
+drove the RTL in Icarus against its own model of the macro (Q 3.5 ns or
+4.0 ns after the capturing edge, held between reads), compared the access
+trace with a list of the 320 accesses of March C-, and injected stuck-at,
+transition, coupling and unknown-Q faults and a wrong value on the n-th read
+of the first and last address. Order, direction and values, the compare
+edge, the level wait, overflow and reset held. It found the cases below,
+which were fixed at commit d3d217d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SQ-1
+     - A read that returned X at one address ended the run with no entry,
+       because an unknown compare does not take the logging branch.
+     - Major
+     - A simulation-only check in the sequencer reports every compare of
+       an unknown Q. The bench's macro drives Q to X from the capturing
+       edge until its access time.
+     - ``logic_bench``: the runner counts each report as a failure. A copy
+       that compares one edge early gave 143 failures.
+   * - SQ-2
+     - LVL stayed at the screening code after a run, so later writes in
+       normal operation would run at a lowered word line.
+     - Major
+     - LVL returns to code 00 when the run ends. That code settles through
+       the bypass within one cycle.
+     - ``logic_bench``: every run checks LVL = 00 with done.
+   * - SQ-3
+     - After a failing run and a clean one, the log still read the first
+       run's entries at index 0.
+     - Minor
+     - Entries at and past fail_count read as zero.
+     - ``logic_bench``: every run reads the entry at fail_count.
