@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout clean
+.PHONY: setup test benches levels sim signoff check-generated crossings rules gds plot-layout flow clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -76,6 +76,17 @@ gds:
 
 plot-layout: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# -----------------------------------------------------------------------------
+# Sequencer flow
+# -----------------------------------------------------------------------------
+
+# ORFS on ihp-sg13g2 and STA at the slow and fast libraries, on NUM_CORES (2).
+# ORFS does not rebuild a stage when the configuration changes, so the folder
+# is cleared first.
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow.py build/flow
 
 clean:
 	rm -rf build
