@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff logic reset check-generated crossings rules gds plot-layout plots clean
+.PHONY: setup test benches levels sim signoff logic reset check-generated crossings rules gds plot-layout plots flow clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -101,6 +101,17 @@ LOOP ?= build/loop/spec
 
 plots: setup
 	$(PYTHON) scripts/datasheet_plots.py --spec $(SPEC) --loop $(LOOP)
+
+# -----------------------------------------------------------------------------
+# Sequencer flow
+# -----------------------------------------------------------------------------
+
+# ORFS on ihp-sg13g2 and STA at the slow and fast libraries, on NUM_CORES (2).
+# ORFS does not rebuild a stage when the configuration changes, so the folder
+# is cleared first.
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow.py build/flow
 
 clean:
 	rm -rf build

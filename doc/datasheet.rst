@@ -251,8 +251,11 @@ with solid data (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down
 r0), on the macro's clock. On `start` it latches `level` onto LVL, waits 128
 cycles for VWL to settle, and then issues one access a cycle. Each read is
 compared one edge after the macro captures it. The first failing read of
-each address is logged with its element (0 to 5) and the wrong bits, up to
-16 addresses. Its ports are given in the following table.
+each address is logged with its element (1 to 5) and the wrong bits, up to
+16 addresses, and entries past fail_count read as zero. When the run ends,
+LVL returns to code 00, which settles through the bypass within one cycle.
+In simulation the sequencer reports every compare of an unknown Q, which
+would otherwise pass. Its ports are given in the following table.
 
 ============= ========= ====================================================
 Port          Direction Description
