@@ -257,57 +257,107 @@ LVL returns to code 00, which settles through the bypass within one cycle.
 In simulation the sequencer reports every compare of an unknown Q, which
 would otherwise pass. Its ports are given in the following table.
 
-============= ========= ====================================================
-Port          Direction Description
-============= ========= ====================================================
-clk           input     Clock, also the macro's CLK
-rst_n         input     Asynchronous reset, active low
-start         input     Starts a run at `level`, sampled while idle
-level[1:0]    input     Word-line level code of the run
-busy, done    output    Run in progress, run finished
-mem_en,       output    EN, WE, A, D and LVL of the macro, from flops
-mem_we,
-mem_addr[4:0],
-mem_d[7:0],
-mem_lvl[1:0]
-mem_sleep     output    SLEEP of the macro, held low
-mem_q[7:0]    input     Q of the macro
-fail_count    output    Logged addresses, 0 to 16
-fail_overflow output    More failing addresses than the log holds
-log_index     input     Log entry to read
-log_addr,     output    Address, element and wrong bits of that entry
-log_element,
-log_bits
-============= ========= ====================================================
+================= ========= ===========================================
+Port              Direction Description
+================= ========= ===========================================
+clk               input     Clock, also the macro's CLK
+rst_n             input     Asynchronous reset, active low
+start             input     Starts a run at `level`, sampled while idle
+level[1:0]        input     Word-line level code of the run
+busy              output    Run in progress
+done              output    Run finished, held until the next start
+mem_en, mem_we    output    EN and WE of the macro, from flops
+mem_addr[4:0]     output    A of the macro, from flops
+mem_d[7:0]        output    D of the macro, from flops
+mem_lvl[1:0]      output    LVL of the macro, 00 outside a run
+mem_sleep         output    SLEEP of the macro, held low
+mem_q[7:0]        input     Q of the macro
+fail_count[4:0]   output    Logged addresses, 0 to 16
+fail_overflow     output    More failing addresses than the log holds
+log_index[3:0]    input     Log entry to read
+log_addr[4:0]     output    Address of that entry
+log_element[2:0]  output    March element of its first failing read
+log_bits[7:0]     output    Wrong bits of that read
+================= ========= ===========================================
 
-The sequencer's results are given in section 8.
+The logic bench (cocotb on Icarus) drives the sequencer against the array
+model of `model/array.py`, with stuck-at, transition, level-only and
+coupling faults injected at known addresses, in 37 cases over every level
+code. The flow takes it through the kit's stock OpenROAD flow at 100 MHz.
+Their figures are given in the following table (`signoff sim
+signoff/raglan.toml BENCH --corner typical` for the logic bench and the reset
+test at commit d3d217d and for the flow at commit c668ac8).
+
+=============================== ============ =================================
+Figure                          Value        Condition
+=============================== ============ =================================
+Reported addresses that differ  0            37 cases, both directions
+from those injected
+Outputs X or Z after reset      0            Icarus, 34 checks
+Route markers                   0            ihp-sg13g2, detailed router
+Setup slack, slow library       1.126 ns     1.08 V, 125 C, 5 % derate
+Hold slack, slow library        0.291 ns     1.08 V, 125 C, 5 % derate
+Setup slack, fast library       2.702 ns     1.32 V, -40 C, 5 % derate
+Hold slack, fast library        0.105 ns     1.32 V, -40 C, 5 % derate
+Cell area                       34,445 um^2  after fill-free placement, 40 %
+                                             core utilisation
+=============================== ============ =================================
+
+The log takes most of the area: 16 entries of 16 bits and 32 logged flags.
+The port budgets assume 4.0 ns from CLK to Q of the macro, and 1.0 ns of
+setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
 
 8 Results
 =========
 
-The specification's rows are given in the following table. The figure of a
-row over several points is its worst. Rows marked schematic come from CI
-8f99962, the core's extracted row from the same run of `signoff/core.toml`,
-and the model row from Model 53c7460.
+The rows of the sign-off configurations are given in the following table.
+The figure of a row over several points is its worst. Schematic rows come
+from CI 8f99962, the extracted row from the same run of `signoff/core.toml`,
+the model row from Model 53c7460, and the sequencer's rows from the runs of
+section 7. Rows that are open are listed in `signoff/pending` with their
+reason.
 
-=========================== ============================ ======================== ===================== ==========
-Row                         Figure                       Limit                    Where                 Netlist
-=========================== ============================ ======================== ===================== ==========
-function_typical            256 bits                     256                      typical, 4 codes      schematic
-function_every_corner       512 bits                     512                      5 corners             schematic
-read_access                 3.04 ns                      at most 4 ns             ss 1.08 V 85 C        schematic
-read_access_extracted       3.57 ns                      at most 4 ns             ss 1.08 V 85 C        extracted
-awnm_75 spread, mean        0.105, 357.8 mV              at most 0.222, above 0   ss                    schematic
-awnm_83 spread, mean        0.101, 359.4 mV              at most 0.222, above 0   ss                    schematic
-awnm_90 spread, mean        0.125, 364.8 mV              at most 0.222, above 0   ss                    schematic
-tracking_90, _83, _75       0.749, 0.942, 1.019 V/V      at least 0.5 V/V         ss, 100 samples       schematic
-wnm_bend                    7.7 mV                       within 15 mV             ss 85 C               schematic
-read SNM                    164.3 mV mean, 16.0 sigma    mean - 4 sigma >= 30 mV  ff                    schematic
-hold_leakage                0.914 nA a bit               at most 1.5 nA           ff 1.32 V 85 C        schematic
-supply_current              196.8 uA                     at most 200 uA           typical, 90 % code    schematic
-buffer_phase_margin         82.8 deg                     at least 55 deg          30 points             schematic
-buffer_startup              0.37 %                       within 2 %               15 points             schematic
-model_agreement             -10.4 mV (typical)           within 15 mV             5 corners, 20 samples model
-=========================== ============================ ======================== ===================== ==========
+=========================== ================================ ========================= ======================= ==========
+Row                         Figure                           Limit                     Where                   Netlist
+=========================== ================================ ========================= ======================= ==========
+function_typical            256 bits                         256                       typical, 4 codes        schematic
+function_every_corner       512 bits                         512                       5 corners               schematic
+read_access                 3.04 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
+read_access (stretch)       3.04 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
+read_access_extracted       3.57 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
+awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
+awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
+awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
+AWNM spread (stretch)       0.125                            at most 0.167             ss                      schematic
+tracking_90, _83, _75       0.749, 0.942, 1.019 V/V          at least 0.5 V/V          ss, 100 samples, 85 C   schematic
+wnm_bend                    7.7 mV                           within 15 mV              ss 85 C                 schematic
+read SNM                    164.3 mV mean, 16.0 mV sigma     mean - 4 sigma >= 30 mV   ff 1.32 V 85 C          schematic
+hold_leakage                0.914 nA a bit, mean of 10       at most 1.5 nA            ff 1.32 V 85 C          schematic
+supply_current              196.8 uA                         at most 200 uA            typical, 90 % code      schematic
+supply_level                0.8996                           within 1 % of 0.9         typical                 schematic
+levels_level_*              0.9988, 0.8984, 0.8321, 0.7491   within 1 % of the code    typical                 schematic
+buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
+buffer_startup              0.37 %                           within 2 %                15 points               schematic
+level_settling              421 ns                           at most 1000 ns           ss                      schematic
+model_agreement             -10.4 mV                         within 15 mV              typical (5 corners)     model
+sae_after_wordline          0.61 ns                          at least 0.5 ns           ff                      schematic
+sense_resolve               0 errors at 400 mV               0                         5 corners, 100 samples  schematic
+sense_offset                36.7 mV sigma                    at most 66.7 mV           ff, 100 samples         schematic
+wake_read                   256 bits                         256                       ss and ff               schematic
+hold_data, hold_restore     0 cells, 0.69 ns                 0, at most 5 ns           5 corners               schematic
+row_select, control_phases  0 rows, 0 signals                0                         5 corners               schematic
+address_before_wlen         0.17 ns                          at least 0                ss                      schematic
+precharge_before_wordline   0.49 ns                          at least 0                ff                      schematic
+wordline_before_precharge   0.17 ns                          at least 0                ff                      schematic
+logic_bench                 0 tests                          0                         37 cases                RTL
+logic_reset                 0 outputs                        0                         Icarus                  RTL
+flow_route_violations       0 markers                        0                         ihp-sg13g2              routed
+flow_setup_slow, _fast      1.126, 2.702 ns                  at least 0                5 % derate              routed
+flow_hold_slow, _fast       0.291, 0.105 ns                  at least 0                5 % derate              routed
+=========================== ================================ ========================= ======================= ==========
 
-The project's own rows and the sequencer's rows are listed in the README.
+The drawn core passes DRC with no error and matches its schematic in LVS.
+With the extracted core in all 8 bits the supply bench at typical gave
+252.3 uA (design notes, section 1.10), so the macro's supply current is met
+only on the schematic, whose core carries no wire loads. The crossing cases
+run outside CI are in the design notes, section 2.
