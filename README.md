@@ -65,60 +65,15 @@ first access may start one cycle after SLEEP falls.
 
 ## 3 Results
 
-The figures below come from `.ci/run` on a clean clone of commit d49dce7
-on 2026-12-25, which ended `SIGNOFF OPEN` for both configurations: every
-row that failed is listed in `signoff/pending`. The macro's rows are
-schematic figures: its benches simulate every block, the core included,
-from the SPICE netlists, and the core's schematic carries no wire loads.
-The drawn core's rows come from its extracted netlist (`signoff/core.toml`,
-capacitance only). There is no model yet. The run took 2,814 s on 8 cores,
-over the aim of 30 minutes, because the pattern bench at slow alone takes
-1,782 s and the io bench's 500 mismatch runs (4,704 s of one core) share
-the remaining cores with the levels bench (1,006 s).
+Every row of the specification, its figure and where it was met are given
+in the datasheet (`doc/datasheet.rst`, section 8), with the margins per
+level, the model and the sequencer. Rows that are open stand in
+`signoff/pending` with their reason.
 
-| Row                        | Figure                         | Limit               | Where                 | Netlist   | Status |
-|----------------------------|--------------------------------|---------------------|-----------------------|-----------|--------|
-| function_typical           | 256 bits                       | 256                 | typical, 4 codes      | schematic | met    |
-| function_every_corner      | 512 bits                       | 512                 | 5 corners             | schematic | met    |
-| read_access                | 3.04 ns                        | at most 4 ns        | ss 1.08 V 85 C        | schematic | met    |
-| read_access (stretch)      | 3.04 ns                        | at most 3 ns        | ss 1.08 V 85 C        | schematic | missed, gates nothing |
-| read_access_extracted      | 3.57 ns (3.39 ns at -40 C)     | at most 4 ns        | ss 1.08 V 85 C        | extracted core | met; open because signoff counts it as schematic (pending, 'tool:') |
-| awnm_75 spread, mean       | 0.105, 357.8 mV                | at most 0.222, above 0 | ss 1.08 V, worst of -40 and 85 C | schematic | met |
-| awnm_83 spread, mean       | 0.101, 359.4 mV                | at most 0.222, above 0 | ss 1.08 V, worst of -40 and 85 C | schematic | met |
-| awnm_90 spread, mean       | 0.125, 364.8 mV                | at most 0.222, above 0 | ss 1.08 V, worst of -40 and 85 C | schematic | met |
-| AWNM spread (stretch)      | 0.125 at worst                 | at most 0.167       | ss 1.08 V             | schematic | met    |
-| tracking_90, _83, _75      | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V    | ss, 100 samples, 85 C | schematic | met    |
-| wnm_bend                   | 7.7 mV                         | within 15 mV        | ss 85 C               | schematic | met    |
-| read SNM at fast           | 164.3 mV mean, 16.0 mV sigma   | mean - 4 sigma at least 30 mV | ff 1.32 V 85 C | schematic | met |
-| hold_leakage               | 0.914 nA a bit, mean of 10     | at most 1.5 nA      | ff 1.32 V 85 C        | schematic | met    |
-| supply_current             | 196.8 uA                       | at most 200 uA      | typical, 90 % code    | schematic | met    |
-| supply_level, levels_level_* | 0.8996; 0.9988, 0.8984, 0.8321, 0.7491 | within 1 % of the code | typical | schematic | met |
-| buffer_phase_margin        | 82.8 deg                       | at least 55 deg     | worst of 30 points    | schematic | met    |
-| buffer_startup             | 0.37 %                         | within 2 %          | worst of 15 points    | schematic | met    |
-| level_settling             | 421 ns                         | at most 1000 ns     | ss                    | schematic | met    |
-| sae_after_wordline         | 0.61 ns                        | at least 0.5 ns     | ff                    | schematic | met    |
-| sense_resolve              | 0 errors at 400 mV             | 0                   | 5 corners, 100 samples | schematic | met   |
-| sense_offset               | 36.7 mV sigma                  | at most 66.7 mV     | ff, 100 samples       | schematic | met    |
-| wake_read                  | 256 bits                       | 256                 | ss and ff             | schematic | met    |
-| hold_data, hold_restore    | 0 cells, 0.69 ns               | 0, at most 5 ns     | 5 corners             | schematic | met    |
-| row_select, control_phases | 0 rows, 0 signals              | 0                   | 5 corners             | schematic | met    |
-| address_before_wlen        | 0.17 ns                        | at least 0          | ss                    | schematic | met    |
-| precharge_before_wordline  | 0.49 ns                        | at least 0          | ff                    | schematic | met    |
-| wordline_before_precharge  | 0.17 ns                        | at least 0          | ff                    | schematic | met    |
-| model_agreement, logic_bench, logic_reset, flow_* | not built yet |          |                       |           | open   |
-
-The figure given for a row over several points is its worst. The drawn
-core passes DRC with no error and matches its schematic in LVS, and its
-planted layout fault (substrate ties dropped from one part) is caught by
-the project's rule script. Its area is 34.45 um by 47.41 um, 1,633 um^2,
-with 207.7 fF of extracted wiring (same run).
-
-With the extracted core in all 8 bits the supply bench at typical gave
-252.3 uA (run on a copy at commit e71bc1e, design notes, section 1.10),
-so the macro's supply current is met only on the schematic. The core's
-layout key therefore stays out of the macro's configuration until the io
-layout is tightened. The crossing cases, run outside CI, are in the design
-notes, section 2.
+The last `.ci/run` on a clean clone, of commit 8f99962 on 2026-12-25, took
+2,765 s on 8 cores and ended `SIGNOFF OPEN` for both configurations, with
+only pending rows failing. That is over the aim of 30 minutes, because the
+pattern bench at slow alone takes 1,782 s.
 
 ## 4 Use
 
@@ -150,8 +105,15 @@ specification's own layout rules (LU.b and the wide-metal spacings), and
 crossing cases outside CI, one bench at a time, and writes
 `build/crossings/summary.txt`.
 
-The tools used are ngspice, KLayout with its Python module, Python 3 with
-NumPy and pytest, make and patch, with the IHP SG13G2 kit under `$PDK_ROOT`.
+The sequencer's benches run with `make logic` and `make reset`, its flow
+with `make flow` (OpenROAD-flow-scripts under `$FLOW_HOME`), and `make
+plots SPEC=... LOOP=...` draws the datasheet's plots from the spec folders of
+a sign-off run and of a loop bench run.
+
+The tools used are ngspice, KLayout with its Python module, Icarus Verilog,
+Yosys and OpenROAD with OpenROAD-flow-scripts, Python 3 with NumPy, pytest,
+cocotb and Matplotlib, make and patch, with the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 ## 5 Files
 
@@ -167,7 +129,14 @@ The sources are laid out as follows.
 | `scripts/draw_core.py`      | Layout of the core with the kit's PCells (klayout.db)        |
 | `scripts/layout_rules.py`   | LU.b and wide-metal spacing rules of the specification       |
 | `scripts/crossings.py`      | Crossing cases outside CI (`make crossings`)                 |
-| `tests/`                    | Tests of the extractor, planted faults in `tests/faults/`    |
+| `rtl/march_sequencer.sv`    | March C- screening sequencer, SystemVerilog                  |
+| `model/`                    | Margin and access-time model, behavioural array model        |
+| `benches/logic/`            | cocotb bench and Icarus reset test of the sequencer          |
+| `flow/`                     | OpenROAD-flow-scripts configuration and STA of the sequencer |
+| `scripts/model_bench.py`    | Model against the transistors, one run of the model bench    |
+| `scripts/datasheet_plots.py`| Datasheet plots and margin statistics (`make plots`)         |
+| `tests/`                    | Tests of the extractor and the models, planted faults in `tests/faults/` |
 | `signoff/`                  | Sign-off configuration, locked limits and pending list       |
+| `doc/datasheet.rst`         | Datasheet, with its plots in `doc/plots/`                    |
 | `doc/design_review.rst`     | Review findings and the runs that cover them                 |
 | `doc/design_notes.rst`      | Design failures met and their fixes                          |
