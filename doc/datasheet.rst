@@ -65,6 +65,11 @@ First access after SLEEP falls 1 cycle    retention data read back at ss
 Level settling, t_lvl          421 ns     ss, code 00 to 11, worst change
 ============================== ========== ===================================
 
+The setup and hold times of EN, WE, A and D at the macro's pins have not
+been characterised. The input flip-flops are the kit's sg13g2_dfrbp_1 behind
+two inverters of clock buffering, and the sequencer's flow budgets 1.0 ns of
+setup and 0.1 ns of hold for them (section 7).
+
 3 Word-line level codes
 =======================
 
@@ -214,6 +219,8 @@ Core area                        1,633 um^2           34.45 um by 47.41 um,
                                                       one column of 16 cells
                                                       with its periphery
 ================================ ==================== =======================
+
+Only the core is drawn, so no area is given for the whole macro.
 
 The drawn core is shown below (`make plot-layout`).
 
