@@ -306,6 +306,31 @@ under the column and the data lines kept short, is the next step. Until
 then the macro's rows are schematic figures, and the core's layout key
 stays out of the macro's configuration (``signoff/pending``).
 
+A per-block split of the same bench at commit 96913e8, with a 1 ohm
+resistor in the supply of each group of blocks on a copy, is given in the
+following table (typical, 90 % code, average over 40 to 290 ns).
+
+================= ================ ================
+Blocks            Schematic core   Extracted core
+================= ================ ================
+control           109.5 uA         117.1 uA
+8 cores           37.0 uA          80.0 uA
+8 partner columns 17.4 uA          17.3 uA
+level_gen         21.3 uA          22.9 uA
+se_delay          7.0 uA           10.0 uA
+row_decoder       4.5 uA           4.5 uA
+total             196.7 uA         251.7 uA
+================= ================ ================
+
+The cores' own wiring adds 43 uA, and the wires that the core hangs on
+control's and se_delay's outputs add 11 uA more. Control alone, with its
+outputs unloaded and a clock but no access, drew 39.6 uA, and 51.5 uA with
+a read in every cycle (standalone transients of the kit's cells at typical),
+so the flops, clock buffers and delay cells take about half of control's
+share and the precharge, column-select and write-enable lines the rest. A
+cut of 52 uA needs the io under the column pair with short data lines as
+well as a smaller clock tree in control.
+
 1.11 Model of WNM over the level at fs
 --------------------------------------
 
