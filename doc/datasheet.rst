@@ -151,9 +151,11 @@ tracks where -dWNM/dVth of its bl-side access device is at least 0.5 V/V;
 the smallest sensitivity was 0.75 V/V (90 %, ss 85 C). AWNM and P_WF are
 quoted only where every sample tracks. At the fast corner 80 of 100 samples
 tracked at 90 % (CI 8f99962), so no AWNM is quoted there. The nominal cell's
-WNM is negative at 75 % at the slow corner, which the method allows: AWNM
-stays normal, and the macro's levels bench at ss writes 32 of 64 bits at
-that code (design notes, section 2).
+WNM is negative at 75 % at the slow corner, which the method allows, and
+AWNM stays normal. The macro's levels bench at ss writes only the 32 of 64
+bits that already held their value at that code (design notes, section 2),
+so a March run at code 11 reports every word on slow silicon, and such
+parts are screened at code 10.
 
 AWNM on a normal probability plot is shown in the figure below for each
 level at ss, -40 C (CI 8f99962, schematic). Each line is the normal fit,
