@@ -155,7 +155,7 @@ WNM is negative at 75 % at the slow corner, which the method allows, and
 AWNM stays normal. The macro's levels bench at ss writes only the 32 of 64
 bits that already held their value at that code (design notes, section 2),
 so a March run at code 11 reports every word on slow silicon, and such
-parts are screened at code 10.
+parts should be screened at code 10.
 
 AWNM on a normal probability plot is shown in the figure below for each
 level at ss, -40 C (CI 8f99962, schematic). Each line is the normal fit,
