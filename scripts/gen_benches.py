@@ -131,7 +131,7 @@ def clock_wave(cycles):
 INPUTS = ["en", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(BITS)]
 
 
-def header(name, title, purpose):
+def header(name, title, purpose, options="klu", note=""):
     return f"""{title}
 * =============================================================================
 * {name}.sp  {purpose}
@@ -143,8 +143,8 @@ def header(name, title, purpose):
 .include cells/raglan_wordline.sp
 
 * KLU ran the whole macro 14 to 20 % faster than the default solver with the
-* same figures. It breaks .noise, which no whole-macro deck runs.
-.options klu
+* same figures. It breaks .noise, which no whole-macro deck runs.{note}
+.options {options}
 
 """
 
@@ -325,8 +325,10 @@ def access():
     control += ["linearize"]
     control += check_reads(seq, "all")
     control += ['echo "access_correct_bits = $&ok_all"']
+    note = ("\n* Gear integration, because the trapezoidal rule stopped with a time\n"
+            "* step too small at ff, -40 C with worst-case passives.")
     return (header("access", "Raglan-Wordline read access testbench",
-                   "Read access from CLK, VDD code")
+                   "Read access from CLK, VDD code", options="klu method=gear", note=note)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
             + macro(seq) + deck_control(control))
 
