@@ -21,9 +21,11 @@ the failing addresses.
 Each figure below names the run that made it and says whether it comes
 from the schematic, the extracted core or the model. Two runs recur:
 
-* CI 8f99962: `.ci/run` on a clean clone of commit 8f99962, 2026-12-25,
-  whose benches are unchanged since (the loop bench now also writes its
-  curves).
+* CI 8f99962: `.ci/run` on a clean clone of commit 8f99962, 2026-12-25.
+  Its benches are unchanged since, but for the loop bench, which now also
+  writes its curves, and the access bench, which now integrates with Gear.
+* Access e6749f8: `signoff sim signoff/raglan.toml access --corner slow` and
+  `signoff sim signoff/core.toml access --corner slow` at commit e6749f8.
 * Model 53c7460: `signoff sim signoff/raglan.toml model --corner C
   --samples 20` at each corner C, at commit 53c7460.
 
@@ -55,8 +57,9 @@ in the following table (schematic, CI 8f99962 unless noted).
 ============================== ========== ===================================
 Parameter                      Value      Condition
 ============================== ========== ===================================
-CLK to Q, read                 3.04 ns    ss, 1.08 V, 85 C, worst bit
-CLK to Q, extracted core       3.57 ns    ss, 1.08 V, 85 C (signoff/core.toml)
+CLK to Q, read                 3.07 ns    ss, 1.08 V, 85 C, worst bit
+                                          (Access e6749f8)
+CLK to Q, extracted core       3.61 ns    ss, 1.08 V, 85 C (Access e6749f8)
 CLK to word line at 50 %       1.25 ns    ss, 1.08 V, -40 C (rowpath bench)
 Word line to SAE               0.61 ns    ff, 1.32 V, 85 C, shortest
 Address settled before WLEN    0.17 ns    ss, smallest slack
@@ -321,7 +324,7 @@ setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
 
 The rows of the sign-off configurations are given in the following table.
 The figure of a row over several points is its worst. Schematic rows come
-from CI 8f99962, the extracted row from the same run of `signoff/core.toml`,
+from CI 8f99962, the access rows from Access e6749f8,
 the model row from Model 53c7460, and the sequencer's rows from the runs of
 section 7. Rows that are open are listed in `signoff/pending` with their
 reason.
@@ -331,9 +334,9 @@ Row                         Figure                           Limit              
 =========================== ================================ ========================= ======================= ==========
 function_typical            256 bits                         256                       typical, 4 codes        schematic
 function_every_corner       512 bits                         512                       5 corners               schematic
-read_access                 3.04 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
-read_access (stretch)       3.04 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
-read_access_extracted       3.57 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
+read_access                 3.07 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
+read_access (stretch)       3.07 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
+read_access_extracted       3.61 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
 awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic

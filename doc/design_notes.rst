@@ -429,7 +429,8 @@ specified at another corner, and its miss is explained below the table.
    * - access
      - ff with worst passives, -40 C and 85 C
      - 1.56 ns at 85 C. At -40 C ngspice stopped at 0.56 ns with a time
-       step too small (node lvl0), so that run gave no figure
+       step too small (node lvl0). With Gear integration, 1.34 ns
+       (commit e6749f8, see below)
    * - loop, lvlstep, startup
      - ss with best passives, ff with worst passives
      - Phase margin 89.2 and 84.7 deg, settling 301 and 296 ns, start-up
@@ -452,11 +453,22 @@ and the bend row holds only where every sample tracks.
 The supply current at fs is 1.32 V and 85 C, above the typical point at
 which the specification holds it, and is recorded for the datasheet.
 
-The failed run at ff -40 C with worst passives has not been investigated
-yet. The level code inputs are static in the access bench, so the node
-that ngspice names is where the step control gave up rather than a place
-where the circuit moves. The access bench at ff -40 C with the fast corner's own best-case passives
-(``signoff sim signoff/raglan.toml access --corner fast --at temp=-40``,
-commit d49dce7) ran to the end with 1.36 ns, as did the rowpath bench at
-ff -40 C, so the failure comes with the worst-case passives.
-Every case of the list ran once; none is left unrun.
+The run at ff -40 C with worst passives stopped with a time step too small.
+The level code inputs are static in the access bench, so the node that
+ngspice names is where the step control gave up rather than a place where
+the circuit moves. The access bench at ff -40 C with the fast corner's own
+best-case passives (``signoff sim signoff/raglan.toml access --corner fast
+--at temp=-40``, commit d49dce7) ran to the end with 1.36 ns, as did the
+rowpath bench at ff -40 C, so the failure comes with the worst-case
+passives. The same deck run by hand without KLU stopped at the same time,
+and with Gear integration it ran to the end with 24 of 24 bits and
+1.34 ns, so the trapezoidal rule, not the solver, gave up. The access deck
+now integrates with Gear (commit e6749f8). The case then gave 1.34 ns
+(``signoff sim scripts/crossings.toml access --corner fast_passive_worst
+--at temp=-40``). At slow the access bench gave 2.88 and 3.07 ns at -40
+and 85 C against 2.83 and 3.04 ns with the trapezoidal rule, and on the
+extracted core 3.43 and 3.61 ns against 3.39 and 3.57 ns (``signoff sim
+signoff/raglan.toml access --corner slow`` and ``signoff sim
+signoff/core.toml access --corner slow``, schematic and extracted core),
+so Gear reads 1 to 2 % slower. Every case of the list has now given a
+figure.
