@@ -128,6 +128,14 @@ def clock_wave(cycles):
 # Deck pieces
 # -----------------------------------------------------------------------------
 
+# Access device threshold sigma (Pelgrom, 0.15 um x 0.13 um). The weak cell
+# of the access bench has its read current at about -3 sigma, taken as its
+# access devices 3 sigma slow.
+ACCESS_SIGMA_V = 0.028
+WEAK_SIGMAS = 3
+WEAK_SHIFT_V = WEAK_SIGMAS * ACCESS_SIGMA_V
+WEAK_ROW = 2
+
 INPUTS = ["en", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(BITS)]
 
 
@@ -306,10 +314,20 @@ def access():
     seq.read(5, 0x55)
     seq.idle()
     control = [saves() + " v(clk) v(xmem.sae) " +
-               " ".join(f"v(xmem.dl{i}) v(xmem.dlb{i})" for i in range(BITS)),
-               f"tran {STEP}n {seq.stop}n",
-               "let vh = v(vdd)[0] / 2",
-               "let worst = 0"]
+               " ".join(f"v(xmem.dl{i}) v(xmem.dlb{i})" for i in range(BITS))]
+
+    # Weak cell at address 5 in every bit, read in the sixth cycle. It sits in
+    # the partner column, which stays a schematic when the core is extracted.
+    control += [f"* weak cell, both access devices {WEAK_SHIFT_V * 1e3:.0f} mV slow "
+                f"({WEAK_SIGMAS} x {ACCESS_SIGMA_V * 1e3:.0f} mV)"]
+    for bit in range(BITS):
+        for half in ("xl", "xr"):
+            control.append(f"alter @n.xmem.xcol{bit}.xarr.x{WEAK_ROW}.{half}.xax"
+                           f".nsg13_lv_nmos[delvto] = {WEAK_SHIFT_V:.3f}")
+
+    control += [f"tran {STEP}n {seq.stop}n",
+                "let vh = v(vdd)[0] / 2",
+                "let worst = 0"]
     # every Q toggles in the fifth and sixth cycles
     for cycle in (4, 5):
         start = cycle * PERIOD + 1.0
