@@ -355,6 +355,37 @@ at fs. The planted cell fault (the first cut's load) still fails the row by
 30 to 35 mV at fast and fs, where the access device is linear at every
 lowered level.
 
+1.12 Split at SAE on the extracted core
+---------------------------------------
+
+The access bench now reads a weak cell at address 5 in every bit, in the
+partner column, with both access devices 84 mV (3 sigma) slow, so that its
+read current is about 3 sigma low. The partner column stays a schematic
+when the core is extracted, so the same deck serves both configurations.
+At slow, at commit fb9dc80 (``signoff sim
+signoff/raglan.toml access --corner slow`` and ``signoff sim
+signoff/core.toml access --corner slow``), the smallest data-line splits
+at SAE were as given in the following table. Every read was correct.
+
+============================ ========== ========== ==============
+Read                         -40 C      85 C       Netlist
+============================ ========== ========== ==============
+Nominal cell, core column    1,167 mV   1,175 mV   schematic
+Weak cell, partner column    540 mV     730 mV     schematic
+Nominal cell, core column    303 mV     372 mV     extracted core
+Weak cell, partner column    218 mV     255 mV     extracted core
+============================ ========== ========== ==============
+
+On the extracted core the data lines carry 23 to 24 fF of wiring
+(section 1.10), so they open far more slowly than in the schematic, and
+the weak cell leaves 218 mV at SAE. That is 5.9 times the latch's offset
+sigma (36.7 mV, io bench), under the six sigmas aimed at, and under the
+400 mV that the io bench resolves. The split of the schematic macro is
+what the sense amplifier's rows were set against. Shorter data lines (the
+same tighter io layout as in section 1.10) or a later SAE, paid for from
+the 0.38 ns left of the read access on the extracted core, would restore
+the margin. This stays open in ``signoff/pending``.
+
 2 Crossing cases
 ================
 

@@ -219,8 +219,10 @@ the last column are from the schematic.
        The smallest split at SAE is 509 mV, at slow and the 75 % code
        (design notes, section 1.9).
      - Rows ``sae_after_wordline``, ``sense_resolve`` and ``sense_offset``
-       (io bench, 100 samples at every corner), ``read_access``. No weak cell
-       is placed in the access bench yet.
+       (io bench, 100 samples at every corner), ``read_access``. The access
+       bench reads a weak cell (read current about -3 sigma). On the
+       extracted core its split at SAE is 218 mV at slow, 5.9 offset sigmas
+       (design notes, section 1.12), which is open.
 
 4 Review of the read word-line change
 =====================================
