@@ -24,8 +24,9 @@ from the schematic, the extracted core or the model. Two runs recur:
 * CI 8f99962: `.ci/run` on a clean clone of commit 8f99962, 2026-12-25.
   Its benches are unchanged since, but for the loop bench, which now also
   writes its curves, and the access bench, which now integrates with Gear.
-* Access e6749f8: `signoff sim signoff/raglan.toml access --corner slow` and
-  `signoff sim signoff/core.toml access --corner slow` at commit e6749f8.
+* Access fb9dc80: `signoff sim signoff/raglan.toml access --corner slow` and
+  `signoff sim signoff/core.toml access --corner slow` at commit fb9dc80,
+  with a weak cell (read current about -3 sigma) among the cells read.
 * Model 53c7460: `signoff sim signoff/raglan.toml model --corner C
   --samples 20` at each corner C, at commit 53c7460.
 
@@ -58,8 +59,8 @@ in the following table (schematic, CI 8f99962 unless noted).
 Parameter                      Value      Condition
 ============================== ========== ===================================
 CLK to Q, read                 3.07 ns    ss, 1.08 V, 85 C, worst bit
-                                          (Access e6749f8)
-CLK to Q, extracted core       3.61 ns    ss, 1.08 V, 85 C (Access e6749f8)
+                                          (Access fb9dc80)
+CLK to Q, extracted core       3.62 ns    ss, 1.08 V, 85 C (Access fb9dc80)
 CLK to word line at 50 %       1.25 ns    ss, 1.08 V, -40 C (rowpath bench)
 Word line to SAE               0.61 ns    ff, 1.32 V, 85 C, shortest
 Address settled before WLEN    0.17 ns    ss, smallest slack
@@ -255,6 +256,13 @@ The sum lies 27 ps above the whole-path bench. The stages come from two
 benches with different loads on the row path, and the difference was not
 split further.
 
+The data-line split at SAE is what the sense amplifier must resolve. With
+the weak cell it is 540 mV at slow, -40 C on the schematic, and 218 mV on
+the extracted core, whose data lines carry 23 to 24 fF of wiring (Access
+fb9dc80). The latch's offset sigma is 36.7 mV (ff, io bench, CI 8f99962), so
+the extracted figure is 5.9 sigmas, under the six aimed at. This is open
+(design notes, section 1.12).
+
 7 March C- sequencer
 ====================
 
@@ -324,7 +332,7 @@ setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
 
 The rows of the sign-off configurations are given in the following table.
 The figure of a row over several points is its worst. Schematic rows come
-from CI 8f99962, the access rows from Access e6749f8,
+from CI 8f99962, the access rows from Access fb9dc80,
 the model row from Model 53c7460, and the sequencer's rows from the runs of
 section 7. Rows that are open are listed in `signoff/pending` with their
 reason.
@@ -336,7 +344,7 @@ function_typical            256 bits                         256                
 function_every_corner       512 bits                         512                       5 corners               schematic
 read_access                 3.07 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
 read_access (stretch)       3.07 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
-read_access_extracted       3.61 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
+read_access_extracted       3.62 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
 awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
