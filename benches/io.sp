@@ -3,10 +3,11 @@ Raglan-Wordline sense amplifier testbench
 * io.sp  Sense amplifier offset and resolution
 * =============================================================================
 
-* The smallest data-line split at SAE that the access and levels benches
-* printed on the schematic was 509 mV (levels bench, slow, 75 % code). The
-* bench resolves 400 mV, and the offset row asks for six sigmas within it.
-.param split_mv = 400
+* The smallest data-line split at SAE is that of the access bench's weak cell
+* on the extracted core, 233 mV at slow, -40 C (the schematic's is above
+* 500 mV). The bench resolves 230 mV, and the offset row asks for six sigmas
+* within it.
+.param split_mv = 230
 
 .options method=gear reltol=1e-4
 

@@ -14,16 +14,17 @@ xtruen  rwl_q rwl_b vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * delay line
 * Four long-channel stages set the interval from the word line to SAE. The
-* interval is shortest at ff -40 C, where it must still exceed 0.5 ns. L 0.4
-* gives 0.505 ns there and brings SAE 0.18 ns forward at slow against L 0.5.
-xd1p    n1    rwl_q vdd vdd sg13_lv_pmos w=0.30u l=0.40u
-xd1n    n1    rwl_q vss vss sg13_lv_nmos w=0.15u l=0.40u
-xd2p    n2    n1    vdd vdd sg13_lv_pmos w=0.30u l=0.40u
-xd2n    n2    n1    vss vss sg13_lv_nmos w=0.15u l=0.40u
-xd3p    n3    n2    vdd vdd sg13_lv_pmos w=0.30u l=0.40u
-xd3n    n3    n2    vss vss sg13_lv_nmos w=0.15u l=0.40u
-xd4p    rwl_d n3    vdd vdd sg13_lv_pmos w=0.30u l=0.40u
-xd4n    rwl_d n3    vss vss sg13_lv_nmos w=0.15u l=0.40u
+* interval is shortest at ff -40 C, where it must still exceed 0.5 ns, and
+* it must open the extracted data lines to six offset sigmas of the latch
+* for a weak cell at slow. L 0.45 gives 0.56 ns at ff -40 C and 233 mV.
+xd1p    n1    rwl_q vdd vdd sg13_lv_pmos w=0.30u l=0.45u
+xd1n    n1    rwl_q vss vss sg13_lv_nmos w=0.15u l=0.45u
+xd2p    n2    n1    vdd vdd sg13_lv_pmos w=0.30u l=0.45u
+xd2n    n2    n1    vss vss sg13_lv_nmos w=0.15u l=0.45u
+xd3p    n3    n2    vdd vdd sg13_lv_pmos w=0.30u l=0.45u
+xd3n    n3    n2    vss vss sg13_lv_nmos w=0.15u l=0.45u
+xd4p    rwl_d n3    vdd vdd sg13_lv_pmos w=0.30u l=0.45u
+xd4n    rwl_d n3    vss vss sg13_lv_nmos w=0.15u l=0.45u
 
 * enable gate
 * rwl_q also enters the gate directly, so SAE falls two stages after rwl
