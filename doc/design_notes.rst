@@ -381,10 +381,30 @@ On the extracted core the data lines carry 23 to 24 fF of wiring
 the weak cell leaves 218 mV at SAE. That is 5.9 times the latch's offset
 sigma (36.7 mV, io bench), under the six sigmas aimed at, and under the
 400 mV that the io bench resolves. The split of the schematic macro is
-what the sense amplifier's rows were set against. Shorter data lines (the
-same tighter io layout as in section 1.10) or a later SAE, paid for from
-the 0.38 ns left of the read access on the extracted core, would restore
-the margin. This stays open in ``signoff/pending``.
+what the sense amplifier's rows had been set against.
+
+SAE was moved later, paid for from the 0.38 ns left of the read access on
+the extracted core: the delay line of se_delay went from L 0.40 um to
+0.45 um. With it, at commit 1256adf, the access bench at
+slow gave the figures in the following table, and the io bench now
+resolves 230 mV with the offset row at a sixth of that (38.3 mV).
+
+============================ ========== ========== ==============
+Figure                       -40 C      85 C       Netlist
+============================ ========== ========== ==============
+Weak cell split at SAE       640 mV     821 mV     schematic
+Weak cell split at SAE       233 mV     289 mV     extracted core
+Read access                  2.97 ns    3.18 ns    schematic
+Read access                  3.53 ns    3.73 ns    extracted core
+============================ ========== ========== ==============
+
+The weak cell's 233 mV is 6.3 offset sigmas. SAE after the word line became
+0.56 ns at ff -40 C, 0.68 ns at fast and 1.12 ns at slow (rowpath bench at
+every corner, all its rows met), and the supply bench at typical gave
+197.3 uA. The io bench at 230 mV gave no wrong decision in 100 samples at
+each corner and an offset sigma of 35.1 to 36.7 mV. The split at the
+lowered levels on the extracted core has not been simulated, because the
+macro's benches use the core's schematic (section 1.10).
 
 2 Crossing cases
 ================

@@ -214,15 +214,15 @@ the last column are from the schematic.
    * - RV-7
      - SAE came about 1 ns after the split was enough.
      - Major
-     - The delay line of se_delay was shortened to L 0.4 um, which leaves
-       0.505 ns at ff -40 C against the 0.5 ns of ``sae_after_wordline``.
-       The smallest split at SAE is 509 mV, at slow and the 75 % code
-       (design notes, section 1.9).
+     - The delay line of se_delay was shortened to L 0.4 um, which left
+       0.505 ns at ff -40 C against the 0.5 ns of ``sae_after_wordline``
+       (design notes, section 1.9). On the extracted core a weak cell then
+       left 218 mV at SAE, so the line went back to L 0.45 um: 0.56 ns at
+       ff -40 C and 233 mV, 6.3 offset sigmas (section 1.12).
      - Rows ``sae_after_wordline``, ``sense_resolve`` and ``sense_offset``
        (io bench, 100 samples at every corner), ``read_access``. The access
-       bench reads a weak cell (read current about -3 sigma). On the
-       extracted core its split at SAE is 218 mV at slow, 5.9 offset sigmas
-       (design notes, section 1.12), which is open.
+       bench reads a weak cell (read current about -3 sigma), and the io
+       bench resolves 230 mV, under its 233 mV on the extracted core.
 
 4 Review of the read word-line change
 =====================================
