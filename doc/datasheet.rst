@@ -21,14 +21,10 @@ the failing addresses.
 Each figure below names the run that made it and says whether it comes
 from the schematic, the extracted core or the model. Two runs recur:
 
-* CI 8f99962: `.ci/run` on a clean clone of commit 8f99962, 2026-12-25.
-  Its benches are unchanged since, but for the loop bench, which now also
-  writes its curves, and the access bench, which now integrates with Gear.
-* Access fb9dc80: `signoff sim signoff/raglan.toml access --corner slow` and
-  `signoff sim signoff/core.toml access --corner slow` at commit fb9dc80,
-  with a weak cell (read current about -3 sigma) among the cells read.
-* Model 53c7460: `signoff sim signoff/raglan.toml model --corner C
-  --samples 20` at each corner C, at commit 53c7460.
+* CI 8eaa8c4: `.ci/run` on a clean clone of commit 8eaa8c4, 2026-12-26,
+  which ran `signoff run` on `signoff/raglan.toml` (schematic, model and
+  logic) and `signoff/core.toml` (extracted core). The access bench reads
+  a weak cell (read current about -3 sigma) among its cells.
 
 2 Ports and timing
 ==================
@@ -53,16 +49,15 @@ VDD, VSS   supply    1.08 V to 1.32 V
 ========== ========= =====================================================
 
 The cycle is 10 ns (100 MHz) with a 50 % duty. The timing figures are given
-in the following table (schematic, CI 8f99962 unless noted).
+in the following table (schematic, CI 8eaa8c4 unless noted).
 
 ============================== ========== ===================================
 Parameter                      Value      Condition
 ============================== ========== ===================================
-CLK to Q, read                 3.07 ns    ss, 1.08 V, 85 C, worst bit
-                                          (Access fb9dc80)
-CLK to Q, extracted core       3.62 ns    ss, 1.08 V, 85 C (Access fb9dc80)
+CLK to Q, read                 3.18 ns    ss, 1.08 V, 85 C, worst bit
+CLK to Q, extracted core       3.73 ns    ss, 1.08 V, 85 C (signoff/core.toml)
 CLK to word line at 50 %       1.25 ns    ss, 1.08 V, -40 C (rowpath bench)
-Word line to SAE               0.61 ns    ff, 1.32 V, 85 C, shortest
+Word line to SAE               0.68 ns    ff, 1.32 V, 85 C, shortest
 Address settled before WLEN    0.17 ns    ss, smallest slack
 First access after SLEEP falls 1 cycle    retention data read back at ss
                                           and ff (256 of 256 bits)
@@ -80,7 +75,7 @@ setup and 0.1 ns of hold for them (section 7).
 The level codes are given in the following table. The taps are ratios of one
 rppd divider, so the level tracks VDD. VWL/VDD was measured in the levels
 bench at the typical corner, and t_lvl is the worst settling time into the
-code over every change and corner in the lvlstep bench (CI 8f99962,
+code over every change and corner in the lvlstep bench (CI 8eaa8c4,
 schematic).
 
 ===== ============ ============ ================ ===============
@@ -96,9 +91,8 @@ No access may be made until VWL has settled. The sequencer of section 7
 waits 128 cycles (1.28 us) after it sets the code.
 
 The level generator's loop gain at the typical corner with no load current
-is shown in the figure below (`signoff sim signoff/raglan.toml loop
---corner typical` at commit 12445eb, schematic). Its worst phase margin over
-30 points of corner, level and load is 82.8 deg (CI 8f99962).
+is shown in the figure below (CI 8eaa8c4, schematic). Its worst phase
+margin over 30 points of corner, level and load is 82.8 deg.
 
 .. image:: plots/loop_gain.png
 
@@ -119,7 +113,7 @@ Write Margin using Word Line Voltage Shift, Section III. alpha is the slope
 of the reference cell's WNM over the level. The probability that a cell
 fails a write in either direction is P_WF = 2 Phi(-mu/sigma) (Section IV,
 eq. 2). The butterflies of the reference cell at slow, -40 C are shown in
-the figure below (CI 8f99962, schematic).
+the figure below (CI 8eaa8c4, schematic).
 
 .. image:: plots/butterflies.png
 
@@ -128,7 +122,7 @@ the figure below (CI 8f99962, schematic).
 
 The margins at the slow corner, where the method is applied, are given in
 the following table. Each is from 100 mismatch samples of the butterfly
-bench (CI 8f99962, schematic). The bound on mu/sigma is one-sided at 95 %
+bench (CI 8eaa8c4, schematic). The bound on mu/sigma is one-sided at 95 %
 confidence from the sample count, and P_WF is the cell's probability of
 failing either direction at mu/sigma and at its bound.
 
@@ -153,8 +147,8 @@ ss 85 C    75 %     -5.6 mV   1.57 V/V 418.2 mV  36.7 mV   11.4     4.2e-30
 The statistics were computed by `make plots` from the same run. A sample
 tracks where -dWNM/dVth of its bl-side access device is at least 0.5 V/V;
 the smallest sensitivity was 0.75 V/V (90 %, ss 85 C). AWNM and P_WF are
-quoted only where every sample tracks. At the fast corner 80 of 100 samples
-tracked at 90 % (CI 8f99962), so no AWNM is quoted there. The nominal cell's
+quoted only where every sample tracks. At the fast corner 79 of 100 samples
+tracked at 90 %, so no AWNM is quoted there. The nominal cell's
 WNM is negative at 75 % at the slow corner, which the method allows, and
 AWNM stays normal. The macro's levels bench at ss writes only the 32 of 64
 bits that already held their value at that code (design notes, section 2),
@@ -162,7 +156,7 @@ so a March run at code 11 reports every word on slow silicon, and such
 parts should be screened at code 10.
 
 AWNM on a normal probability plot is shown in the figure below for each
-level at ss, -40 C (CI 8f99962, schematic). Each line is the normal fit,
+level at ss, -40 C (CI 8eaa8c4, schematic). Each line is the normal fit,
 and it reaches AWNM = 0 at -mu/sigma.
 
 .. image:: plots/awnm_probability.png
@@ -176,7 +170,8 @@ slope alpha min(1, Vds/vdss). Vds and vdss are those of the access device
 at the write trip, taken as lines through the two fit levels, so the slope
 falls as the device leaves saturation. The model row compares its AWNM at
 90 % with the transistors', sample by sample, at every corner. The results
-are given in the following table (Model 53c7460).
+are given in the following table (CI 8eaa8c4, model against schematic
+cells).
 
 ========== ================ ================ ====================== ===========
 Corner     Model less       Straight line    Samples the model puts alpha
@@ -193,10 +188,10 @@ fs         5.9 mV           26.5 mV          18 of 20               1.35 V/V
 The limit is 15 mV either way. The model says where the tracking test fails:
 it puts the access device out of saturation at 90 % in some samples at
 typical, fast and fs, and in none at slow and sf, where the butterfly
-bench's tracking rows hold. At fast the butterfly bench found 20 of 100
-samples not tracking at 90 % (CI 8f99962). WNM against the level for 12
+bench's tracking rows hold. At fast the butterfly bench found 21 of 100
+samples not tracking at 90 %. WNM against the level for 12
 samples at ss, -40 C, with the model fitted at 83 and 75 % beside them, is
-shown in the figure below (CI 8f99962 sweeps, drawn by `make plots`; the
+shown in the figure below (CI 8eaa8c4 sweeps, drawn by `make plots`; the
 model at 90 % lies 1.9 mV below the transistors on average).
 
 .. image:: plots/wnm_levels.png
@@ -205,7 +200,7 @@ model at 90 % lies 1.9 mV below the transistors on average).
 ============================
 
 The remaining cell and macro figures are given in the following table (CI
-8f99962, schematic unless noted).
+8eaa8c4, schematic unless noted).
 
 ================================ ==================== =======================
 Parameter                        Value                Condition
@@ -214,11 +209,11 @@ Read SNM                         164.3 mV mean,       ff, 1.32 V, 85 C,
                                  16.0 mV sigma        100 samples
 Hold current per bit             0.914 nA             ff, 1.32 V, 85 C,
                                                       retention, 10 samples
-Supply current                   196.8 uA             typical, write and read
+Supply current                   197.3 uA             typical, write and read
                                                       alternating at 100 MHz,
                                                       90 % code
-Supply current, extracted core   252.3 uA             same, core extracted,
-                                                      commit e71bc1e (design
+Supply current, extracted core   251.7 uA             same, core extracted,
+                                                      commit 96913e8 (design
                                                       notes, section 1.10)
 Sense-amplifier offset           36.7 mV sigma        ff, 100 samples
 Core area                        1,633 um^2           34.45 um by 47.41 um,
@@ -238,30 +233,29 @@ The drawn core is shown below (`make plot-layout`).
 A read is three stages in series: CLK to the selected word line, the word
 line to SAE through the replica word line and the delay chain, and SAE to
 Q. The access-time model (`model/access.py`) sums them. Its figures at the
-slow corner, -40 C are given in the following table (CI 8f99962; the first
+slow corner, -40 C are given in the following table (CI 8eaa8c4; the first
 two stages from the rowpath bench, the third from the access bench).
 
 ============================ ============ ==========
 Stage                        Model        Netlist
 ============================ ============ ==========
 CLK to word line at 50 %     1.252 ns     schematic
-Word line to SAE             1.031 ns     schematic
-SAE to Q, worst bit          0.576 ns     schematic
-Sum                          2.860 ns     model
-Access bench, CLK to Q       2.833 ns     schematic
-Access bench, extracted core 3.39 ns      extracted
+Word line to SAE             1.117 ns     schematic
+SAE to Q, worst bit          0.595 ns     schematic
+Sum                          2.965 ns     model
+Access bench, CLK to Q       2.968 ns     schematic
+Access bench, extracted core 3.53 ns      extracted
 ============================ ============ ==========
 
-The sum lies 27 ps above the whole-path bench. The stages come from two
-benches with different loads on the row path, and the difference was not
-split further.
+The sum lies 3 ps below the whole-path bench. The stages come from two
+benches with different loads on the row path.
 
 The data-line split at SAE is what the sense amplifier must resolve. With
-the weak cell it is 540 mV at slow, -40 C on the schematic, and 218 mV on
-the extracted core, whose data lines carry 23 to 24 fF of wiring (Access
-fb9dc80). The latch's offset sigma is 36.7 mV (ff, io bench, CI 8f99962), so
-the extracted figure is 5.9 sigmas, under the six aimed at. This is open
-(design notes, section 1.12).
+the weak cell it is 640 mV at slow, -40 C on the schematic, and 233 mV on
+the extracted core, whose data lines carry 23 to 24 fF of wiring (CI
+8eaa8c4). The latch's offset sigma is at most 36.7 mV (ff, io bench), so the
+extracted figure is 6.3 sigmas, and the io bench resolves 230 mV with no
+wrong decision at every corner (design notes, section 1.12).
 
 7 March C- sequencer
 ====================
@@ -304,9 +298,7 @@ The logic bench (cocotb on Icarus) drives the sequencer against the array
 model of `model/array.py`, with stuck-at, transition, level-only and
 coupling faults injected at known addresses, in 37 cases over every level
 code. The flow takes it through the kit's stock OpenROAD flow at 100 MHz.
-Their figures are given in the following table (`signoff sim
-signoff/raglan.toml BENCH --corner typical` for the logic bench and the reset
-test at commit d3d217d and for the flow at commit c668ac8).
+Their figures are given in the following table (CI 8eaa8c4).
 
 =============================== ============ =================================
 Figure                          Value        Condition
@@ -330,11 +322,10 @@ setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
 8 Results
 =========
 
-The rows of the sign-off configurations are given in the following table.
-The figure of a row over several points is its worst. Schematic rows come
-from CI 8f99962, the access rows from Access fb9dc80,
-the model row from Model 53c7460, and the sequencer's rows from the runs of
-section 7. Rows that are open are listed in `signoff/pending` with their
+The rows of the sign-off configurations are given in the following table,
+all from CI 8eaa8c4, where `signoff/raglan.toml` ended `SIGNOFF PASS` and
+`signoff/core.toml` `SIGNOFF OPEN`. The figure of a row over several points
+is its worst. Rows that are open are listed in `signoff/pending` with their
 reason.
 
 =========================== ================================ ========================= ======================= ==========
@@ -342,9 +333,9 @@ Row                         Figure                           Limit              
 =========================== ================================ ========================= ======================= ==========
 function_typical            256 bits                         256                       typical, 4 codes        schematic
 function_every_corner       512 bits                         512                       5 corners               schematic
-read_access                 3.07 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
-read_access (stretch)       3.07 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
-read_access_extracted       3.62 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
+read_access                 3.18 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
+read_access (stretch)       3.18 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
+read_access_extracted       3.73 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
 awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
@@ -353,16 +344,16 @@ tracking_90, _83, _75       0.749, 0.942, 1.019 V/V          at least 0.5 V/V   
 wnm_bend                    7.7 mV                           within 15 mV              ss 85 C                 schematic
 read SNM                    164.3 mV mean, 16.0 mV sigma     mean - 4 sigma >= 30 mV   ff 1.32 V 85 C          schematic
 hold_leakage                0.914 nA a bit, mean of 10       at most 1.5 nA            ff 1.32 V 85 C          schematic
-supply_current              196.8 uA                         at most 200 uA            typical, 90 % code      schematic
+supply_current              197.3 uA                         at most 200 uA            typical, 90 % code      schematic
 supply_level                0.8996                           within 1 % of 0.9         typical                 schematic
 levels_level_*              0.9988, 0.8984, 0.8321, 0.7491   within 1 % of the code    typical                 schematic
 buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
 buffer_startup              0.37 %                           within 2 %                15 points               schematic
 level_settling              421 ns                           at most 1000 ns           ss                      schematic
 model_agreement             -10.4 mV                         within 15 mV              typical (5 corners)     model
-sae_after_wordline          0.61 ns                          at least 0.5 ns           ff                      schematic
-sense_resolve               0 errors at 400 mV               0                         5 corners, 100 samples  schematic
-sense_offset                36.7 mV sigma                    at most 66.7 mV           ff, 100 samples         schematic
+sae_after_wordline          0.68 ns                          at least 0.5 ns           ff                      schematic
+sense_resolve               0 errors at 230 mV               0                         5 corners, 100 samples  schematic
+sense_offset                36.7 mV sigma                    at most 38.3 mV           ff, 100 samples         schematic
 wake_read                   256 bits                         256                       ss and ff               schematic
 hold_data, hold_restore     0 cells, 0.69 ns                 0, at most 5 ns           5 corners               schematic
 row_select, control_phases  0 rows, 0 signals                0                         5 corners               schematic
@@ -378,6 +369,6 @@ flow_hold_slow, _fast       0.291, 0.105 ns                  at least 0         
 
 The drawn core passes DRC with no error and matches its schematic in LVS.
 With the extracted core in all 8 bits the supply bench at typical gave
-252.3 uA (design notes, section 1.10), so the macro's supply current is met
-only on the schematic, whose core carries no wire loads. The crossing cases
+251.7 uA (commit 96913e8, design notes, section 1.10), so the macro's supply
+current is met only on the schematic, whose core carries no wire loads. The crossing cases
 run outside CI are in the design notes, section 2.
