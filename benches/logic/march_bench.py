@@ -1,17 +1,10 @@
 # =============================================================================
 # march_bench.py  cocotb bench of the March C- sequencer around the array model
 # =============================================================================
-"""The bench acts as the macro: it samples EN, WE, A, D and LVL as they stand
-at each rising edge of the shared clock, writes into or reads from the array
-model there, and drives Q 3.5 ns after a read's capturing edge (X before the
-first read, held between reads).
-
-Each case is one cocotb test: reset, then one or more runs at chosen levels
-without a reset between them. After each run the log is read out and the
-reported addresses are compared with model.array.expected_failures() both
-ways (missed, extra); every entry's wrong bits must include an injected bit
-of its address and no other bit. Each case appends one JSON line to the file
-named by LOGIC_RESULTS; scripts/logic_bench.py reads them.
+"""The bench acts as the macro: it samples EN, WE, A, D and LVL at each rising
+edge of the shared clock and drives Q 3.5 ns after a read's capturing edge,
+X until then and held between reads. Each case appends one JSON line to the
+file named by LOGIC_RESULTS, which scripts/logic_bench.py reads.
 """
 
 import json

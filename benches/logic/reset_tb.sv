@@ -1,14 +1,9 @@
 // =============================================================================
 // reset_tb.sv  Reset test of the March sequencer: no output X or Z
 // =============================================================================
-// rst_n starts unknown and falls 2 ns in, before the clock's first edge, so
-// the asynchronous reset alone must clear the outputs. The clock then runs
-// for 8 cycles in reset, with start, level and log_index driven to known
-// values and mem_q left unknown, as from a macro after power-up; log_index
-// steps through every entry. rst_n rises between edges and the outputs are
-// checked for 8 more cycles. Every output port is checked at each check
-// time; each port prints one line "port NAME unknown K" (K = check times
-// with an X or Z bit), then the test prints "checks N" and "reset test done".
+// rst_n starts unknown and falls before the first clock edge, so the
+// asynchronous reset alone must clear the outputs. mem_q stays X, as from a
+// macro after power-up.
 
 `timescale 1ns / 1ps
 
