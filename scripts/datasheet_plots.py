@@ -25,6 +25,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import butterfly                  # noqa: E402
+import model_bench                # noqa: E402
 from model import access          # noqa: E402
 from model import margins         # noqa: E402
 
@@ -140,24 +141,9 @@ def plot_wnm_levels(spec, where, out, count=12):
     figure, axis = plt.subplots(**FIGURE)
     errors = []
     for index, folder in enumerate(samples(spec, "butterfly", where)[:count]):
-        wl, wnm, wnm_reference, trip = {}, {}, {}, {}
-        for level in LEVELS:
-            sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
-            wl[level] = sweep["wl"]
-            vdd = sweep["vdd"]
-            wnm[level] = butterfly.write_margin(sweep["sweep"], sweep["q_sample"],
-                                                sweep["qb_sample"])
-            wnm_reference[level] = butterfly.write_margin(sweep["sweep"], sweep["q_reference"],
-                                                          sweep["qb_reference"])
-            if level in margins.FIT_LEVELS:
-                vdss = butterfly.load_table(os.path.join(folder, f"vdss_{level}.dat"), 2)[:, 1]
-                point = butterfly.trip_point(sweep["sweep"], sweep["qb_sample"])
-                saturation, headroom = butterfly.saturation_at_trip(
-                    sweep["sweep"], sweep["q_sample"], vdss, point)
-                trip[level] = margins.TripPoint(wl[level], saturation + headroom, saturation)
-        line = margins.fit_line(wl, wnm_reference)
-        near, far = margins.FIT_LEVELS
-        model = margins.build_model(line.alpha, wl[near], wnm[near], trip[near], trip[far])
+        cell = model_bench.read_cell(folder, trip_levels=margins.FIT_LEVELS)
+        wl, wnm, vdd = cell["wl"], cell["wnm"], cell["vdd"]
+        _, model = model_bench.fit_model(cell)
         grid = [wl[75] + (vdd - wl[75]) * i / 40 for i in range(41)]
         fraction = [100 * v / vdd for v in grid]
         axis.plot([100 * wl[level] / vdd for level in LEVELS],
@@ -263,7 +249,8 @@ def main():
                       f"sigma {fit.sigma:.1f} mV, mu/sigma {fit.ratio:.2f}, "
                       f"95 % bound {fit.ratio_bound():.2f}, "
                       f"P_WF cell {fit.p_fail_cell():.2e} (bound {fit.p_fail_cell_bound():.2e})")
-    except (RunError, butterfly.InputError, margins.ModelError, OSError) as error:
+    except (RunError, butterfly.InputError, model_bench.BenchError, margins.ModelError,
+            OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

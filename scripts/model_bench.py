@@ -92,19 +92,21 @@ def simulate(folder, header, netlist):
 # Model against the transistors
 # -----------------------------------------------------------------------------
 
-def compare(folder):
-    """Figures of one run: the model's AWNM at 90 % and the transistors'."""
-    wnm, wnm_reference, wl, trip = {}, {}, {}, {}
-    vdd = None
+def read_cell(folder, trip_levels=LEVELS):
+    """WL, VDD, the WNM of sample and reference at each level, and the sample's
+    access device at the write trip of each of trip_levels, from one folder."""
+    cell = {"wl": {}, "wnm": {}, "wnm_reference": {}, "trip": {}, "vdd": None}
     try:
         for level in LEVELS:
             sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
-            wnm[level] = butterfly.write_margin(sweep["sweep"], sweep["q_sample"],
-                                                sweep["qb_sample"])
-            wnm_reference[level] = butterfly.write_margin(sweep["sweep"], sweep["q_reference"],
-                                                          sweep["qb_reference"])
-            wl[level] = sweep["wl"]
-            vdd = sweep["vdd"]
+            cell["wnm"][level] = butterfly.write_margin(sweep["sweep"], sweep["q_sample"],
+                                                        sweep["qb_sample"])
+            cell["wnm_reference"][level] = butterfly.write_margin(
+                sweep["sweep"], sweep["q_reference"], sweep["qb_reference"])
+            cell["wl"][level] = sweep["wl"]
+            cell["vdd"] = sweep["vdd"]
+            if level not in trip_levels:
+                continue
             vdss = butterfly.load_table(os.path.join(folder, f"vdss_{level}.dat"), 2)[:, 1]
             if vdss.size != sweep["sweep"].size:
                 raise BenchError(f"vdss_{level}.dat: {vdss.size} rows against "
@@ -112,15 +114,31 @@ def compare(folder):
             point = butterfly.trip_point(sweep["sweep"], sweep["qb_sample"])
             saturation, headroom = butterfly.saturation_at_trip(
                 sweep["sweep"], sweep["q_sample"], vdss, point)
-            trip[level] = margins.TripPoint(wl=wl[level], vds=saturation + headroom,
-                                            vdss=saturation)
+            cell["trip"][level] = margins.TripPoint(wl=sweep["wl"], vds=saturation + headroom,
+                                                    vdss=saturation)
     except butterfly.InputError as error:
         raise BenchError(str(error)) from error
+    return cell
+
+
+def fit_model(cell):
+    """Line of the reference and the sample's model, from the fit levels alone."""
+    line = margins.fit_line(cell["wl"], cell["wnm_reference"])
+    near, far = margins.FIT_LEVELS
+    model = margins.build_model(line.alpha, cell["wl"][near], cell["wnm"][near],
+                                cell["trip"][near], cell["trip"][far])
+    return line, model
+
+
+def compare(folder):
+    """Figures of one run: the model's AWNM at 90 % and the transistors'."""
+    cell = read_cell(folder)
+    wl, wnm, wnm_reference, trip, vdd = (cell[key] for key in
+                                         ("wl", "wnm", "wnm_reference", "trip", "vdd"))
 
     # model from the fit levels alone
-    line = margins.fit_line(wl, wnm_reference)
+    line, model = fit_model(cell)
     near, far = margins.FIT_LEVELS
-    model = margins.build_model(line.alpha, wl[near], wnm[near], trip[near], trip[far])
     check = margins.CHECK_LEVEL
     awnm_model = margins.awnm(model.wnm(wl[check]), line.alpha, vdd, wl[check])
     awnm_line = margins.awnm(wnm[near], line.alpha, vdd, wl[near])
