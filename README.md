@@ -70,14 +70,14 @@ in the datasheet (`doc/datasheet.rst`, section 8), with the margins per
 level, the model and the sequencer. Rows that are open stand in
 `signoff/pending` with their reason.
 
-The last `.ci/run` on a clean clone, of commit 556884c on 2026-12-26, took
-2,828 s on 8 cores. `signoff/raglan.toml` ended `SIGNOFF PASS` and
+The last `.ci/run` on a clean clone, of commit bbdcd06 on 2026-12-26, took
+2,945 s on 8 cores. `signoff/raglan.toml` ended `SIGNOFF PASS` and
 `signoff/core.toml` ended `SIGNOFF OPEN`, whose only failing row is the
 pending `read_access_extracted`. Its table of rows equals that of the run of
 commit 8eaa8c4, which the datasheet quotes. That is over the aim of 30
-minutes, because the pattern bench at slow alone takes 1,732 s and the io
-bench's 500 mismatch runs (4,454 s of one core) share the remaining cores
-with the levels bench (948 s).
+minutes, because the pattern bench at slow alone took 1,877 s in that run
+and the io bench's 500 mismatch runs (4,410 s of one core) share the
+remaining cores with the levels bench (1,068 s).
 
 ## 4 Use
 
