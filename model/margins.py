@@ -15,9 +15,6 @@ LEVEL_FRACTION = {100: 1.0, 90: 0.9, 83: 2.5 / 3, 75: 0.75}
 FIT_LEVELS = (83, 75)
 CHECK_LEVEL = 90
 
-# Tracking test of the butterfly bench, -dWNM/dVth of the bl-side access
-TRACKING_V_PER_V = 0.5
-
 
 class ModelError(ValueError):
     """Inputs the model cannot use."""
@@ -162,11 +159,6 @@ def build_model(alpha, anchor_wl, anchor_wnm, trip_a, trip_b):
         raise ModelError("the model needs two different fit levels")
     return WnmModel(alpha=float(alpha), anchor_wl=float(anchor_wl),
                     anchor_wnm=float(anchor_wnm), trip_a=trip_a, trip_b=trip_b)
-
-
-def tracks(sensitivity):
-    """The tracking test: -dWNM/dVth of at least 0.5 V/V."""
-    return _finite("sensitivity", sensitivity) >= TRACKING_V_PER_V
 
 
 # -----------------------------------------------------------------------------

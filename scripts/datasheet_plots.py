@@ -29,8 +29,8 @@ import model_bench                # noqa: E402
 from model import access          # noqa: E402
 from model import margins         # noqa: E402
 
-LEVELS = (100, 90, 83, 75)
-LOWERED = (90, 83, 75)
+LEVELS = butterfly.LEVELS
+LOWERED = butterfly.LOWERED
 FIGURE = {"figsize": (5.0, 3.6), "dpi": 110}
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?")

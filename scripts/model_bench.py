@@ -22,7 +22,7 @@ import butterfly                      # noqa: E402
 from model import margins             # noqa: E402
 
 DECK_BODY = os.path.join(ROOT, "benches", "model_cell.sp")
-LEVELS = (100, 90, 83, 75)
+LEVELS = butterfly.LEVELS
 NGSPICE_LIMIT_S = 600
 
 
