@@ -74,7 +74,7 @@ crossings: setup
 
 # LU.b and wide-metal spacing, beside the PDK's own DRC
 rules:
-	$(PYTHON) scripts/layout_rules.py build/gds/core.gds
+	$(PYTHON) layout/layout_rules.py build/gds/core.gds
 
 # -----------------------------------------------------------------------------
 # Layout
@@ -85,10 +85,10 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 gds:
-	$(KLAYOUT) -zz -r scripts/draw_core.py -rd out=build/gds/core.gds
+	$(KLAYOUT) -zz -r layout/draw_core.py -rd out=build/gds/core.gds
 
 plot-layout: gds
-	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+	$(PYTHON) layout/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # -----------------------------------------------------------------------------
 # Datasheet plots

@@ -5,34 +5,40 @@
 .subckt io dl dlb pre_b wden din sae q vdd vss
 
 * data-line precharge and equaliser
-* 1 um restores a data line, its mux leg and bit line in the 5 ns low phase
-xpdl  dl  pre_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xpdlb dlb pre_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xpeq  dl  pre_b dlb vdd sg13_lv_pmos w=0.5u l=0.13u
+* The io sits under its column pair, so a data line is its mux legs, the
+* driver and the latch input. 0.9 um a bit restores it within the low phase
+* and keeps pre_b's load on a buf_4.
+xpdl  dl  pre_b vdd vdd sg13_lv_pmos w=0.35u l=0.13u
+xpdlb dlb pre_b vdd vdd sg13_lv_pmos w=0.35u l=0.13u
+xpeq  dl  pre_b dlb vdd sg13_lv_pmos w=0.2u  l=0.13u
+
+* write gates
+* wh0_b low holds dl high for a 1, wh1_b low holds dlb high for a 0, and
+* their inverses drive the pull-downs, so wden sees two NAND2 inputs a bit.
+xdinv dinb  din         vdd vss sg13g2_inv_1
+xwhn0 wh0_b wden din    vdd vss sg13g2_nand2_1
+xwhn1 wh1_b wden dinb   vdd vss sg13g2_nand2_1
+xwdn0 wd0   wh1_b       vdd vss sg13g2_inv_1
+xwdn1 wd1   wh0_b       vdd vss sg13g2_inv_1
 
 * write driver
-* two series NMOS of 3 um pull the bit line through the 1.2 um mux leg hard
-* enough to overpower the cell load of W 0.4 um at L 0.2 um at the 75 % level;
-* 1.5 um wrote 32 of 64 bits there at typical (design notes, section 1.7)
-xdinv dinb din vdd vss sg13g2_inv_1
-xwen0 dl  wden wn0 vss sg13_lv_nmos w=3u l=0.13u
-xwdt0 wn0 dinb vss vss sg13_lv_nmos w=3u l=0.13u
-xwen1 dlb wden wn1 vss sg13_lv_nmos w=3u l=0.13u
-xwdt1 wn1 din  vss vss sg13_lv_nmos w=3u l=0.13u
+* One 3 um NMOS a line pulls the bit line through the 1.2 um mux leg hard
+* enough to overpower the cell load of W 0.4 um at L 0.2 um at the 75 %
+* level; the series pair it replaces was half as strong.
+xwdr0 dl  wd0 vss vss sg13_lv_nmos w=3u l=0.13u
+xwdr1 dlb wd1 vss vss sg13_lv_nmos w=3u l=0.13u
 
 * high-side hold
 * The line that stays high is held at VDD while writing. Left floating, it
 * was discharged through the selected cell's 0 node within the high phase
 * and took away the pull-up that a write at the 75 % level needs.
-xwhn0 wh0_b wden din  vdd vss sg13g2_nand2_1
-xwhn1 wh1_b wden dinb vdd vss sg13g2_nand2_1
 xwhp0 dl  wh0_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xwhp1 dlb wh1_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * latch-type sense amplifier
 * input pair W 2 um L 0.25 um: 7.5 mV of input-referred offset sigma alone;
 * the whole latch, with its short cross-coupled pairs, gives 36.1 mV (io bench,
-* 100 samples at typical), a fourteenth of the smallest split at SAE (509 mV)
+* 100 samples at typical)
 xsin0 x0  dl  tail vss sg13_lv_nmos w=2u l=0.25u
 xsin1 x1  dlb tail vss sg13_lv_nmos w=2u l=0.25u
 xstl  tail sae vss vss  sg13_lv_nmos w=2u l=0.13u
@@ -48,7 +54,7 @@ xrx0 x0 sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrx1 x1 sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * output SR latch and Q driver
-* Equal inverters isolate the amplifier from the latch, because the NAND2
+* Equal inverters isolate the amplifier from the latch, because the NOR2
 * inputs load o0 and o1 by an amount that depends on the stored bit and gave
 * a state-dependent offset. o0 falls when dl is the higher line (a 1).
 xbf0 set o0 vdd vss sg13g2_inv_1

@@ -39,46 +39,22 @@ xhb14 slp vsrc vdd vss hold_bias
 xhb15 slp vsrc vdd vss hold_bias
 
 * bit slices
-* each bit is a core (A0 = 0) and its partner column (A0 = 1) on one pair of
-* data lines
+* each bit is a drawn slice: a column pair on one pair of data lines and its io
 xcore0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din0 sae q0 dl0 dlb0 vdd vsrc vss core
-xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl0 dlb0 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din0 sae q0 dl0 dlb0 vdd vsrc vss core
 xcore1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din1 sae q1 dl1 dlb1 vdd vsrc vss core
-xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl1 dlb1 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din1 sae q1 dl1 dlb1 vdd vsrc vss core
 xcore2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din2 sae q2 dl2 dlb2 vdd vsrc vss core
-xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl2 dlb2 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din2 sae q2 dl2 dlb2 vdd vsrc vss core
 xcore3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din3 sae q3 dl3 dlb3 vdd vsrc vss core
-xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl3 dlb3 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din3 sae q3 dl3 dlb3 vdd vsrc vss core
 xcore4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din4 sae q4 dl4 dlb4 vdd vsrc vss core
-xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl4 dlb4 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din4 sae q4 dl4 dlb4 vdd vsrc vss core
 xcore5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din5 sae q5 dl5 dlb5 vdd vsrc vss core
-xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl5 dlb5 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din5 sae q5 dl5 dlb5 vdd vsrc vss core
 xcore6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din6 sae q6 dl6 dlb6 vdd vsrc vss core
-xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl6 dlb6 vdd vsrc vss column
-
++ pre_b csel0 csel0_b csel1 csel1_b wden din6 sae q6 dl6 dlb6 vdd vsrc vss core
 xcore7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel0 csel0_b wden din7 sae q7 dl7 dlb7 vdd vsrc vss core
-xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b csel1 csel1_b dl7 dlb7 vdd vsrc vss column
++ pre_b csel0 csel0_b csel1 csel1_b wden din7 sae q7 dl7 dlb7 vdd vsrc vss core
 
 .ends

@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "layout_rules.py"
+SCRIPT = ROOT / "layout" / "layout_rules.py"
 
 # Layer numbers typed from the PDK's layer table, not taken from the script
 ACTIV     = (1, 0)

@@ -1,7 +1,7 @@
 # =============================================================================
 # draw_core.py  Hand-placed layout of the drawn core
 # =============================================================================
-# Run by klayout -zz -r scripts/draw_core.py [-rd out=PATH], with KLAYOUT_PATH
+# Run by klayout -zz -r layout/draw_core.py [-rd out=PATH], with KLAYOUT_PATH
 # on the PDK's klayout folder so that the SG13_dev PCell library is loaded.
 
 import os
