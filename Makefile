@@ -37,13 +37,18 @@ check-generated:
 
 # Whole macro at every level code, typical corner
 levels: setup
+	@echo "levels: whole macro at the four level codes, $(CORNER) corner, with the"
+	@echo "levels: extracted slice; about 20 minutes on one core, silent until the end"
 	$(SIGNOFF) sim $(CONFIG) levels --corner $(CORNER)
 
 # Any one bench: make sim BENCH=access CORNER=slow
 sim: setup
+	@echo "sim: bench $(BENCH) at the $(CORNER) corner; a whole-macro bench takes"
+	@echo "sim: 5 to 40 minutes, the io bench's 100 samples a few minutes on every core"
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: setup
+	@echo "signoff: every bench of $(CONFIG) at every corner on $(JOBS) cores, about an hour"
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # -----------------------------------------------------------------------------
@@ -66,6 +71,7 @@ reset:
 # Outside CI, one bench at a time on one core, several hours in all. Each
 # case and its figures go to build/crossings/summary.txt, failed runs too.
 crossings: setup
+	@echo "crossings: 21 crossing cases one at a time on one core, several hours"
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF)
 
 # -----------------------------------------------------------------------------
@@ -110,6 +116,7 @@ plots: setup
 # ORFS does not rebuild a stage when the configuration changes, so the folder
 # is cleared first.
 flow:
+	@echo "flow: ORFS and STA of the sequencer on two cores, about 3 minutes"
 	rm -rf build/flow
 	$(PYTHON) scripts/flow.py build/flow
 
