@@ -210,16 +210,26 @@ for x in (X_PU_L, X_PU_R):
 
 
 # -----------------------------------------------------------------------------
-# Column
+# Column pair
 # -----------------------------------------------------------------------------
-# Sixteen rows in pairs, row 0 at the bottom next to the mux. A tap strip
-# below row 0, between rows 7 and 8 and above row 15 holds the substrate tie
-# under the vss line and the n-well tie between the two vdd lines.
+# Sixteen rows in pairs, row 0 at the bottom next to the mux. Column 1 is
+# column 0 mirrored about the word-line contact between them, which the two
+# cells of a row share. A tap strip below row 0, between rows 7 and 8 and
+# above row 15 holds the substrate tie beside the vss line and the n-well
+# ties between the vdd lines.
 
 PAIR = 2 * (D_AXIS - S_ROW)
 TIE_GAP = 1.08     # centre of a tap strip to the next source row
-X_VSS = -1.30
-X_MID = (X_PU_L + X_PU_R) / 2
+X_AXIS = X_WL_R    # mirror axis of the columns
+X_VSS = -1.19
+X_VDD = 2 * X_AXIS - X_WL_L - 0.05
+EDGE_L = X_VSS - PAD / 2
+EDGE_R = 2 * X_AXIS - X_WL_L + 0.25
+
+
+def mirrored(x):
+    return 2 * X_AXIS - x
+
 
 JUNCTION_TOP = 0.0
 strip_y = [JUNCTION_TOP + 1.10]
@@ -232,132 +242,179 @@ for index in range(16):
     y = first + (pair % 4) * PAIR
     row_y.append(y)
     if upper:
-        trans = pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS)
+        transforms = (pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS),
+                      pya.DCplxTrans(1, 180, False, 2 * X_AXIS,
+                                     y + 2 * D_AXIS))
     else:
-        trans = pya.DCplxTrans(1, 0, False, 0, y)
-    top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
+        transforms = (pya.DCplxTrans(1, 0, False, 0, y),
+                      pya.DCplxTrans(1, 180, True, 2 * X_AXIS, y))
+    for trans in transforms:
+        top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
 strip_y.append(row_y[15] + 2 * D_AXIS - S_ROW + TIE_GAP)
 ARRAY_TOP = strip_y[-1]
 
-
-def array_ties(yc):
-    Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.39, yc - 0.39)
-    via1(top, X_VSS, yc)
-    Device(top, "ntap1", 1.0, 1.0, X_MID - 0.5, yc - 0.5)
-    rect(top, METAL1, X_PU_L - PAD / 2, yc - 0.3, X_PU_R + PAD / 2, yc + 0.3)
-    via1(top, X_PU_L, yc)
-    via1(top, X_PU_R, yc)
-
-
+# tap strips
+X_MID = (X_PU_L + X_PU_R) / 2
 for yc in strip_y:
-    array_ties(yc)
-rect(top, NWELL, X_PD_L + 0.15 + WELL, strip_y[0] - 0.80,
-     X_PD_R - 0.15 - WELL, ARRAY_TOP + 0.80)
+    Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.09, yc - 0.39)
+    via1(top, X_VSS, yc)
+    for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
+        Device(top, "ntap1", 1.0, 1.0, (left + right) / 2 - 0.5, yc - 0.5)
+        rect(top, METAL1, left - PAD / 2, yc - 0.3, right + PAD / 2, yc + 0.3)
+        via1(top, left, yc)
+        via1(top, right, yc)
+WELL_X = [(X_PD_L + 0.15 + WELL, X_PD_R - 0.15 - WELL)]
+WELL_X.append((mirrored(WELL_X[0][1]), mirrored(WELL_X[0][0])))
+for left, right in WELL_X:
+    rect(top, NWELL, left, strip_y[0] - 0.80, right, ARRAY_TOP + 0.80)
 
-# word lines
+# Word lines run the whole slice width on metal 3, so that slices abut.
 for index, y in enumerate(row_y):
     gate = y + (2 * D_AXIS - GATE_Y if index % 2 else GATE_Y)
-    label(top, METAL3, M3_PIN, f"wl{index}", X_WL_L - 0.1, gate - 0.1,
-          X_WL_L + 0.1, gate + 0.1)
+    rect(top, METAL3, EDGE_L, gate - TRACK / 2, EDGE_R, gate + TRACK / 2)
+    label(top, METAL3, M3_PIN, f"wl{index}", EDGE_L, gate - 0.1,
+          EDGE_L + 0.2, gate + 0.1)
+
+COLUMN_LINES = [("bl", X_AX_L), ("vsrc", X_PD_L), ("vdd", X_PU_L),
+                ("vdd", X_PU_R), ("vsrc", X_PD_R), ("blb", X_AX_R)]
+LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
+         + [(net + "1" if net[0] == "b" else net, mirrored(x))
+            for net, x in COLUMN_LINES])
 
 
 # -----------------------------------------------------------------------------
 # Periphery
 # -----------------------------------------------------------------------------
-# Two row pairs under the column, each a p row above an n row. Sources and
+# Row pairs under the columns, each a p row above an n row. Sources and
 # drains of the p row climb on metal 2 to metal 3 tracks in the channel above
 # it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows. Devices stand in slots with a riser
-# lane after each, so a net that spans channels turns on metal 2 next to its
-# devices. Gate contacts sit 0.25 um left of the gate in p rows and right of
-# it in n rows, so stubs from the two rows never share an x.
+# track in the channel between the rows. A net that spans channels turns on
+# metal 2 in a riser lane between slots. dl and dlb keep one lane each from
+# the mux legs down to the sense amplifier's gates.
+#
+# An entry is kind, W, L, fingers, the net of each contact column (None for
+# a diffusion that joins nothing else) and the gate net, or one gate net a
+# finger. A number between slots is the gap after the slot before it.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
+TIGHT = 0.40
 
-# Bit-line precharge and equaliser symmetric about eq with the mux legs
-# outside, then data-line precharge, write driver and high-side hold.
-BIT_LINES = [
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 0.4, 0.13, 1, ["dl", "bl"], "csel_b"),
-     (N, 1.2, 0.13, 1, ["dl", "bl"], "csel")),
-    ((P, 0.5, 0.13, 1, ["vdd", "bl"], "pre_b"), None),
-    ((P, 0.3, 0.13, 1, ["bl", "blb"], "pre_b"),
-     (N, 0.74, 0.13, 1, ["vss", "wn2"], "din")),
-    ((P, 0.5, 0.13, 1, ["blb", "vdd"], "pre_b"),
-     (N, 0.74, 0.13, 1, ["wn2", "wh0_b"], "wden")),
-    ((P, 0.4, 0.13, 1, ["blb", "dlb"], "csel_b"),
-     (N, 1.2, 0.13, 1, ["blb", "dlb"], "csel")),
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["wn0", "dl", "wn0"], "wden")),
-    ((P, 0.5, 0.13, 1, ["dl", "dlb"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["vss", "wn0", "vss"], "dinb")),
-    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["vss", "wn1", "vss"], "din")),
+
+def inv(p_nets, n_nets, gate, p_w=1.12, n_w=0.74):
+    return ((P, p_w, 0.13, 1, p_nets, gate), (N, n_w, 0.13, 1, n_nets, gate))
+
+
+def column_foot(c):
+    bl, blb = f"bl{c}", f"blb{c}"
+    return [
+        ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
+         (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+        ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
+        TIGHT,
+        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
+         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
+        ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
+         (N, 1.2, 0.13, 1, [blb, "dlb"], f"csel{c}")),
+    ]
+
+
+def flip(slots):
+    """Mirror a slot list: slots and nets right to left."""
+    out = []
+    for item in reversed(slots):
+        if isinstance(item, float):
+            out.append(item)
+            continue
+        out.append(tuple(None if e is None else
+                         e[:4] + (list(reversed(e[4])),
+                                  list(reversed(e[5])) if isinstance(e[5], list)
+                                  else e[5])
+                         for e in item))
+    return out
+
+
+# column feet, the mux legs next to the data-line lanes
+FEET = column_foot(0) + [1.40] + flip(column_foot(1))
+FEET_CENTRE = len(column_foot(0))
+
+# data-line precharge and equaliser, high-side hold, write driver
+DRIVER = [
+    inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
     ((P, 1.0, 0.13, 1, ["vdd", "dl"], "wh0_b"),
-     (N, 3.0, 0.13, 2, ["wn1", "dlb", "wn1"], "wden")),
-    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
-     (N, 0.74, 0.13, 1, ["dinb", "vss"], "din")),
-    ((P, 1.12, 0.13, 1, ["dinb", "vdd"], "din"),
-     (N, 0.74, 0.13, 1, ["vss", "wn3"], "dinb")),
-    ((P, 1.12, 0.13, 1, ["vdd", "wh0_b"], "din"),
-     (N, 0.74, 0.13, 1, ["wn3", "wh1_b"], "wden")),
-    ((P, 1.12, 0.13, 1, ["wh0_b", "vdd"], "wden"),
+     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], "wd0")),
+    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 1.12, 0.13, 1, ["vdd", "wh1_b"], "dinb"), None),
-    ((P, 1.12, 0.13, 1, ["wh1_b", "vdd"], "wden"), None),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None), None),
+    TIGHT,
+    ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
+    1.40,
+    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], "pre_b"), None),
+    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
+     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], "wd1")),
+    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
+DRIVER_CENTRE = 5
 
-# Sense amplifier and output. The input pair is split into halves of 1 um
-# placed A B B A between off dummies, so a gradient along the row cancels.
-SENSE = [
-    (None, (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    (None, (N, 1.0, 0.25, 1, ["vss", "vss"], "vss")),
+# Sense amplifier. The input pair is four 1 um fingers on one diffusion,
+# B A A B about its centre, and the reset devices mirror about it. The tail
+# device is split in halves that flank the pair.
+SENSE_LEFT = [
     ((P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
-     (N, 1.0, 0.25, 1, ["x0", "tail"], "dl")),
+     (N, 1.0, 0.13, 1, ["o0", "x0"], "o1")),
     ((P, 0.5, 0.13, 1, ["vdd", "o0"], "sae"),
-     (N, 1.0, 0.25, 1, ["tail", "x1"], "dlb")),
-    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
-     (N, 1.0, 0.25, 1, ["x1", "tail"], "dlb")),
-    ((P, 0.5, 0.13, 1, ["o1", "vdd"], "o0"),
-     (N, 1.0, 0.25, 1, ["tail", "x0"], "dl")),
-    ((P, 0.5, 0.13, 1, ["o1", "vdd"], "sae"),
-     (N, 1.0, 0.25, 1, ["vss", "vss"], "vss")),
-    ((P, 0.3, 0.13, 1, ["x1", "vdd"], "sae"),
-     (N, 2.0, 0.13, 2, ["vss", "tail", "vss"], "sae")),
-    ((P, 1.12, 0.13, 1, ["set", "vdd"], "o0"),
-     (N, 1.0, 0.13, 1, ["x0", "o0"], "o1")),
-    ((P, 1.12, 0.13, 1, ["vdd", "rst"], "o1"),
-     (N, 1.0, 0.13, 1, ["o1", "x1"], "o0")),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (N, 0.74, 0.13, 1, ["set", "vss"], "o0")),
-    ((P, 1.12, 0.13, 1, ["vdd", "nl0"], "rst"),
-     (N, 0.74, 0.13, 1, ["vss", "rst"], "o1")),
-    ((P, 1.12, 0.13, 1, ["nl0", "qd"], "qdb"),
-     (N, 0.74, 0.13, 1, ["qd", "vss"], "rst")),
-    ((P, 1.12, 0.13, 1, ["vdd", "nl1"], "set"),
-     (N, 0.74, 0.13, 1, ["vss", "qd"], "qdb")),
-    ((P, 1.12, 0.13, 1, ["nl1", "qdb"], "qd"),
-     (N, 0.74, 0.13, 1, ["qdb", "vss"], "set")),
-    ((P, 1.0, 0.13, 1, ["qn", "vdd"], "qd"),
-     (N, 0.74, 0.13, 1, ["vss", "qdb"], "qd")),
-    (None, (N, 0.64, 0.13, 1, ["qn", "vss"], "qd")),
+     (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
+    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"), None),
+]
+SENSE = (SENSE_LEFT
+         + [(None, (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
+                    ["dlb", "dl", "dl", "dlb"]))]
+         + flip([((P, 0.3, 0.13, 1, ["vdd", "x1"], "sae"),
+                  (N, 1.0, 0.13, 1, ["o1", "x1"], "o0")),
+                 ((P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
+                  (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
+                 ((P, 0.5, 0.13, 1, ["vdd", "o1"], "o0"), None)]))
+SENSE_CENTRE = 3
+
+# output inverters, SR latch and Q driver
+OUTPUT = [
     ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
      (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
+    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
+    ((P, 2.24, 0.13, 2, ["vdd", "nl0", "qd"], ["rst", "qdb"]),
+     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
+    inv(["rst", "vdd"], ["rst", "vss"], "o1"),
+    inv(["vdd", "set"], ["vss", "set"], "o0"),
+    ((P, 2.24, 0.13, 2, ["qdb", "nl1", "vdd"], ["qd", "set"]),
+     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
 ]
 
+# write gates, either side of the data-line lanes
+WRITE = [
+    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
+     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
+    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
+     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
+    1.40,
+    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
+]
+WRITE_CENTRE = 3
+
+PAIRS = [(FEET, FEET_CENTRE), (DRIVER, DRIVER_CENTRE), (WRITE, WRITE_CENTRE),
+         (SENSE, SENSE_CENTRE), (OUTPUT, None)]
+
 # slot geometry
-X_SLOTS   = 0.60
 LANE_GAP  = 0.75
 OFFSET    = 0.25
+FINGER    = 0.63     # gate contacts of a split gate, centre to centre
 RISE      = 0.45     # via on a device to the nearest track
 GATE_DROP = 0.55     # active edge to the centre of a gate contact
-X_LANES   = [-0.50, 0.00]    # dl and dlb between the pairs, left of the slots
-SUPPLY    = ("vdd", "vss")
+X_DL, X_DLB = X_AXIS - FINGER / 2, X_AXIS + FINGER / 2
+FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60}
+SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
 
 class Channel:
@@ -367,6 +424,7 @@ class Channel:
         self.name = name
         self.stubs = []       # net, x, y of the via the stub starts from
         self.track = {}
+        self.extra = {}
 
     def nets(self):
         return list(dict.fromkeys(net for net, x, y in self.stubs))
@@ -399,6 +457,45 @@ def entry_device(entry, x=0.0, y=0.0, cell=None):
     return Device(cell, kind, w, l, x, y, ng=ng)
 
 
+def gate_pads(entry, device, row):
+    """Net and x of each gate contact of a device."""
+    kind, w, l, ng, nets, gate = entry
+    xs = [g.center().x for g in device.gates]
+    centre = (xs[0] + xs[-1]) / 2
+    if isinstance(gate, list):
+        step = max(FINGER, xs[1] - xs[0])
+        return [(net, centre + (k - (len(xs) - 1) / 2) * step)
+                for k, net in enumerate(gate)]
+    return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
+
+
+def slot_places(slots, centre):
+    """Row, entry and left edge of every device, the lanes between slots
+    and the span, with the item at index centre on the mirror axis."""
+    x = 0.0
+    placed, lanes, spans = [], [], []
+    for item in slots:
+        if isinstance(item, float):
+            x += item - LANE_GAP
+            spans.append((x - item, x))
+            if lanes:
+                lanes[-1] = x - item / 2 if item >= LANE_GAP else None
+            continue
+        width = max(entry_device(e).active.width() for e in item if e)
+        placed += [(row, entry, x) for row, entry in zip("pn", item) if entry]
+        spans.append((x, x + width))
+        x += width + LANE_GAP
+        lanes.append(x - LANE_GAP / 2)
+    if centre is None:
+        shift = X_AXIS - (x - LANE_GAP) / 2
+    else:
+        left, right = spans[centre]
+        shift = X_AXIS - (left + right) / 2
+    placed = [(row, entry, x + shift) for row, entry, x in placed]
+    lanes = [lane + shift for lane in lanes[:-1] if lane is not None]
+    return placed, lanes
+
+
 risers = {}          # net: [x, [y, ...]]
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
@@ -411,27 +508,9 @@ def stub(net, x, y1, y2):
                         PAD / 2))
 
 
-def slot_places(slots):
-    """Row, entry and left edge of every device, the riser lanes between
-    slots and the right edge."""
-    x = X_SLOTS
-    placed = []
-    lanes = []
-    for p_entry, n_entry in slots:
-        width = max(entry_device(e).active.width()
-                    for e in (p_entry, n_entry) if e)
-        placed += [(row, entry, x) for row, entry in (("p", p_entry),
-                                                     ("n", n_entry)) if entry]
-        x += width + LANE_GAP
-        lanes.append(x - LANE_GAP / 2)
-    return placed, lanes[:-1], x - LANE_GAP
-
-
-def lay_pair(slots, top_y, fixed_lanes):
-    """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, right = slot_places(slots)
-
-    # stubs on a trial placement, to size the channels
+def trial(slots, centre):
+    """Channels of a pair with stubs at trial heights."""
+    placed, lanes = slot_places(slots, centre)
     upper, middle, lower = (Channel(name)
                             for name in ("upper", "middle", "lower"))
     for row, entry, x in placed:
@@ -442,42 +521,69 @@ def lay_pair(slots, top_y, fixed_lanes):
             side.stubs.append((nets[0], device.active.center().x, 0.0))
             continue
         for column, net in zip(device.columns, nets):
-            side.stubs.append((net, column.center().x, 0.0))
-        xs = [g.center().x for g in device.gates]
-        centre = (xs[0] + xs[-1]) / 2
-        middle.stubs.append(
-            (gate, centre - OFFSET if row == "p" else centre + OFFSET, 0.0))
+            if net is not None:
+                side.stubs.append((net, column.center().x, 0.0))
+        for net, x in gate_pads(entry, device, row):
+            middle.stubs.append((net, x, 0.0))
+    return placed, lanes, (upper, middle, lower)
 
-    # risers: nets in two channels of the pair, or joined from outside
-    where = {}
-    for channel in (upper, middle, lower):
+
+# Nets in more than one channel of the periphery get a riser lane, one
+# that no stub of another net comes near in any pair that the riser crosses.
+LEVEL = {"upper": 0, "middle": 1, "lower": 2}
+trials = [trial(slots, centre) for slots, centre in PAIRS]
+seen = {}
+for number, (placed, lanes, channels_) in enumerate(trials):
+    for channel in channels_:
         for net in channel.nets():
-            where.setdefault(net, set()).add(channel.name)
-    free = list(lanes)
-    for net, names in where.items():
-        if net in SUPPLY or net in risers:
+            seen.setdefault(net, set()).add(3 * number + LEVEL[channel.name])
+
+
+def reach(net):
+    """Channels that a riser of net crosses, counted from the top."""
+    levels = seen.get(net, ())
+    return set(range(min(levels), max(levels) + 1)) if levels else set()
+
+
+# lanes first, then any free place on a 0.05 um grid
+GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
+for net, x in FIXED.items():
+    risers[net] = [x, []]
+for number, (placed, lanes, channels_) in enumerate(trials):
+    for net in dict.fromkeys(net for channel in channels_
+                             for net in channel.nets()):
+        if net in SUPPLY or net in risers or len(seen[net]) < 2:
             continue
-        if len(names) < 2 and net not in fixed_lanes:
-            continue
-        if net in fixed_lanes:
-            risers[net] = [fixed_lanes[net], []]
-            continue
-        xs = [x for channel in (upper, middle, lower)
-              for name, x, y in channel.stubs if name == net]
-        centre = sum(xs) / len(xs)
-        lane = min(free, key=lambda lane: abs(lane - centre))
-        free.remove(lane)
-        risers[net] = [lane, []]
+        stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
+                 for channel in chans
+                 if 3 * k + LEVEL[channel.name] in reach(net)
+                 for name, x, y in channel.stubs]
+        stubs += [(other, risers[other][0]) for other in risers
+                  if reach(net) & reach(other)]
+        mine = [x for name, x in stubs if name == net]
+        options = [lane for k in sorted({level // 3 for level in reach(net)})
+                   for lane in trials[k][1] + mine] + GRID
+        options = [lane for lane in options
+                   if all(abs(lane - x) >= 0.5 or (name == net and abs(lane - x) < 1e-6)
+                          for name, x in stubs)]
+        if not options:
+            print(net, sorted(reach(net)), [[round(l, 2) for l in t[1]] for t in trials], sorted((round(x, 2), n) for n, x in stubs))
+            raise RuntimeError(f"no riser lane for {net}")
+        mean = sum(mine) / len(mine)
+        risers[net] = [min(options, key=lambda lane: abs(lane - mean)), []]
+
+
+def lay_pair(slots, centre, top_y):
+    """Place one row pair below top_y and return the bottom of its channels."""
+    placed, lanes, (upper, middle, lower) = trial(slots, centre)
 
     def extras(channel):
         extra = {}
         for net in channel.nets():
             if net in risers:
                 extra[net] = [risers[net][0]]
-            elif net == "vss":
-                extra[net] = [X_VSS]
-            elif net == "vdd":
-                extra[net] = [X_VDD]
+            elif net in SUPPLY:
+                extra[net] = [SUPPLY[net]]
         return extra
 
     counts = {channel.name: channel.pack(extras(channel))
@@ -503,29 +609,28 @@ def lay_pair(slots, top_y, fixed_lanes):
 
     # devices, contacts and stubs
     p_box = pya.DBox()
-    implants = [pya.DBox()]
+    implant = pya.DBox()
     for row, entry, x in placed:
         kind, w, l, ng, nets, gate = entry
         probe = entry_device(entry)
         if row == "p":
             device = entry_device(entry, x, p_base, top)
+            p_box += device.active
         else:
             device = entry_device(entry, x, n_top - probe.active.height(), top)
-        if row == "p":
-            p_box += device.active
         if kind == P:
-            implants[-1] += device.active
-        elif kind == NTAP and not implants[-1].empty():
-            implants.append(pya.DBox())
+            implant += device.active
         side = upper if row == "p" else lower
 
         if kind in (PTAP, NTAP):
-            centre = device.active.center()
-            via1(top, centre.x, centre.y)
-            side.stubs.append((nets[0], centre.x, centre.y))
+            centre_point = device.active.center()
+            via1(top, centre_point.x, centre_point.y)
+            side.stubs.append((nets[0], centre_point.x, centre_point.y))
             continue
 
         for column, net in zip(device.columns, nets):
+            if net is None:
+                continue
             cx = column.center().x
             if row == "p":
                 cy = column.top - PAD / 2
@@ -539,35 +644,34 @@ def lay_pair(slots, top_y, fixed_lanes):
             square(top, METAL2, cx, cy, PAD)
             side.stubs.append((net, cx, cy))
 
-        # gates joined beyond the active area, one contact
-        xs = [g.center().x for g in device.gates]
-        centre = (xs[0] + xs[-1]) / 2
-        if row == "p":
-            pad_x, pad_y = centre - OFFSET, device.active.bottom - GATE_DROP
-        else:
-            pad_x, pad_y = centre + OFFSET, device.active.top + GATE_DROP
-        for g in device.gates:
-            rect(top, GATPOLY, g.left, pad_y, g.right,
-                 g.bottom if row == "p" else g.top)
-        rect(top, GATPOLY, min(device.gates[0].left, pad_x - HALF),
-             pad_y - HALF, max(device.gates[-1].right, pad_x + HALF),
-             pad_y + HALF)
-        poly_contact(top, pad_x, pad_y)
-        via1(top, pad_x, pad_y)
-        middle.stubs.append((gate, pad_x, pad_y))
+        # A shared gate is joined beyond the active area at one contact, a
+        # split gate gets a contact a finger.
+        pad_y = (device.active.bottom - GATE_DROP if row == "p"
+                 else device.active.top + GATE_DROP)
+        pads = gate_pads(entry, device, row)
+        fingers = ([[g] for g in device.gates] if len(pads) > 1
+                   else [device.gates])
+        for (net, pad_x), gates in zip(pads, fingers):
+            for g in gates:
+                rect(top, GATPOLY, g.left, pad_y, g.right,
+                     g.bottom if row == "p" else g.top)
+            rect(top, GATPOLY, min(gates[0].left, pad_x - HALF),
+                 pad_y - HALF, max(gates[-1].right, pad_x + HALF),
+                 pad_y + HALF)
+            poly_contact(top, pad_x, pad_y)
+            via1(top, pad_x, pad_y)
+            middle.stubs.append((net, pad_x, pad_y))
 
-    # One n-well over the p row, and one implant between n-well ties,
-    # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
-    # between neighbours.
+    # One n-well over the p row, and one implant over its devices, because
+    # the PCells' own pSD leaves gaps under the 0.31 um pSD spacing between
+    # neighbours.
     rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
          p_box.right + WELL, p_box.top + WELL)
-    for box in implants:
-        if not box.empty():
-            rect(top, PSD, box.left - 0.18, box.bottom - 0.30,
-                 box.right + 0.18, box.top + 0.30)
+    rect(top, PSD, implant.left - 0.18, implant.bottom - 0.30,
+         implant.right + 0.18, implant.top + 0.30)
 
     channels.extend([upper, middle, lower])
-    return lower_y[-1] - 0.60
+    return lower_y[-1] - 0.60, p_box
 
 
 def lay_channel(channel):
@@ -586,23 +690,34 @@ def lay_channel(channel):
                 risers[net][1].append(channel.track[net])
 
 
-# junction: the column's lines come down onto their tracks
+# junction: the columns' lines come down onto their tracks
 junction = Channel("junction")
-for net, x in (("vsrc", X_PD_L), ("vsrc", X_PD_R), ("vdd", X_PU_L),
-               ("vdd", X_PU_R), ("bl", X_AX_L), ("blb", X_AX_R)):
+for net, x in LINES:
     junction.stubs.append((net, x, None))
+JUNCTION_TRACKS = {"vsrc": 0, "vdd": 1, "bl0": 2, "bl1": 2, "blb0": 3,
+                   "blb1": 3}
 junction.track = {net: JUNCTION_TOP - PITCH * k
-                  for k, net in enumerate(("vsrc", "vdd", "bl", "blb"))}
+                  for net, k in JUNCTION_TRACKS.items()}
 
-X_VDD = max(slot_places(slots)[2] for slots in (BIT_LINES, SENSE)) + 1.0
-bottom = lay_pair(BIT_LINES, JUNCTION_TOP - PITCH * 4 - 0.30,
-                  {"dl": X_LANES[0], "dlb": X_LANES[1]})
-BOTTOM = lay_pair(SENSE, bottom, {})
+y = JUNCTION_TOP - PITCH * 4 - 0.30
+wells = []
+for slots, centre in PAIRS:
+    y, p_box = lay_pair(slots, centre, y)
+    wells.append(p_box)
+BOTTOM = y
 
-junction.extra = {"vdd": [X_VDD], "bl": [risers["bl"][0]],
-                  "blb": [risers["blb"][0]]}
+junction.extra = {"vdd": [X_VDD]}
+junction.extra.update({net: [risers[net][0]] for net in
+                       ("bl0", "blb0", "bl1", "blb1")})
 for channel in [junction] + channels:
     lay_channel(channel)
+
+# The feet's n-well reaches up to the columns', whose strips tie it, and a
+# strip between the data-line lanes joins the wells down to the sense
+# amplifier's, since none of those rows has room for a tie.
+for left, right in WELL_X:
+    rect(top, NWELL, left, wells[0].top, right, strip_y[0])
+rect(top, NWELL, X_AXIS - 0.35, wells[3].top, X_AXIS + 0.35, wells[0].bottom)
 
 
 # -----------------------------------------------------------------------------
@@ -610,10 +725,10 @@ for channel in [junction] + channels:
 # -----------------------------------------------------------------------------
 
 for net, (x, ys) in risers.items():
+    print(net, x, ys)
     stub(net, x, min(ys), max(ys))
 
-for net, x in (("bl", X_AX_L), ("vsrc", X_PD_L), ("vdd", X_PU_L),
-               ("vdd", X_PU_R), ("vsrc", X_PD_R), ("blb", X_AX_R)):
+for net, x in LINES:
     vline(top, METAL2, x, junction.track[net], ARRAY_TOP, LINE)
     m2_segments.append((net, x, junction.track[net] - PAD / 2, ARRAY_TOP,
                         LINE / 2))
@@ -626,10 +741,10 @@ m2_segments.append(("vdd", X_VDD, BOTTOM, JUNCTION_TOP, LINE / 2))
 # clash between nets stops the script rather than reaching DRC or LVS.
 for k, (net, x, y1, y2, half) in enumerate(m2_segments):
     for other, x2, y3, y4, half2 in m2_segments[k + 1:]:
-        if y2 <= y3 - 0.21 or y4 <= y1 - 0.21:
+        if y2 <= y3 - 0.21 + 1e-6 or y4 <= y1 - 0.21 + 1e-6:
             continue
         gap = abs(x - x2) - half - half2
-        if gap < 0.21 and (net != other or gap > 0):
+        if gap < 0.21 - 1e-6 and (net != other or gap > 1e-6):
             raise RuntimeError(f"metal 2 clash: {net} at {x:.3f}, "
                                f"{other} at {x2:.3f}, y {max(y1, y3):.3f}")
 
@@ -649,8 +764,8 @@ def track_label(net):
     raise RuntimeError(f"no track for port {net}")
 
 
-for net in ("pre_b", "csel", "csel_b", "wden", "din", "sae", "q", "dl",
-            "dlb", "vsrc"):
+for net in ("pre_b", "csel0", "csel0_b", "csel1", "csel1_b", "wden", "din",
+            "sae", "q", "dl", "dlb", "vsrc"):
     track_label(net)
 label(top, METAL2, M2_PIN, "vdd", X_VDD - 0.1, BOTTOM, X_VDD + 0.1,
       BOTTOM + 0.4)
@@ -659,5 +774,5 @@ label(top, METAL2, M2_PIN, "vss", X_VSS - 0.1, BOTTOM, X_VSS + 0.1,
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
-print(f"draw_core: {OUT}, {top.dbbox().width():.2f} x "
-      f"{top.dbbox().height():.2f} um")
+box = top.dbbox()
+print(f"draw_core: {OUT}, {box.width():.2f} x {box.height():.2f} um")
