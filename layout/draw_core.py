@@ -38,6 +38,7 @@ POLY_PAD = 0.30
 M1_PAD   = 0.26     # metal 1 around a poly contact
 LINE     = 0.26     # vertical metal 2 lines of the array
 TRACK    = 0.20     # metal 3 tracks and word lines
+M3_LENGTH = 0.55    # centre to centre, for the 0.144 um^2 minimum area
 PITCH    = 0.50     # metal 3 tracks
 WELL     = 0.32     # n-well past p+ and short of n+ (NW.c, NW.d 0.31)
 
@@ -221,7 +222,7 @@ for x in (X_PU_L, X_PU_R):
 PAIR = 2 * (D_AXIS - S_ROW)
 TIE_GAP = 1.08     # centre of a tap strip to the next source row
 X_AXIS = X_WL_R    # mirror axis of the columns
-X_VSS = -1.19
+X_VSS = -1.21
 X_VDD = 2 * X_AXIS - X_WL_L - 0.05
 EDGE_L = X_VSS - PAD / 2
 EDGE_R = 2 * X_AXIS - X_WL_L + 0.25
@@ -254,7 +255,6 @@ strip_y.append(row_y[15] + 2 * D_AXIS - S_ROW + TIE_GAP)
 ARRAY_TOP = strip_y[-1]
 
 # tap strips
-X_MID = (X_PU_L + X_PU_R) / 2
 for yc in strip_y:
     Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.09, yc - 0.39)
     via1(top, X_VSS, yc)
@@ -299,6 +299,7 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
 TIGHT = 0.40
+OFFSET = 0.25      # gate contact beside the gate, left in p rows
 
 
 def inv(p_nets, n_nets, gate, p_w=1.12, n_w=0.74):
@@ -311,7 +312,6 @@ def column_foot(c):
         ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
          (PTAP, 0.78, 0.78, 1, ["vss"], None)),
         ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
-        TIGHT,
         ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
          (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
         ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
@@ -334,30 +334,30 @@ def flip(slots):
     return out
 
 
-# column feet, the mux legs next to the data-line lanes
-FEET = column_foot(0) + [1.40] + flip(column_foot(1))
-FEET_CENTRE = len(column_foot(0))
+# Column feet. The data lines drop between the mux legs of each column.
+FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
 
-# data-line precharge and equaliser, high-side hold, write driver
+# Driver inverters, high-side hold and write driver, data-line precharge
+# and equaliser. The precharge devices' data-line contacts sit on the lanes.
 DRIVER = [
     inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
     ((P, 1.0, 0.13, 1, ["vdd", "dl"], "wh0_b"),
      (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], "wd0")),
-    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    TIGHT,
+    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"), None),
+    0.80,
     ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
-    1.40,
-    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], "pre_b"), None),
+    0.80,
+    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
     ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
      (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], "wd1")),
     inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
-DRIVER_CENTRE = 5
 
 # Sense amplifier. The input pair is four 1 um fingers on one diffusion,
 # B A A B about its centre, and the reset devices mirror about it. The tail
-# device is split in halves that flank the pair.
+# device is split in halves that flank the pair. The pair sits right of the
+# axis so that the dlb lane lands on its outer dlb gate, and the n-well tie
+# sits above it between the lanes.
 SENSE_LEFT = [
     ((P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
      (N, 1.0, 0.13, 1, ["o0", "x0"], "o1")),
@@ -365,55 +365,56 @@ SENSE_LEFT = [
      (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
     ((P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"), None),
 ]
-SENSE = (SENSE_LEFT
-         + [(None, (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
-                    ["dlb", "dl", "dl", "dlb"]))]
+SENSE = (SENSE_LEFT + [0.80]
+         + [((NTAP, 1.0, 1.0, 1, ["vdd"], None),
+             (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
+              ["dlb", "dl", "dl", "dlb"])), TIGHT]
          + flip([((P, 0.3, 0.13, 1, ["vdd", "x1"], "sae"),
                   (N, 1.0, 0.13, 1, ["o1", "x1"], "o0")),
                  ((P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
                   (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
                  ((P, 0.5, 0.13, 1, ["vdd", "o1"], "o0"), None)]))
-SENSE_CENTRE = 3
 
-# output inverters, SR latch and Q driver
+# output inverters and SR latch
 OUTPUT = [
-    ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
-     (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
-    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
-    ((P, 2.24, 0.13, 2, ["vdd", "nl0", "qd"], ["rst", "qdb"]),
+    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
     inv(["rst", "vdd"], ["rst", "vss"], "o1"),
     inv(["vdd", "set"], ["vss", "set"], "o0"),
-    ((P, 2.24, 0.13, 2, ["qdb", "nl1", "vdd"], ["qd", "set"]),
+    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
      (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
 ]
 
-# write gates, either side of the data-line lanes
+# Q driver and write gates
 WRITE = [
+    ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
+     (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
+    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
     inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
     ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
      (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
-    1.40,
     ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
      (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
-WRITE_CENTRE = 3
 
-PAIRS = [(FEET, FEET_CENTRE), (DRIVER, DRIVER_CENTRE), (WRITE, WRITE_CENTRE),
-         (SENSE, SENSE_CENTRE), (OUTPUT, None)]
+# Each pair with the item placed on x, or centred on the axis
+X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
+PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
+         (SENSE, 4, X_DLB - 0.945), (OUTPUT, None, X_AXIS),
+         (WRITE, None, X_AXIS)]
+SENSE_PAIR = 2
 
 # slot geometry
 LANE_GAP  = 0.75
-OFFSET    = 0.25
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
 RISE      = 0.45     # via on a device to the nearest track
 GATE_DROP = 0.55     # active edge to the centre of a gate contact
-X_DL, X_DLB = X_AXIS - FINGER / 2, X_AXIS + FINGER / 2
-FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60}
+FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
+         "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
 
@@ -466,12 +467,14 @@ def gate_pads(entry, device, row):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
                 for k, net in enumerate(gate)]
+    if isinstance(gate, tuple):
+        return [(gate[0], centre + gate[1])]
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
-def slot_places(slots, centre):
-    """Row, entry and left edge of every device, the lanes between slots
-    and the span, with the item at index centre on the mirror axis."""
+def slot_places(slots, centre, anchor):
+    """Row, entry and left edge of every device and the lanes between
+    slots, with the item at index centre on x = anchor."""
     x = 0.0
     placed, lanes, spans = [], [], []
     for item in slots:
@@ -487,16 +490,16 @@ def slot_places(slots, centre):
         x += width + LANE_GAP
         lanes.append(x - LANE_GAP / 2)
     if centre is None:
-        shift = X_AXIS - (x - LANE_GAP) / 2
+        shift = anchor - (x - LANE_GAP) / 2
     else:
         left, right = spans[centre]
-        shift = X_AXIS - (left + right) / 2
+        shift = anchor - (left + right) / 2
     placed = [(row, entry, x + shift) for row, entry, x in placed]
     lanes = [lane + shift for lane in lanes[:-1] if lane is not None]
     return placed, lanes
 
 
-risers = {}          # net: [x, [y, ...]]
+risers = []          # net, x, first and last channel, track y's
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
 
@@ -508,9 +511,9 @@ def stub(net, x, y1, y2):
                         PAD / 2))
 
 
-def trial(slots, centre):
+def trial(slots, centre, anchor):
     """Channels of a pair with stubs at trial heights."""
-    placed, lanes = slot_places(slots, centre)
+    placed, lanes = slot_places(slots, centre, anchor)
     upper, middle, lower = (Channel(name)
                             for name in ("upper", "middle", "lower"))
     for row, entry, x in placed:
@@ -531,59 +534,81 @@ def trial(slots, centre):
 # Nets in more than one channel of the periphery get a riser lane, one
 # that no stub of another net comes near in any pair that the riser crosses.
 LEVEL = {"upper": 0, "middle": 1, "lower": 2}
-trials = [trial(slots, centre) for slots, centre in PAIRS]
+trials = [trial(*pair) for pair in PAIRS]
 seen = {}
 for number, (placed, lanes, channels_) in enumerate(trials):
     for channel in channels_:
         for net in channel.nets():
             seen.setdefault(net, set()).add(3 * number + LEVEL[channel.name])
+for net in ("bl0", "blb0", "bl1", "blb1"):
+    seen[net].add(-1)
 
 
-def reach(net):
-    """Channels that a riser of net crosses, counted from the top."""
-    levels = seen.get(net, ())
-    return set(range(min(levels), max(levels) + 1)) if levels else set()
+def free_x(net, first, last, candidates):
+    """Nearest place to the net's stubs for a riser from channel first to
+    channel last that keeps clear of every other net there."""
+    stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
+             for channel in chans
+             if first <= 3 * k + LEVEL[channel.name] <= last
+             for name, x, y in channel.stubs]
+    stubs += [(other, x) for other, x, lo, hi, ys in risers
+              if lo <= last and first <= hi]
+    mine = [x for name, x in stubs if name == net]
+    options = [x for x in candidates + mine + GRID
+               if all(abs(x - other_x) >= 0.5
+                      or (name == net and abs(x - other_x) < 1e-6)
+                      for name, other_x in stubs)]
+    if not options:
+        return None
+    mean = sum(mine) / len(mine)
+    return min(options, key=lambda x: abs(x - mean))
 
 
-# lanes first, then any free place on a 0.05 um grid
+# Lanes first, then any free place on a 0.05 um grid. A net that finds no
+# place from its first channel to its last turns on a track between.
 GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
-for net, x in FIXED.items():
-    risers[net] = [x, []]
+risers = [[net, x, min(seen[net]), max(seen[net]), []]
+          for net, x in FIXED.items()]
 for number, (placed, lanes, channels_) in enumerate(trials):
     for net in dict.fromkeys(net for channel in channels_
                              for net in channel.nets()):
-        if net in SUPPLY or net in risers or len(seen[net]) < 2:
+        if (net in SUPPLY or len(seen[net]) < 2
+                or any(r[0] == net for r in risers)):
             continue
-        stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
-                 for channel in chans
-                 if 3 * k + LEVEL[channel.name] in reach(net)
-                 for name, x, y in channel.stubs]
-        stubs += [(other, risers[other][0]) for other in risers
-                  if reach(net) & reach(other)]
-        mine = [x for name, x in stubs if name == net]
-        options = [lane for k in sorted({level // 3 for level in reach(net)})
-                   for lane in trials[k][1] + mine] + GRID
-        options = [lane for lane in options
-                   if all(abs(lane - x) >= 0.5 or (name == net and abs(lane - x) < 1e-6)
-                          for name, x in stubs)]
-        if not options:
-            print(net, sorted(reach(net)), [[round(l, 2) for l in t[1]] for t in trials], sorted((round(x, 2), n) for n, x in stubs))
-            raise RuntimeError(f"no riser lane for {net}")
-        mean = sum(mine) / len(mine)
-        risers[net] = [min(options, key=lambda lane: abs(lane - mean)), []]
+        levels = sorted(seen[net])
+        first = levels[0]
+        while first < levels[-1]:
+            for last in reversed([l for l in levels if l > first]):
+                candidates = [lane for k in range(first // 3, last // 3 + 1)
+                              for lane in trials[k][1]]
+                x = free_x(net, first, last, candidates)
+                if x is not None:
+                    break
+            else:
+                raise RuntimeError(f"no riser lane for {net}")
+            risers.append([net, x, first, last, []])
+            first = last
 
 
-def lay_pair(slots, centre, top_y):
+def riser_xs(net, level):
+    return [x for name, x, lo, hi, ys in risers
+            if name == net and lo <= level <= hi]
+
+
+def lay_pair(slots, centre, anchor, top_y):
     """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, (upper, middle, lower) = trial(slots, centre)
+    placed, lanes, (upper, middle, lower) = trial(slots, centre, anchor)
+    number = len(channels) // 3
+    for channel in (upper, middle, lower):
+        channel.level = 3 * number + LEVEL[channel.name]
 
     def extras(channel):
         extra = {}
         for net in channel.nets():
-            if net in risers:
-                extra[net] = [risers[net][0]]
-            elif net in SUPPLY:
+            if net in SUPPLY:
                 extra[net] = [SUPPLY[net]]
+            elif riser_xs(net, channel.level):
+                extra[net] = riser_xs(net, channel.level)
         return extra
 
     counts = {channel.name: channel.pack(extras(channel))
@@ -609,7 +634,7 @@ def lay_pair(slots, centre, top_y):
 
     # devices, contacts and stubs
     p_box = pya.DBox()
-    implant = pya.DBox()
+    implants = [pya.DBox()]
     for row, entry, x in placed:
         kind, w, l, ng, nets, gate = entry
         probe = entry_device(entry)
@@ -619,7 +644,9 @@ def lay_pair(slots, centre, top_y):
         else:
             device = entry_device(entry, x, n_top - probe.active.height(), top)
         if kind == P:
-            implant += device.active
+            implants[-1] += device.active
+        elif kind == NTAP and not implants[-1].empty():
+            implants.append(pya.DBox())
         side = upper if row == "p" else lower
 
         if kind in (PTAP, NTAP):
@@ -662,13 +689,15 @@ def lay_pair(slots, centre, top_y):
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
 
-    # One n-well over the p row, and one implant over its devices, because
-    # the PCells' own pSD leaves gaps under the 0.31 um pSD spacing between
-    # neighbours.
+    # One n-well over the p row, and one implant between n-well ties,
+    # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
+    # between neighbours.
     rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
          p_box.right + WELL, p_box.top + WELL)
-    rect(top, PSD, implant.left - 0.18, implant.bottom - 0.30,
-         implant.right + 0.18, implant.top + 0.30)
+    for box in implants:
+        if not box.empty():
+            rect(top, PSD, box.left - 0.18, box.bottom - 0.30,
+                 box.right + 0.18, box.top + 0.30)
 
     channels.extend([upper, middle, lower])
     return lower_y[-1] - 0.60, p_box
@@ -683,15 +712,18 @@ def lay_channel(channel):
     for net in channel.nets():
         extra = channel.extra.get(net, [])
         left, right = channel.span(net, extra)
-        hline(top, METAL3, left, right, channel.track[net])
+        short = max(0.0, M3_LENGTH - (right - left)) / 2
+        hline(top, METAL3, left - short, right + short, channel.track[net])
         for x in extra:
             via2(top, x, channel.track[net])
-            if net in risers:
-                risers[net][1].append(channel.track[net])
+        for name, x, lo, hi, ys in risers:
+            if name == net and lo <= channel.level <= hi:
+                ys.append(channel.track[net])
 
 
 # junction: the columns' lines come down onto their tracks
 junction = Channel("junction")
+junction.level = -1
 for net, x in LINES:
     junction.stubs.append((net, x, None))
 JUNCTION_TRACKS = {"vsrc": 0, "vdd": 1, "bl0": 2, "bl1": 2, "blb0": 3,
@@ -701,31 +733,31 @@ junction.track = {net: JUNCTION_TOP - PITCH * k
 
 y = JUNCTION_TOP - PITCH * 4 - 0.30
 wells = []
-for slots, centre in PAIRS:
-    y, p_box = lay_pair(slots, centre, y)
+for pair in PAIRS:
+    y, p_box = lay_pair(*pair, y)
     wells.append(p_box)
 BOTTOM = y
 
 junction.extra = {"vdd": [X_VDD]}
-junction.extra.update({net: [risers[net][0]] for net in
+junction.extra.update({net: riser_xs(net, -1) for net in
                        ("bl0", "blb0", "bl1", "blb1")})
 for channel in [junction] + channels:
     lay_channel(channel)
 
-# The feet's n-well reaches up to the columns', whose strips tie it, and a
-# strip between the data-line lanes joins the wells down to the sense
-# amplifier's, since none of those rows has room for a tie.
+# The feet's n-well reaches up to the columns', whose strips tie it, and
+# the driver's, which has no room for a tie, reaches down between the
+# data-line lanes to the sense amplifier's.
 for left, right in WELL_X:
     rect(top, NWELL, left, wells[0].top, right, strip_y[0])
-rect(top, NWELL, X_AXIS - 0.35, wells[3].top, X_AXIS + 0.35, wells[0].bottom)
+rect(top, NWELL, X_AXIS - 0.35, wells[SENSE_PAIR].top, X_AXIS + 0.35,
+     wells[SENSE_PAIR - 1].bottom)
 
 
 # -----------------------------------------------------------------------------
 # Risers and supply lines
 # -----------------------------------------------------------------------------
 
-for net, (x, ys) in risers.items():
-    print(net, x, ys)
+for net, x, first, last, ys in risers:
     stub(net, x, min(ys), max(ys))
 
 for net, x in LINES:
