@@ -411,8 +411,10 @@ SENSE_PAIR = 2
 # slot geometry
 LANE_GAP  = 0.75
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.45     # via on a device to the nearest track
-GATE_DROP = 0.55     # active edge to the centre of a gate contact
+RISE      = 0.35     # via on a device to the nearest track
+GATE_DROP = 0.45     # active edge to the centre of a gate contact
+RAIL      = 0.47     # row edge to the centre of its supply rail
+RAIL_WIDTH = 0.26
 FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
@@ -521,10 +523,9 @@ def trial(slots, centre, anchor):
         kind, w, l, ng, nets, gate = entry
         side = upper if row == "p" else lower
         if kind in (PTAP, NTAP):
-            side.stubs.append((nets[0], device.active.center().x, 0.0))
             continue
         for column, net in zip(device.columns, nets):
-            if net is not None:
+            if net is not None and net not in SUPPLY:
                 side.stubs.append((net, column.center().x, 0.0))
         for net, x in gate_pads(entry, device, row):
             middle.stubs.append((net, x, 0.0))
@@ -605,9 +606,7 @@ def lay_pair(slots, centre, anchor, top_y):
     def extras(channel):
         extra = {}
         for net in channel.nets():
-            if net in SUPPLY:
-                extra[net] = [SUPPLY[net]]
-            elif riser_xs(net, channel.level):
+            if riser_xs(net, channel.level):
                 extra[net] = riser_xs(net, channel.level)
         return extra
 
@@ -619,13 +618,15 @@ def lay_pair(slots, centre, anchor, top_y):
                    for row, e, x in placed if row == "p")
     n_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "n")
-    upper_y = [top_y - PITCH * k for k in range(counts["upper"])]
+    upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
     p_base = upper_y[-1] - RISE - 0.16 - p_height
     middle_top = p_base - GATE_DROP - RISE
     middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
     n_top = middle_y[-1] - RISE - GATE_DROP
     lower_top = n_top - n_height - 0.16 - RISE
-    lower_y = [lower_top - PITCH * k for k in range(counts["lower"])]
+    lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
+    rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
+             "vss": [n_top - n_height - RAIL, [X_VSS]]}
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: ys[k] for net, k in channel.index.items()}
@@ -651,14 +652,22 @@ def lay_pair(slots, centre, anchor, top_y):
 
         if kind in (PTAP, NTAP):
             centre_point = device.active.center()
-            via1(top, centre_point.x, centre_point.y)
-            side.stubs.append((nets[0], centre_point.x, centre_point.y))
+            rail_y, xs = rails[nets[0]]
+            rect(top, METAL1, centre_point.x - 0.13, centre_point.y,
+                 centre_point.x + 0.13, rail_y)
+            xs.append(centre_point.x)
             continue
 
         for column, net in zip(device.columns, nets):
             if net is None:
                 continue
             cx = column.center().x
+            if net in SUPPLY:
+                rail_y, xs = rails[net]
+                rect(top, METAL1, cx - 0.105, column.center().y, cx + 0.105,
+                     rail_y)
+                xs.append(cx)
+                continue
             if row == "p":
                 cy = column.top - PAD / 2
                 rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
@@ -688,6 +697,11 @@ def lay_pair(slots, centre, anchor, top_y):
             poly_contact(top, pad_x, pad_y)
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
+
+    # supply rails on metal 1 beyond the rows, out to the edge lines
+    for net, (rail_y, xs) in rails.items():
+        hline(top, METAL1, min(xs), max(xs), rail_y, RAIL_WIDTH)
+        via1(top, SUPPLY[net], rail_y)
 
     # One n-well over the p row, and one implant between n-well ties,
     # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
