@@ -299,6 +299,7 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
 TIGHT = 0.40
+LANE_GAP = 0.75
 OFFSET = 0.25      # gate contact beside the gate, left in p rows
 
 
@@ -354,37 +355,40 @@ DRIVER = [
 ]
 
 # Sense amplifier. The input pair is four 1 um fingers on one diffusion,
-# B A A B about its centre, and the reset devices mirror about it. The tail
-# device is split in halves that flank the pair. The pair sits right of the
-# axis so that the dlb lane lands on its outer dlb gate, and the n-well tie
-# sits above it between the lanes.
-SENSE_LEFT = [
-    ((P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
-     (N, 1.0, 0.13, 1, ["o0", "x0"], "o1")),
-    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "sae"),
-     (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
-    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"), None),
+# B A A B about the axis, under the cross-coupled loads and their reset
+# devices, which mirror about it. The data-line lanes pass between the
+# loads and the reset devices, and the tail device is split in halves at the
+# ends of the row.
+SENSE_P = [
+    (NTAP, 1.0, 1.0, 1, ["vdd"], None),
+    (P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
+    (P, 0.5, 0.13, 1, ["vdd", "o0"], ("sae", OFFSET)),
+    (P, 0.5, 0.13, 1, ["o0", "vdd"], "o1"),
+    TIGHT,
+    (P, 0.5, 0.13, 1, ["vdd", "o1"], ("o0", OFFSET)),
+    (P, 0.5, 0.13, 1, ["o1", "vdd"], "sae"),
+    (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
 ]
-SENSE = (SENSE_LEFT + [0.80]
-         + [((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-             (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
-              ["dlb", "dl", "dl", "dlb"])), TIGHT]
-         + flip([((P, 0.3, 0.13, 1, ["vdd", "x1"], "sae"),
-                  (N, 1.0, 0.13, 1, ["o1", "x1"], "o0")),
-                 ((P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
-                  (N, 1.0, 0.13, 1, ["vss", "tail"], "sae")),
-                 ((P, 0.5, 0.13, 1, ["vdd", "o1"], "o0"), None)]))
+SENSE_N = [
+    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.15)),
+    (N, 1.0, 0.13, 1, ["o0", "x0"], ("o1", -OFFSET)),
+    (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
+     ["dlb", "dl", "dl", "dlb"]),
+    (N, 1.0, 0.13, 1, ["x1", "o1"], "o0"),
+    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.15)),
+]
 
 # output inverters and SR latch
 OUTPUT = [
-    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
-     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
-    inv(["rst", "vdd"], ["rst", "vss"], "o1"),
-    inv(["vdd", "set"], ["vss", "set"], "o0"),
-    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
-     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
+     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
+    inv(["set", "vdd"], ["set", "vss"], "o0"),
+    LANE_GAP,
+    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
+    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
+     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
 ]
 
 # Q driver and write gates
@@ -404,12 +408,11 @@ WRITE = [
 # Each pair with the item placed on x, or centred on the axis
 X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
 PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
-         (SENSE, 4, X_DLB - 0.945), (OUTPUT, None, X_AXIS),
+         (SENSE_P, 4, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 3, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
 
 # slot geometry
-LANE_GAP  = 0.75
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
 RISE      = 0.35     # via on a device to the nearest track
 GATE_DROP = 0.45     # active edge to the centre of a gate contact
@@ -474,6 +477,21 @@ def gate_pads(entry, device, row):
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
+def pair_places(pair):
+    """Devices and lanes of a pair given as slots of a p and an n device,
+    or as a p row and an n row each placed on its own."""
+    if len(pair) == 3:
+        return slot_places(*pair)
+    p_row, p_centre, p_anchor, n_row, n_centre, n_anchor = pair
+    p_placed, p_lanes = slot_places(
+        [item if isinstance(item, float) else (item, None) for item in p_row],
+        p_centre, p_anchor)
+    n_placed, n_lanes = slot_places(
+        [item if isinstance(item, float) else (None, item) for item in n_row],
+        n_centre, n_anchor)
+    return p_placed + n_placed, p_lanes + n_lanes
+
+
 def slot_places(slots, centre, anchor):
     """Row, entry and left edge of every device and the lanes between
     slots, with the item at index centre on x = anchor."""
@@ -504,6 +522,7 @@ def slot_places(slots, centre, anchor):
 risers = []          # net, x, first and last channel, track y's
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
+bridged = set()      # net and x of metal 2 pieces joined on metal 2
 
 
 def stub(net, x, y1, y2):
@@ -513,9 +532,9 @@ def stub(net, x, y1, y2):
                         PAD / 2))
 
 
-def trial(slots, centre, anchor):
+def trial(pair):
     """Channels of a pair with stubs at trial heights."""
-    placed, lanes = slot_places(slots, centre, anchor)
+    placed, lanes = pair_places(pair)
     upper, middle, lower = (Channel(name)
                             for name in ("upper", "middle", "lower"))
     for row, entry, x in placed:
@@ -535,7 +554,7 @@ def trial(slots, centre, anchor):
 # Nets in more than one channel of the periphery get a riser lane, one
 # that no stub of another net comes near in any pair that the riser crosses.
 LEVEL = {"upper": 0, "middle": 1, "lower": 2}
-trials = [trial(*pair) for pair in PAIRS]
+trials = [trial(pair) for pair in PAIRS]
 seen = {}
 for number, (placed, lanes, channels_) in enumerate(trials):
     for channel in channels_:
@@ -596,9 +615,9 @@ def riser_xs(net, level):
             if name == net and lo <= level <= hi]
 
 
-def lay_pair(slots, centre, anchor, top_y):
+def lay_pair(pair, top_y):
     """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, (upper, middle, lower) = trial(slots, centre, anchor)
+    placed, lanes, (upper, middle, lower) = trial(pair)
     number = len(channels) // 3
     for channel in (upper, middle, lower):
         channel.level = 3 * number + LEVEL[channel.name]
@@ -730,6 +749,15 @@ def lay_channel(channel):
         hline(top, METAL3, left - short, right + short, channel.track[net])
         for x in extra:
             via2(top, x, channel.track[net])
+
+            # A riser that lands beside a stub of its own net is joined to
+            # it on metal 2 and 3, which leaves no notch between them.
+            for name, stub_x, y in channel.stubs:
+                if name == net and 1e-6 < abs(stub_x - x) < 0.5:
+                    hline(top, METAL2, x, stub_x, channel.track[net], PAD)
+                    hline(top, METAL3, x, stub_x, channel.track[net], PAD)
+                    bridged.add((net, round(min(x, stub_x), 3),
+                                 round(max(x, stub_x), 3)))
         for name, x, lo, hi, ys in risers:
             if name == net and lo <= channel.level <= hi:
                 ys.append(channel.track[net])
@@ -748,7 +776,7 @@ junction.track = {net: JUNCTION_TOP - PITCH * k
 y = JUNCTION_TOP - PITCH * 4 - 0.30
 wells = []
 for pair in PAIRS:
-    y, p_box = lay_pair(*pair, y)
+    y, p_box = lay_pair(pair, y)
     wells.append(p_box)
 BOTTOM = y
 
@@ -790,6 +818,8 @@ for k, (net, x, y1, y2, half) in enumerate(m2_segments):
         if y2 <= y3 - 0.21 + 1e-6 or y4 <= y1 - 0.21 + 1e-6:
             continue
         gap = abs(x - x2) - half - half2
+        if (net, round(min(x, x2), 3), round(max(x, x2), 3)) in bridged:
+            continue
         if gap < 0.21 - 1e-6 and (net != other or gap > 1e-6):
             raise RuntimeError(f"metal 2 clash: {net} at {x:.3f}, "
                                f"{other} at {x2:.3f}, y {max(y1, y3):.3f}")
