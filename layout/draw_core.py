@@ -414,7 +414,7 @@ SENSE_PAIR = 2
 
 # slot geometry
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.35     # via on a device to the nearest track
+RISE      = 0.30     # via on a device to the nearest track
 GATE_DROP = 0.45     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
@@ -733,7 +733,7 @@ def lay_pair(pair, top_y):
                  box.right + 0.18, box.top + 0.30)
 
     channels.extend([upper, middle, lower])
-    return lower_y[-1] - 0.60, p_box
+    return lower_y[-1] - PITCH, p_box
 
 
 def lay_channel(channel):
