@@ -288,13 +288,15 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 # Row pairs under the columns, each a p row above an n row. Sources and
 # drains of the p row climb on metal 2 to metal 3 tracks in the channel above
 # it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows. A net that spans channels turns on
-# metal 2 in a riser lane between slots. dl and dlb keep one lane each from
-# the mux legs down to the sense amplifier's gates.
+# track in the channel between the rows. Supplies reach the rows on metal 1
+# rails beyond them. A net in more than one channel turns on a metal 2 riser
+# that passes no other net's via, and dl and dlb keep fixed lanes from the
+# mux legs down to the sense amplifier's gates.
 #
 # An entry is kind, W, L, fingers, the net of each contact column (None for
-# a diffusion that joins nothing else) and the gate net, or one gate net a
-# finger. A number between slots is the gap after the slot before it.
+# a diffusion that joins nothing else) and the gate net, one gate net a
+# finger, or a gate net and its contact's offset. A number between slots is
+# the gap after the slot before it.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
@@ -320,6 +322,14 @@ def column_foot(c):
     ]
 
 
+def mirror_gate(gate):
+    if isinstance(gate, list):
+        return list(reversed(gate))
+    if isinstance(gate, tuple):
+        return (gate[0], -gate[1])
+    return gate
+
+
 def flip(slots):
     """Mirror a slot list: slots and nets right to left."""
     out = []
@@ -328,9 +338,7 @@ def flip(slots):
             out.append(item)
             continue
         out.append(tuple(None if e is None else
-                         e[:4] + (list(reversed(e[4])),
-                                  list(reversed(e[5])) if isinstance(e[5], list)
-                                  else e[5])
+                         e[:4] + (list(reversed(e[4])), mirror_gate(e[5]))
                          for e in item))
     return out
 
@@ -405,7 +413,8 @@ WRITE = [
      (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
 
-# Each pair with the item placed on x, or centred on the axis
+# Each pair with the item centred on x, or centred as a whole. The data-line
+# lanes lie in the gaps beside the mux legs next to the axis.
 X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
 PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
          (SENSE_P, 4, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 3, X_AXIS),
@@ -418,6 +427,8 @@ RISE      = 0.30     # via on a device to the nearest track
 GATE_DROP = 0.45     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
+# pre_b ends above wh0_b's track in the driver's gate channel, so the two
+# share a lane at the left edge.
 FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
@@ -584,8 +595,9 @@ def free_x(net, first, last, candidates):
     return min(options, key=lambda x: abs(x - mean))
 
 
-# Lanes first, then any free place on a 0.05 um grid. A net that finds no
-# place from its first channel to its last turns on a track between.
+# The free place nearest the net's own contacts, among the lanes between
+# slots and a 0.05 um grid. A net that finds no place from its first channel
+# to its last turns on one of its tracks between.
 GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
 risers = [[net, x, min(seen[net]), max(seen[net]), []]
           for net, x in FIXED.items()]
