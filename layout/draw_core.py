@@ -435,11 +435,14 @@ SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
 
 class Channel:
-    """Metal 3 tracks between two rows, packed where nets do not overlap."""
+    """Metal 3 tracks between two rows. A stub comes down to its track from
+    the row above or up from the row below, and where two nets' stubs pass
+    within a lane of each other the one from above gets the higher track."""
 
     def __init__(self, name):
         self.name = name
         self.stubs = []       # net, x, y of the via the stub starts from
+        self.down = set()     # net and x of the stubs from the row above
         self.track = {}
         self.extra = {}
 
@@ -451,22 +454,42 @@ class Channel:
         return min(xs), max(xs)
 
     def pack(self, extras):
-        """Track index of each net, left-edge first."""
-        spans = sorted((self.span(net, extras.get(net, [])), net)
-                       for net in self.nets())
-        ends = []
+        """Track index of each net, top first, left edge first."""
+        nets = self.nets()
+        spans = {net: self.span(net, extras.get(net, [])) for net in nets}
+        downs = [(net, x) for net, x, y in self.stubs
+                 if (net, x) in self.down]
+        ups = [(net, x) for net, x, y in self.stubs
+               if (net, x) not in self.down]
+        for net, x, first, last, ys in risers:
+            if net in nets and first == self.level:
+                ups.append((net, x))
+            elif net in nets and last == self.level:
+                downs.append((net, x))
+        above = {net: set() for net in nets}
+        for upper, x in downs:
+            for lower, x2 in ups:
+                if upper != lower and abs(x - x2) < 0.5:
+                    above[lower].add(upper)
+
         index = {}
-        for (left, right), net in spans:
-            for k, end in enumerate(ends):
-                if left - end >= 0.60:
-                    ends[k] = right
-                    index[net] = k
-                    break
-            else:
-                index[net] = len(ends)
-                ends.append(right)
+        left = sorted(nets, key=lambda net: spans[net])
+        while left:
+            track = len(set(index.values()))
+            done = set(index)
+            end = None
+            for net in list(left):
+                if not above[net] <= done:
+                    continue
+                if end is None or spans[net][0] - end >= 0.60:
+                    index[net] = track
+                    end = spans[net][1]
+                    left.remove(net)
+            if end is None:
+                raise RuntimeError(f"{self.name} channel {self.level}: "
+                                   f"stubs cross among {left}")
         self.index = index
-        return len(ends)
+        return len(set(index.values()))
 
 
 def entry_device(entry, x=0.0, y=0.0, cell=None):
@@ -557,8 +580,12 @@ def trial(pair):
         for column, net in zip(device.columns, nets):
             if net is not None and net not in SUPPLY:
                 side.stubs.append((net, column.center().x, 0.0))
+                if row == "n":
+                    side.down.add((net, column.center().x))
         for net, x in gate_pads(entry, device, row):
             middle.stubs.append((net, x, 0.0))
+            if row == "p":
+                middle.down.add((net, x))
     return placed, lanes, (upper, middle, lower)
 
 
@@ -593,7 +620,6 @@ def free_x(net, first, last, candidates):
         return None
     mean = sum(mine) / len(mine)
     return min(options, key=lambda x: abs(x - mean))
-
 
 # The free place nearest the net's own contacts, among the lanes between
 # slots and a 0.05 um grid. A net that finds no place from its first channel
