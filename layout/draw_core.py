@@ -370,11 +370,13 @@ DRIVER = [
 SENSE_P = [
     (NTAP, 1.0, 1.0, 1, ["vdd"], None),
     (P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
+    0.625,
     (P, 0.5, 0.13, 1, ["o0", "vdd"], ("sae", OFFSET)),
     (P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
     TIGHT,
     (P, 0.5, 0.13, 1, ["o1", "vdd"], ("o0", OFFSET)),
     (P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
+    0.625,
     (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
 ]
 SENSE_N = [
@@ -417,7 +419,7 @@ WRITE = [
 # lanes lie in the gaps beside the mux legs next to the axis.
 X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
 PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
-         (SENSE_P, 4, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 3, X_AXIS),
+         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 3, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
 
