@@ -379,13 +379,15 @@ SENSE_P = [
     0.625,
     (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
 ]
+# The tail halves' gate contacts lie under those of the x0 and x1 reset
+# devices, where one sae stub serves both.
 SENSE_N = [
-    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.15)),
+    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.275)),
     (N, 1.0, 0.13, 1, ["o0", "x0"], ("o1", -OFFSET)),
     (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
      ["dlb", "dl", "dl", "dlb"]),
     (N, 1.0, 0.13, 1, ["x1", "o1"], "o0"),
-    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.15)),
+    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.275)),
 ]
 
 # output inverters and SR latch
