@@ -216,9 +216,9 @@ Supply current, extracted core   251.7 uA             same, core extracted,
                                                       commit 96913e8 (design
                                                       notes, section 1.10)
 Sense-amplifier offset           36.7 mV sigma        ff, 100 samples
-Core area                        1,633 um^2           34.45 um by 47.41 um,
-                                                      one column of 16 cells
-                                                      with its periphery
+Core area                        908 um^2             14.59 um by 62.25 um,
+                                                      bit slice: two columns
+                                                      of 16 cells over one io
 ================================ ==================== =======================
 
 Only the core is drawn, so no area is given for the whole macro.

@@ -99,13 +99,13 @@ prints. The continuous-integration job `.ci/run` runs the tests and then
 `signoff run` on every configuration in `signoff/`. One bench at one corner
 runs with `make sim BENCH=access CORNER=slow`.
 
-The drawn core (one column of 16 cells with its precharge, mux leg, data-line
-precharge, write driver, sense amplifier and output latch) is written by
-`make gds` to `build/gds/core.gds` and judged by `signoff/core.toml`: DRC,
-LVS, capacitance extraction and the access bench on the extracted core.
-`python3 scripts/layout_rules.py build/gds/core.gds` measures the
-specification's own layout rules (LU.b and the wide-metal spacings), and
-`make plot-layout` draws `doc/core_layout.png`. `make crossings` runs the
+The drawn core is the bit slice: the two columns of a mux pair (32 cells)
+with their precharge and mux legs, and under them the data-line precharge,
+write driver, sense amplifier and output latch. It is written by `make gds`
+to `build/gds/core.gds` and judged by `signoff/core.toml`: DRC, LVS,
+capacitance extraction and the access bench on the extracted core.
+`make rules` measures the specification's own layout rules (LU.b and the
+wide-metal spacings), and `make plot-layout` draws `doc/core_layout.png`. `make crossings` runs the
 crossing cases outside CI, one bench at a time, and writes
 `build/crossings/summary.txt`.
 
@@ -130,8 +130,8 @@ The sources are laid out as follows.
 | `benches/`                  | ngspice testbenches, one a row                               |
 | `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake) |
 | `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
-| `scripts/draw_core.py`      | Layout of the core with the kit's PCells (klayout.db)        |
-| `scripts/layout_rules.py`   | LU.b and wide-metal spacing rules of the specification       |
+| `layout/draw_core.py`       | Layout of the bit slice with the kit's PCells (klayout.db)   |
+| `layout/layout_rules.py`    | LU.b and wide-metal spacing rules of the specification       |
 | `scripts/crossings.py`      | Crossing cases outside CI (`make crossings`)                 |
 | `rtl/march_sequencer.sv`    | March C- screening sequencer, SystemVerilog                  |
 | `model/`                    | Margin and access-time model, behavioural array model        |
