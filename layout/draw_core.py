@@ -625,6 +625,7 @@ def free_x(net, first, last, candidates):
     mean = sum(mine) / len(mine)
     return min(options, key=lambda x: abs(x - mean))
 
+
 # The free place nearest the net's own contacts, among the lanes between
 # slots and a 0.05 um grid. A net that finds no place from its first channel
 # to its last turns on one of its tracks between.
