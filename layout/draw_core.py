@@ -39,6 +39,7 @@ M1_PAD   = 0.26     # metal 1 around a poly contact
 LINE     = 0.26     # vertical metal 2 lines of the array
 TRACK    = 0.20     # metal 3 tracks and word lines
 M3_LENGTH = 0.55    # centre to centre, for the 0.144 um^2 minimum area
+M2_LENGTH = 0.21     # likewise on metal 2
 PITCH    = 0.50     # metal 3 tracks
 WELL     = 0.32     # n-well past p+ and short of n+ (NW.c, NW.d 0.31)
 
@@ -427,8 +428,8 @@ SENSE_PAIR = 2
 
 # slot geometry
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.30     # via on a device to the nearest track
-GATE_DROP = 0.45     # active edge to the centre of a gate contact
+RISE      = 0.20     # via on a device to the nearest track
+GATE_DROP = 0.40     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
 # pre_b ends above wh0_b's track in the driver's gate channel, so the two
@@ -564,7 +565,10 @@ bridged = set()      # net and x of metal 2 pieces joined on metal 2
 
 
 def stub(net, x, y1, y2):
-    """Metal 2 as wide as its via pads, which leaves no notch between them."""
+    """Metal 2 as wide as its via pads, which leaves no notch between them.
+    A short one grows beyond y1 to the minimum area."""
+    short = max(0.0, M2_LENGTH - abs(y2 - y1))
+    y1 += short if y1 > y2 else -short
     vline(top, METAL2, x, y1, y2, PAD)
     m2_segments.append((net, x, min(y1, y2) - PAD / 2, max(y1, y2) + PAD / 2,
                         PAD / 2))
