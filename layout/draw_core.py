@@ -301,6 +301,7 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
+STRAP = "strap"
 TIGHT = 0.40
 LANE_GAP = 0.75
 OFFSET = 0.25      # gate contact beside the gate, left in p rows
@@ -516,11 +517,38 @@ def gate_pads(entry, device, row):
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
+def strapped(placed):
+    """Inverters whose p and n drains share a column are joined by a metal 2
+    strap across the gate channel, with both gate contacts on the other
+    side. The strapped column's net becomes (STRAP, net) in both entries."""
+    out = list(placed)
+    for k, (row, p_entry, x) in enumerate(placed):
+        for j, (row2, n_entry, x2) in enumerate(placed):
+            if (row, row2) != ("p", "n") or abs(x - x2) > 1e-6:
+                continue
+            if (p_entry[3] != 1 or n_entry[3] != 1 or p_entry[2] != n_entry[2]
+                    or p_entry[5] != n_entry[5]
+                    or not isinstance(p_entry[5], str)):
+                continue
+            for side, (p_net, n_net) in enumerate(zip(p_entry[4],
+                                                      n_entry[4])):
+                if p_net != n_net or p_net in SUPPLY:
+                    continue
+                gate = (p_entry[5], OFFSET if side == 0 else -OFFSET)
+                for index, row_, entry, x_ in ((k, "p", p_entry, x),
+                                               (j, "n", n_entry, x2)):
+                    nets = list(entry[4])
+                    nets[side] = (STRAP, p_net)
+                    out[index] = (row_, entry[:4] + (nets, gate), x_)
+    return out
+
+
 def pair_places(pair):
     """Devices and lanes of a pair given as slots of a p and an n device,
     or as a p row and an n row each placed on its own."""
     if len(pair) == 3:
-        return slot_places(*pair)
+        placed, lanes = slot_places(*pair)
+        return strapped(placed), lanes
     p_row, p_centre, p_anchor, n_row, n_centre, n_anchor = pair
     p_placed, p_lanes = slot_places(
         [item if isinstance(item, float) else (item, None) for item in p_row],
@@ -586,7 +614,10 @@ def trial(pair):
         if kind in (PTAP, NTAP):
             continue
         for column, net in zip(device.columns, nets):
-            if net is not None and net not in SUPPLY:
+            if isinstance(net, tuple):
+                if row == "p":
+                    middle.stubs.append((net[1], column.center().x, 0.0))
+            elif net is not None and net not in SUPPLY:
                 side.stubs.append((net, column.center().x, 0.0))
                 if row == "n":
                     side.down.add((net, column.center().x))
@@ -700,6 +731,7 @@ def lay_pair(pair, top_y):
         channel.stubs = []
 
     # devices, contacts and stubs
+    straps = {}
     p_box = pya.DBox()
     implants = [pya.DBox()]
     for row, entry, x in placed:
@@ -744,6 +776,12 @@ def lay_pair(pair, top_y):
                      cx + 0.105, cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            if isinstance(net, tuple):
+                straps.setdefault(cx, []).append(cy)
+                if len(straps[cx]) == 2:
+                    stub(net[1], cx, *straps[cx])
+                    middle.stubs.append((net[1], cx, None))
+                continue
             side.stubs.append((net, cx, cy))
 
         # A shared gate is joined beyond the active area at one contact, a
