@@ -518,28 +518,31 @@ def gate_pads(entry, device, row):
 
 
 def strapped(placed):
-    """Inverters whose p and n drains share a column are joined by a metal 2
-    strap across the gate channel, with both gate contacts on the other
-    side. The strapped column's net becomes (STRAP, net) in both entries."""
+    """A p and an n device of one slot that share a drain net are joined by
+    a metal 2 strap across the gate channel, with both gate contacts on the
+    other side, the data lines first. The strapped column's net becomes
+    (STRAP, net) in both entries."""
     out = list(placed)
     for k, (row, p_entry, x) in enumerate(placed):
         for j, (row2, n_entry, x2) in enumerate(placed):
             if (row, row2) != ("p", "n") or abs(x - x2) > 1e-6:
                 continue
             if (p_entry[3] != 1 or n_entry[3] != 1 or p_entry[2] != n_entry[2]
-                    or p_entry[5] != n_entry[5]
-                    or not isinstance(p_entry[5], str)):
+                    or not isinstance(p_entry[5], str)
+                    or not isinstance(n_entry[5], str)):
                 continue
-            for side, (p_net, n_net) in enumerate(zip(p_entry[4],
-                                                      n_entry[4])):
-                if p_net != n_net or p_net in SUPPLY:
-                    continue
-                gate = (p_entry[5], OFFSET if side == 0 else -OFFSET)
-                for index, row_, entry, x_ in ((k, "p", p_entry, x),
-                                               (j, "n", n_entry, x2)):
-                    nets = list(entry[4])
-                    nets[side] = (STRAP, p_net)
-                    out[index] = (row_, entry[:4] + (nets, gate), x_)
+            sides = [side for side, (p_net, n_net)
+                     in enumerate(zip(p_entry[4], n_entry[4]))
+                     if p_net == n_net and p_net not in SUPPLY]
+            if not sides:
+                continue
+            side = max(sides, key=lambda side: p_entry[4][side] in FIXED)
+            for index, row_, entry, x_ in ((k, "p", p_entry, x),
+                                           (j, "n", n_entry, x2)):
+                nets = list(entry[4])
+                nets[side] = (STRAP, nets[side])
+                gate = (entry[5], OFFSET if side == 0 else -OFFSET)
+                out[index] = (row_, entry[:4] + (nets, gate), x_)
     return out
 
 
