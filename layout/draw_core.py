@@ -855,22 +855,21 @@ def lay_channel(channel):
 junction = Channel("junction")
 junction.level = -1
 for net, x in LINES:
-    junction.stubs.append((net, x, None))
-JUNCTION_TRACKS = {"vsrc": 0, "vdd": 1, "bl0": 2, "bl1": 2, "blb0": 3,
-                   "blb1": 3}
+    if net != "vdd":
+        junction.stubs.append((net, x, None))
+JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
 junction.track = {net: JUNCTION_TOP - PITCH * k
                   for net, k in JUNCTION_TRACKS.items()}
 
-y = JUNCTION_TOP - PITCH * 4 - 0.30
+y = JUNCTION_TOP - PITCH * 3 - 0.30
 wells = []
 for pair in PAIRS:
     y, p_box = lay_pair(pair, y)
     wells.append(p_box)
 BOTTOM = y
 
-junction.extra = {"vdd": [X_VDD]}
-junction.extra.update({net: riser_xs(net, -1) for net in
-                       ("bl0", "blb0", "bl1", "blb1")})
+junction.extra = {net: riser_xs(net, -1) for net in
+                  ("bl0", "blb0", "bl1", "blb1")}
 for channel in [junction] + channels:
     lay_channel(channel)
 
@@ -891,13 +890,17 @@ for net, x, first, last, ys in risers:
     stub(net, x, min(ys), max(ys))
 
 for net, x in LINES:
-    vline(top, METAL2, x, junction.track[net], ARRAY_TOP, LINE)
-    m2_segments.append((net, x, junction.track[net] - PAD / 2, ARRAY_TOP,
-                        LINE / 2))
+    bottom = strip_y[0] if net == "vdd" else junction.track[net]
+    vline(top, METAL2, x, bottom, ARRAY_TOP, LINE)
+    m2_segments.append((net, x, bottom - PAD / 2, ARRAY_TOP, LINE / 2))
 vline(top, METAL2, X_VSS, BOTTOM, ARRAY_TOP, LINE)
-vline(top, METAL2, X_VDD, BOTTOM, JUNCTION_TOP, LINE)
+vline(top, METAL2, X_VDD, BOTTOM, strip_y[0], LINE)
 m2_segments.append(("vss", X_VSS, BOTTOM, ARRAY_TOP, LINE / 2))
-m2_segments.append(("vdd", X_VDD, BOTTOM, JUNCTION_TOP, LINE / 2))
+m2_segments.append(("vdd", X_VDD, BOTTOM, strip_y[0], LINE / 2))
+
+# The columns' vdd lines meet the edge line on the lowest strip's metal 1.
+rect(top, METAL1, X_PU_L, strip_y[0] - 0.13, X_VDD, strip_y[0] + 0.13)
+via1(top, X_VDD, strip_y[0])
 
 # Every vertical metal 2 piece is checked against the others here, so a
 # clash between nets stops the script rather than reaching DRC or LVS.
