@@ -392,17 +392,16 @@ SENSE_N = [
     (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.275)),
 ]
 
-# output inverters and SR latch
+# output inverters and SR latch, each inverter under its latch node's riser
 OUTPUT = [
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    inv(["set", "vdd"], ["set", "vss"], "o0"),
     ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
      (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
-    inv(["set", "vdd"], ["set", "vss"], "o0"),
-    LANE_GAP,
-    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
+    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
+     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
     ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
+    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
 ]
 
 # Q driver and write gates
@@ -423,7 +422,7 @@ WRITE = [
 # lanes lie in the gaps beside the mux legs next to the axis.
 X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
 PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
-         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 3, X_AXIS),
+         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 2, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
 
