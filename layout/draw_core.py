@@ -289,10 +289,11 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 # Row pairs under the columns, each a p row above an n row. Sources and
 # drains of the p row climb on metal 2 to metal 3 tracks in the channel above
 # it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows. Supplies reach the rows on metal 1
-# rails beyond them. A net in more than one channel turns on a metal 2 riser
-# that passes no other net's via, and dl and dlb keep fixed lanes from the
-# mux legs down to the sense amplifier's gates.
+# track in the channel between the rows, where a p and an n drain of one
+# slot on the same net are strapped. Supplies reach the rows on metal 1 rails
+# beyond them. A net in more than one channel turns on a metal 2 riser that
+# passes no other net's via, and dl and dlb keep fixed lanes from the mux
+# legs down to the sense amplifier's gates.
 #
 # An entry is kind, W, L, fingers, the net of each contact column (None for
 # a diffusion that joins nothing else) and the gate net, one gate net a
