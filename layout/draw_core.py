@@ -318,10 +318,10 @@ def column_foot(c):
         ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
          (PTAP, 0.78, 0.78, 1, ["vss"], None)),
         ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
-        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
-         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
         ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
          (N, 1.2, 0.13, 1, [blb, "dlb"], f"csel{c}")),
+        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
+         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
     ]
 
 
@@ -346,7 +346,8 @@ def flip(slots):
     return out
 
 
-# Column feet. The data lines drop between the mux legs of each column.
+# Column feet. The data lines drop between the mux legs of each column, with
+# the dl legs next to the axis.
 FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
 
 # Driver inverters, high-side hold and write driver, data-line precharge
