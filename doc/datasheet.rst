@@ -216,7 +216,7 @@ Supply current, extracted core   251.7 uA             same, core extracted,
                                                       commit 96913e8 (design
                                                       notes, section 1.10)
 Sense-amplifier offset           36.7 mV sigma        ff, 100 samples
-Core area                        908 um^2             14.59 um by 62.25 um,
+Core area                        842 um^2             14.59 um by 57.75 um,
                                                       bit slice: two columns
                                                       of 16 cells over one io
 ================================ ==================== =======================
