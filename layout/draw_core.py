@@ -38,6 +38,8 @@ POLY_PAD = 0.30
 M1_PAD   = 0.26     # metal 1 around a poly contact
 LINE     = 0.26     # vertical metal 2 lines of the array
 TRACK    = 0.20     # metal 3 tracks and word lines
+M3_LENGTH = 0.55    # centre to centre, for the 0.144 um^2 minimum area
+M2_LENGTH = 0.21     # likewise on metal 2
 PITCH    = 0.50     # metal 3 tracks
 WELL     = 0.32     # n-well past p+ and short of n+ (NW.c, NW.d 0.31)
 
@@ -210,16 +212,26 @@ for x in (X_PU_L, X_PU_R):
 
 
 # -----------------------------------------------------------------------------
-# Column
+# Column pair
 # -----------------------------------------------------------------------------
-# Sixteen rows in pairs, row 0 at the bottom next to the mux. A tap strip
-# below row 0, between rows 7 and 8 and above row 15 holds the substrate tie
-# under the vss line and the n-well tie between the two vdd lines.
+# Sixteen rows in pairs, row 0 at the bottom next to the mux. Column 1 is
+# column 0 mirrored about the word-line contact between them, which the two
+# cells of a row share. A tap strip below row 0, between rows 7 and 8 and
+# above row 15 holds the substrate tie beside the vss line and the n-well
+# ties between the vdd lines.
 
 PAIR = 2 * (D_AXIS - S_ROW)
 TIE_GAP = 1.08     # centre of a tap strip to the next source row
-X_VSS = -1.30
-X_MID = (X_PU_L + X_PU_R) / 2
+X_AXIS = X_WL_R    # mirror axis of the columns
+X_VSS = -1.21
+X_VDD = 2 * X_AXIS - X_WL_L - 0.05
+EDGE_L = X_VSS - PAD / 2
+EDGE_R = 2 * X_AXIS - X_WL_L + 0.25
+
+
+def mirrored(x):
+    return 2 * X_AXIS - x
+
 
 JUNCTION_TOP = 0.0
 strip_y = [JUNCTION_TOP + 1.10]
@@ -232,141 +244,214 @@ for index in range(16):
     y = first + (pair % 4) * PAIR
     row_y.append(y)
     if upper:
-        trans = pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS)
+        transforms = (pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS),
+                      pya.DCplxTrans(1, 180, False, 2 * X_AXIS,
+                                     y + 2 * D_AXIS))
     else:
-        trans = pya.DCplxTrans(1, 0, False, 0, y)
-    top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
+        transforms = (pya.DCplxTrans(1, 0, False, 0, y),
+                      pya.DCplxTrans(1, 180, True, 2 * X_AXIS, y))
+    for trans in transforms:
+        top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
 strip_y.append(row_y[15] + 2 * D_AXIS - S_ROW + TIE_GAP)
 ARRAY_TOP = strip_y[-1]
 
-
-def array_ties(yc):
-    Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.39, yc - 0.39)
-    via1(top, X_VSS, yc)
-    Device(top, "ntap1", 1.0, 1.0, X_MID - 0.5, yc - 0.5)
-    rect(top, METAL1, X_PU_L - PAD / 2, yc - 0.3, X_PU_R + PAD / 2, yc + 0.3)
-    via1(top, X_PU_L, yc)
-    via1(top, X_PU_R, yc)
-
-
+# tap strips
 for yc in strip_y:
-    array_ties(yc)
-rect(top, NWELL, X_PD_L + 0.15 + WELL, strip_y[0] - 0.80,
-     X_PD_R - 0.15 - WELL, ARRAY_TOP + 0.80)
+    Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.09, yc - 0.39)
+    via1(top, X_VSS, yc)
+    for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
+        Device(top, "ntap1", 1.0, 1.0, (left + right) / 2 - 0.5, yc - 0.5)
+        rect(top, METAL1, left - PAD / 2, yc - 0.3, right + PAD / 2, yc + 0.3)
+        via1(top, left, yc)
+        via1(top, right, yc)
+WELL_X = [(X_PD_L + 0.15 + WELL, X_PD_R - 0.15 - WELL)]
+WELL_X.append((mirrored(WELL_X[0][1]), mirrored(WELL_X[0][0])))
+for left, right in WELL_X:
+    rect(top, NWELL, left, strip_y[0] - 0.80, right, ARRAY_TOP + 0.80)
 
-# word lines
+# Word lines run the whole slice width on metal 3, so that slices abut.
 for index, y in enumerate(row_y):
     gate = y + (2 * D_AXIS - GATE_Y if index % 2 else GATE_Y)
-    label(top, METAL3, M3_PIN, f"wl{index}", X_WL_L - 0.1, gate - 0.1,
-          X_WL_L + 0.1, gate + 0.1)
+    rect(top, METAL3, EDGE_L, gate - TRACK / 2, EDGE_R, gate + TRACK / 2)
+    label(top, METAL3, M3_PIN, f"wl{index}", EDGE_L, gate - 0.1,
+          EDGE_L + 0.2, gate + 0.1)
+
+COLUMN_LINES = [("bl", X_AX_L), ("vsrc", X_PD_L), ("vdd", X_PU_L),
+                ("vdd", X_PU_R), ("vsrc", X_PD_R), ("blb", X_AX_R)]
+LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
+         + [(net + "1" if net[0] == "b" else net, mirrored(x))
+            for net, x in COLUMN_LINES])
 
 
 # -----------------------------------------------------------------------------
 # Periphery
 # -----------------------------------------------------------------------------
-# Two row pairs under the column, each a p row above an n row. Sources and
+# Row pairs under the columns, each a p row above an n row. Sources and
 # drains of the p row climb on metal 2 to metal 3 tracks in the channel above
 # it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows. Devices stand in slots with a riser
-# lane after each, so a net that spans channels turns on metal 2 next to its
-# devices. Gate contacts sit 0.25 um left of the gate in p rows and right of
-# it in n rows, so stubs from the two rows never share an x.
+# track in the channel between the rows, where a p and an n drain of one
+# slot on the same net are strapped. Supplies reach the rows on metal 1 rails
+# beyond them. A net in more than one channel turns on a metal 2 riser that
+# passes no other net's via, and dl and dlb keep fixed lanes from the mux
+# legs down to the sense amplifier's gates.
+#
+# An entry is kind, W, L, fingers, the net of each contact column (None for
+# a diffusion that joins nothing else) and the gate net, one gate net a
+# finger, or a gate net and its contact's offset. A number between slots is
+# the gap after the slot before it.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
+STRAP = "strap"
+TIGHT = 0.40
+LANE_GAP = 0.75
+OFFSET = 0.25      # gate contact beside the gate, left in p rows
 
-# Bit-line precharge and equaliser symmetric about eq with the mux legs
-# outside, then data-line precharge, write driver and high-side hold.
-BIT_LINES = [
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 0.4, 0.13, 1, ["dl", "bl"], "csel_b"),
-     (N, 1.2, 0.13, 1, ["dl", "bl"], "csel")),
-    ((P, 0.5, 0.13, 1, ["vdd", "bl"], "pre_b"), None),
-    ((P, 0.3, 0.13, 1, ["bl", "blb"], "pre_b"),
-     (N, 0.74, 0.13, 1, ["vss", "wn2"], "din")),
-    ((P, 0.5, 0.13, 1, ["blb", "vdd"], "pre_b"),
-     (N, 0.74, 0.13, 1, ["wn2", "wh0_b"], "wden")),
-    ((P, 0.4, 0.13, 1, ["blb", "dlb"], "csel_b"),
-     (N, 1.2, 0.13, 1, ["blb", "dlb"], "csel")),
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["wn0", "dl", "wn0"], "wden")),
-    ((P, 0.5, 0.13, 1, ["dl", "dlb"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["vss", "wn0", "vss"], "dinb")),
-    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "pre_b"),
-     (N, 3.0, 0.13, 2, ["vss", "wn1", "vss"], "din")),
+
+def inv(p_nets, n_nets, gate, p_w=1.12, n_w=0.74):
+    return ((P, p_w, 0.13, 1, p_nets, gate), (N, n_w, 0.13, 1, n_nets, gate))
+
+
+def column_foot(c):
+    bl, blb = f"bl{c}", f"blb{c}"
+    return [
+        ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
+         (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+        ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
+        ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
+         (N, 1.2, 0.13, 1, [blb, "dlb"], f"csel{c}")),
+        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
+         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
+    ]
+
+
+def mirror_gate(gate):
+    if isinstance(gate, list):
+        return list(reversed(gate))
+    if isinstance(gate, tuple):
+        return (gate[0], -gate[1])
+    return gate
+
+
+def flip(slots):
+    """Mirror a slot list: slots and nets right to left."""
+    out = []
+    for item in reversed(slots):
+        if isinstance(item, float):
+            out.append(item)
+            continue
+        out.append(tuple(None if e is None else
+                         e[:4] + (list(reversed(e[4])), mirror_gate(e[5]))
+                         for e in item))
+    return out
+
+
+# Column feet. The data lines drop between the mux legs of each column, with
+# the dl legs next to the axis.
+FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
+
+# Driver inverters, high-side hold and write driver, data-line precharge
+# and equaliser. The precharge devices' data-line contacts sit on the lanes.
+DRIVER = [
+    inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
     ((P, 1.0, 0.13, 1, ["vdd", "dl"], "wh0_b"),
-     (N, 3.0, 0.13, 2, ["wn1", "dlb", "wn1"], "wden")),
+     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], "wd0")),
+    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"), None),
+    0.80,
+    ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
+    0.80,
+    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
     ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
-     (N, 0.74, 0.13, 1, ["dinb", "vss"], "din")),
-    ((P, 1.12, 0.13, 1, ["dinb", "vdd"], "din"),
-     (N, 0.74, 0.13, 1, ["vss", "wn3"], "dinb")),
-    ((P, 1.12, 0.13, 1, ["vdd", "wh0_b"], "din"),
-     (N, 0.74, 0.13, 1, ["wn3", "wh1_b"], "wden")),
-    ((P, 1.12, 0.13, 1, ["wh0_b", "vdd"], "wden"),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 1.12, 0.13, 1, ["vdd", "wh1_b"], "dinb"), None),
-    ((P, 1.12, 0.13, 1, ["wh1_b", "vdd"], "wden"), None),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None), None),
+     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], "wd1")),
+    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
 
-# Sense amplifier and output. The input pair is split into halves of 1 um
-# placed A B B A between off dummies, so a gradient along the row cancels.
-SENSE = [
-    (None, (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    (None, (N, 1.0, 0.25, 1, ["vss", "vss"], "vss")),
-    ((P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
-     (N, 1.0, 0.25, 1, ["x0", "tail"], "dl")),
-    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "sae"),
-     (N, 1.0, 0.25, 1, ["tail", "x1"], "dlb")),
-    ((P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
-     (N, 1.0, 0.25, 1, ["x1", "tail"], "dlb")),
-    ((P, 0.5, 0.13, 1, ["o1", "vdd"], "o0"),
-     (N, 1.0, 0.25, 1, ["tail", "x0"], "dl")),
-    ((P, 0.5, 0.13, 1, ["o1", "vdd"], "sae"),
-     (N, 1.0, 0.25, 1, ["vss", "vss"], "vss")),
-    ((P, 0.3, 0.13, 1, ["x1", "vdd"], "sae"),
-     (N, 2.0, 0.13, 2, ["vss", "tail", "vss"], "sae")),
-    ((P, 1.12, 0.13, 1, ["set", "vdd"], "o0"),
-     (N, 1.0, 0.13, 1, ["x0", "o0"], "o1")),
-    ((P, 1.12, 0.13, 1, ["vdd", "rst"], "o1"),
-     (N, 1.0, 0.13, 1, ["o1", "x1"], "o0")),
+# Sense amplifier. The input pair is four 1 um fingers on one diffusion,
+# B A A B about the axis, under the cross-coupled loads and their reset
+# devices, which mirror about it. The data-line lanes pass between the
+# loads and the reset devices, and the tail device is split in halves at the
+# ends of the row.
+SENSE_P = [
+    (NTAP, 1.0, 1.0, 1, ["vdd"], None),
+    (P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
+    0.625,
+    (P, 0.5, 0.13, 1, ["o0", "vdd"], ("sae", OFFSET)),
+    (P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
+    TIGHT,
+    (P, 0.5, 0.13, 1, ["o1", "vdd"], ("o0", OFFSET)),
+    (P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
+    0.625,
+    (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
+]
+# The tail halves' gate contacts lie under those of the x0 and x1 reset
+# devices, where one sae stub serves both.
+SENSE_N = [
+    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.275)),
+    (N, 1.0, 0.13, 1, ["o0", "x0"], ("o1", -OFFSET)),
+    (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
+     ["dlb", "dl", "dl", "dlb"]),
+    (N, 1.0, 0.13, 1, ["x1", "o1"], "o0"),
+    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.275)),
+]
+
+# output inverters and SR latch, each inverter under its latch node's riser
+OUTPUT = [
+    inv(["set", "vdd"], ["set", "vss"], "o0"),
+    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
+     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (N, 0.74, 0.13, 1, ["set", "vss"], "o0")),
-    ((P, 1.12, 0.13, 1, ["vdd", "nl0"], "rst"),
-     (N, 0.74, 0.13, 1, ["vss", "rst"], "o1")),
-    ((P, 1.12, 0.13, 1, ["nl0", "qd"], "qdb"),
-     (N, 0.74, 0.13, 1, ["qd", "vss"], "rst")),
-    ((P, 1.12, 0.13, 1, ["vdd", "nl1"], "set"),
-     (N, 0.74, 0.13, 1, ["vss", "qd"], "qdb")),
-    ((P, 1.12, 0.13, 1, ["nl1", "qdb"], "qd"),
-     (N, 0.74, 0.13, 1, ["qdb", "vss"], "set")),
-    ((P, 1.0, 0.13, 1, ["qn", "vdd"], "qd"),
-     (N, 0.74, 0.13, 1, ["vss", "qdb"], "qd")),
-    (None, (N, 0.64, 0.13, 1, ["qn", "vss"], "qd")),
+     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
+     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
+    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
+]
+
+# Q driver and write gates
+WRITE = [
     ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
      (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
+    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
+    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
+     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
+    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
 
+# Each pair with the item centred on x, or centred as a whole. The data-line
+# lanes lie in the gaps beside the mux legs next to the axis.
+X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
+PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
+         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 2, X_AXIS),
+         (WRITE, None, X_AXIS)]
+SENSE_PAIR = 2
+
 # slot geometry
-X_SLOTS   = 0.60
-LANE_GAP  = 0.75
-OFFSET    = 0.25
-RISE      = 0.45     # via on a device to the nearest track
-GATE_DROP = 0.55     # active edge to the centre of a gate contact
-X_LANES   = [-0.50, 0.00]    # dl and dlb between the pairs, left of the slots
-SUPPLY    = ("vdd", "vss")
+FINGER    = 0.63     # gate contacts of a split gate, centre to centre
+RISE      = 0.20     # via on a device to the nearest track
+GATE_DROP = 0.40     # active edge to the centre of a gate contact
+RAIL      = 0.47     # row edge to the centre of its supply rail
+RAIL_WIDTH = 0.26
+# pre_b ends above wh0_b's track in the driver's gate channel, so the two
+# share a lane at the left edge.
+FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
+         "wh1_b": -0.10}
+SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
 
 class Channel:
-    """Metal 3 tracks between two rows, packed where nets do not overlap."""
+    """Metal 3 tracks between two rows. A stub comes down to its track from
+    the row above or up from the row below, and where two nets' stubs pass
+    within a lane of each other the one from above gets the higher track."""
 
     def __init__(self, name):
         self.name = name
         self.stubs = []       # net, x, y of the via the stub starts from
+        self.down = set()     # net and x of the stubs from the row above
         self.track = {}
+        self.extra = {}
 
     def nets(self):
         return list(dict.fromkeys(net for net, x, y in self.stubs))
@@ -376,22 +461,42 @@ class Channel:
         return min(xs), max(xs)
 
     def pack(self, extras):
-        """Track index of each net, left-edge first."""
-        spans = sorted((self.span(net, extras.get(net, [])), net)
-                       for net in self.nets())
-        ends = []
+        """Track index of each net, top first, left edge first."""
+        nets = self.nets()
+        spans = {net: self.span(net, extras.get(net, [])) for net in nets}
+        downs = [(net, x) for net, x, y in self.stubs
+                 if (net, x) in self.down]
+        ups = [(net, x) for net, x, y in self.stubs
+               if (net, x) not in self.down]
+        for net, x, first, last, ys in risers:
+            if net in nets and first == self.level:
+                ups.append((net, x))
+            elif net in nets and last == self.level:
+                downs.append((net, x))
+        above = {net: set() for net in nets}
+        for upper, x in downs:
+            for lower, x2 in ups:
+                if upper != lower and abs(x - x2) < 0.5:
+                    above[lower].add(upper)
+
         index = {}
-        for (left, right), net in spans:
-            for k, end in enumerate(ends):
-                if left - end >= 0.60:
-                    ends[k] = right
-                    index[net] = k
-                    break
-            else:
-                index[net] = len(ends)
-                ends.append(right)
+        left = sorted(nets, key=lambda net: spans[net])
+        while left:
+            track = len(set(index.values()))
+            done = set(index)
+            end = None
+            for net in list(left):
+                if not above[net] <= done:
+                    continue
+                if end is None or spans[net][0] - end >= 0.60:
+                    index[net] = track
+                    end = spans[net][1]
+                    left.remove(net)
+            if end is None:
+                raise RuntimeError(f"{self.name} channel {self.level}: "
+                                   f"stubs cross among {left}")
         self.index = index
-        return len(ends)
+        return len(set(index.values()))
 
 
 def entry_device(entry, x=0.0, y=0.0, cell=None):
@@ -399,39 +504,111 @@ def entry_device(entry, x=0.0, y=0.0, cell=None):
     return Device(cell, kind, w, l, x, y, ng=ng)
 
 
-risers = {}          # net: [x, [y, ...]]
+def gate_pads(entry, device, row):
+    """Net and x of each gate contact of a device."""
+    kind, w, l, ng, nets, gate = entry
+    xs = [g.center().x for g in device.gates]
+    centre = (xs[0] + xs[-1]) / 2
+    if isinstance(gate, list):
+        step = max(FINGER, xs[1] - xs[0])
+        return [(net, centre + (k - (len(xs) - 1) / 2) * step)
+                for k, net in enumerate(gate)]
+    if isinstance(gate, tuple):
+        return [(gate[0], centre + gate[1])]
+    return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
+
+
+def strapped(placed):
+    """A p and an n device of one slot that share a drain net are joined by
+    a metal 2 strap across the gate channel, with both gate contacts on the
+    other side, the data lines first. The strapped column's net becomes
+    (STRAP, net) in both entries."""
+    out = list(placed)
+    for k, (row, p_entry, x) in enumerate(placed):
+        for j, (row2, n_entry, x2) in enumerate(placed):
+            if (row, row2) != ("p", "n") or abs(x - x2) > 1e-6:
+                continue
+            if (p_entry[3] != 1 or n_entry[3] != 1 or p_entry[2] != n_entry[2]
+                    or not isinstance(p_entry[5], str)
+                    or not isinstance(n_entry[5], str)):
+                continue
+            sides = [side for side, (p_net, n_net)
+                     in enumerate(zip(p_entry[4], n_entry[4]))
+                     if p_net == n_net and p_net not in SUPPLY]
+            if not sides:
+                continue
+            side = max(sides, key=lambda side: p_entry[4][side] in FIXED)
+            for index, row_, entry, x_ in ((k, "p", p_entry, x),
+                                           (j, "n", n_entry, x2)):
+                nets = list(entry[4])
+                nets[side] = (STRAP, nets[side])
+                gate = (entry[5], OFFSET if side == 0 else -OFFSET)
+                out[index] = (row_, entry[:4] + (nets, gate), x_)
+    return out
+
+
+def pair_places(pair):
+    """Devices and lanes of a pair given as slots of a p and an n device,
+    or as a p row and an n row each placed on its own."""
+    if len(pair) == 3:
+        placed, lanes = slot_places(*pair)
+        return strapped(placed), lanes
+    p_row, p_centre, p_anchor, n_row, n_centre, n_anchor = pair
+    p_placed, p_lanes = slot_places(
+        [item if isinstance(item, float) else (item, None) for item in p_row],
+        p_centre, p_anchor)
+    n_placed, n_lanes = slot_places(
+        [item if isinstance(item, float) else (None, item) for item in n_row],
+        n_centre, n_anchor)
+    return p_placed + n_placed, p_lanes + n_lanes
+
+
+def slot_places(slots, centre, anchor):
+    """Row, entry and left edge of every device and the lanes between
+    slots, with the item at index centre on x = anchor."""
+    x = 0.0
+    placed, lanes, spans = [], [], []
+    for item in slots:
+        if isinstance(item, float):
+            x += item - LANE_GAP
+            spans.append((x - item, x))
+            if lanes:
+                lanes[-1] = x - item / 2 if item >= LANE_GAP else None
+            continue
+        width = max(entry_device(e).active.width() for e in item if e)
+        placed += [(row, entry, x) for row, entry in zip("pn", item) if entry]
+        spans.append((x, x + width))
+        x += width + LANE_GAP
+        lanes.append(x - LANE_GAP / 2)
+    if centre is None:
+        shift = anchor - (x - LANE_GAP) / 2
+    else:
+        left, right = spans[centre]
+        shift = anchor - (left + right) / 2
+    placed = [(row, entry, x + shift) for row, entry, x in placed]
+    lanes = [lane + shift for lane in lanes[:-1] if lane is not None]
+    return placed, lanes
+
+
+risers = []          # net, x, first and last channel, track y's
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
+bridged = set()      # net and x of metal 2 pieces joined on metal 2
 
 
 def stub(net, x, y1, y2):
-    """Metal 2 as wide as its via pads, which leaves no notch between them."""
+    """Metal 2 as wide as its via pads, which leaves no notch between them.
+    A short one grows beyond y1 to the minimum area."""
+    short = max(0.0, M2_LENGTH - abs(y2 - y1))
+    y1 += short if y1 > y2 else -short
     vline(top, METAL2, x, y1, y2, PAD)
     m2_segments.append((net, x, min(y1, y2) - PAD / 2, max(y1, y2) + PAD / 2,
                         PAD / 2))
 
 
-def slot_places(slots):
-    """Row, entry and left edge of every device, the riser lanes between
-    slots and the right edge."""
-    x = X_SLOTS
-    placed = []
-    lanes = []
-    for p_entry, n_entry in slots:
-        width = max(entry_device(e).active.width()
-                    for e in (p_entry, n_entry) if e)
-        placed += [(row, entry, x) for row, entry in (("p", p_entry),
-                                                     ("n", n_entry)) if entry]
-        x += width + LANE_GAP
-        lanes.append(x - LANE_GAP / 2)
-    return placed, lanes[:-1], x - LANE_GAP
-
-
-def lay_pair(slots, top_y, fixed_lanes):
-    """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, right = slot_places(slots)
-
-    # stubs on a trial placement, to size the channels
+def trial(pair):
+    """Channels of a pair with stubs at trial heights."""
+    placed, lanes = pair_places(pair)
     upper, middle, lower = (Channel(name)
                             for name in ("upper", "middle", "lower"))
     for row, entry, x in placed:
@@ -439,45 +616,99 @@ def lay_pair(slots, top_y, fixed_lanes):
         kind, w, l, ng, nets, gate = entry
         side = upper if row == "p" else lower
         if kind in (PTAP, NTAP):
-            side.stubs.append((nets[0], device.active.center().x, 0.0))
             continue
         for column, net in zip(device.columns, nets):
-            side.stubs.append((net, column.center().x, 0.0))
-        xs = [g.center().x for g in device.gates]
-        centre = (xs[0] + xs[-1]) / 2
-        middle.stubs.append(
-            (gate, centre - OFFSET if row == "p" else centre + OFFSET, 0.0))
+            if isinstance(net, tuple):
+                if row == "p":
+                    middle.stubs.append((net[1], column.center().x, 0.0))
+            elif net is not None and net not in SUPPLY:
+                side.stubs.append((net, column.center().x, 0.0))
+                if row == "n":
+                    side.down.add((net, column.center().x))
+        for net, x in gate_pads(entry, device, row):
+            middle.stubs.append((net, x, 0.0))
+            if row == "p":
+                middle.down.add((net, x))
+    return placed, lanes, (upper, middle, lower)
 
-    # risers: nets in two channels of the pair, or joined from outside
-    where = {}
-    for channel in (upper, middle, lower):
+
+# Nets in more than one channel of the periphery get a riser lane, one
+# that no stub of another net comes near in any pair that the riser crosses.
+LEVEL = {"upper": 0, "middle": 1, "lower": 2}
+trials = [trial(pair) for pair in PAIRS]
+seen = {}
+for number, (placed, lanes, channels_) in enumerate(trials):
+    for channel in channels_:
         for net in channel.nets():
-            where.setdefault(net, set()).add(channel.name)
-    free = list(lanes)
-    for net, names in where.items():
-        if net in SUPPLY or net in risers:
+            seen.setdefault(net, set()).add(3 * number + LEVEL[channel.name])
+for net in ("bl0", "blb0", "bl1", "blb1"):
+    seen[net].add(-1)
+
+
+def free_x(net, first, last, candidates):
+    """Nearest place to the net's stubs for a riser from channel first to
+    channel last that keeps clear of every other net there."""
+    stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
+             for channel in chans
+             if first <= 3 * k + LEVEL[channel.name] <= last
+             for name, x, y in channel.stubs]
+    stubs += [(other, x) for other, x, lo, hi, ys in risers
+              if lo <= last and first <= hi]
+    mine = [x for name, x in stubs if name == net]
+    options = [x for x in candidates + mine + GRID
+               if all(abs(x - other_x) >= 0.5
+                      or (name == net and abs(x - other_x) < 1e-6)
+                      for name, other_x in stubs)]
+    if not options:
+        return None
+    mean = sum(mine) / len(mine)
+    return min(options, key=lambda x: abs(x - mean))
+
+
+# The free place nearest the net's own contacts, among the lanes between
+# slots and a 0.05 um grid. A net that finds no place from its first channel
+# to its last turns on one of its tracks between.
+GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
+risers = [[net, x, min(seen[net]), max(seen[net]), []]
+          for net, x in FIXED.items()]
+for number, (placed, lanes, channels_) in enumerate(trials):
+    for net in dict.fromkeys(net for channel in channels_
+                             for net in channel.nets()):
+        if (net in SUPPLY or len(seen[net]) < 2
+                or any(r[0] == net for r in risers)):
             continue
-        if len(names) < 2 and net not in fixed_lanes:
-            continue
-        if net in fixed_lanes:
-            risers[net] = [fixed_lanes[net], []]
-            continue
-        xs = [x for channel in (upper, middle, lower)
-              for name, x, y in channel.stubs if name == net]
-        centre = sum(xs) / len(xs)
-        lane = min(free, key=lambda lane: abs(lane - centre))
-        free.remove(lane)
-        risers[net] = [lane, []]
+        levels = sorted(seen[net])
+        first = levels[0]
+        while first < levels[-1]:
+            for last in reversed([l for l in levels if l > first]):
+                candidates = [lane for k in range(first // 3, last // 3 + 1)
+                              for lane in trials[k][1]]
+                x = free_x(net, first, last, candidates)
+                if x is not None:
+                    break
+            else:
+                raise RuntimeError(f"no riser lane for {net}")
+            risers.append([net, x, first, last, []])
+            first = last
+
+
+def riser_xs(net, level):
+    return [x for name, x, lo, hi, ys in risers
+            if name == net and lo <= level <= hi]
+
+
+def lay_pair(pair, top_y):
+    """Place one row pair below top_y and return the bottom of its channels."""
+    placed, lanes, (upper, middle, lower) = trial(pair)
+    number = len(channels) // 3
+    for channel in (upper, middle, lower):
+        channel.level = 3 * number + LEVEL[channel.name]
 
     def extras(channel):
         extra = {}
         for net in channel.nets():
-            if net in risers:
-                extra[net] = [risers[net][0]]
-            elif net == "vss":
-                extra[net] = [X_VSS]
-            elif net == "vdd":
-                extra[net] = [X_VDD]
+            if riser_xs(net, channel.level):
+                extra[net] = riser_xs(net, channel.level)
         return extra
 
     counts = {channel.name: channel.pack(extras(channel))
@@ -488,13 +719,15 @@ def lay_pair(slots, top_y, fixed_lanes):
                    for row, e, x in placed if row == "p")
     n_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "n")
-    upper_y = [top_y - PITCH * k for k in range(counts["upper"])]
+    upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
     p_base = upper_y[-1] - RISE - 0.16 - p_height
     middle_top = p_base - GATE_DROP - RISE
     middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
     n_top = middle_y[-1] - RISE - GATE_DROP
     lower_top = n_top - n_height - 0.16 - RISE
-    lower_y = [lower_top - PITCH * k for k in range(counts["lower"])]
+    lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
+    rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
+             "vss": [n_top - n_height - RAIL, [X_VSS]]}
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: ys[k] for net, k in channel.index.items()}
@@ -502,6 +735,7 @@ def lay_pair(slots, top_y, fixed_lanes):
         channel.stubs = []
 
     # devices, contacts and stubs
+    straps = {}
     p_box = pya.DBox()
     implants = [pya.DBox()]
     for row, entry, x in placed:
@@ -509,10 +743,9 @@ def lay_pair(slots, top_y, fixed_lanes):
         probe = entry_device(entry)
         if row == "p":
             device = entry_device(entry, x, p_base, top)
+            p_box += device.active
         else:
             device = entry_device(entry, x, n_top - probe.active.height(), top)
-        if row == "p":
-            p_box += device.active
         if kind == P:
             implants[-1] += device.active
         elif kind == NTAP and not implants[-1].empty():
@@ -520,13 +753,23 @@ def lay_pair(slots, top_y, fixed_lanes):
         side = upper if row == "p" else lower
 
         if kind in (PTAP, NTAP):
-            centre = device.active.center()
-            via1(top, centre.x, centre.y)
-            side.stubs.append((nets[0], centre.x, centre.y))
+            centre_point = device.active.center()
+            rail_y, xs = rails[nets[0]]
+            rect(top, METAL1, centre_point.x - 0.13, centre_point.y,
+                 centre_point.x + 0.13, rail_y)
+            xs.append(centre_point.x)
             continue
 
         for column, net in zip(device.columns, nets):
+            if net is None:
+                continue
             cx = column.center().x
+            if net in SUPPLY:
+                rail_y, xs = rails[net]
+                rect(top, METAL1, cx - 0.105, column.center().y, cx + 0.105,
+                     rail_y)
+                xs.append(cx)
+                continue
             if row == "p":
                 cy = column.top - PAD / 2
                 rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
@@ -537,24 +780,36 @@ def lay_pair(slots, top_y, fixed_lanes):
                      cx + 0.105, cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            if isinstance(net, tuple):
+                straps.setdefault(cx, []).append(cy)
+                if len(straps[cx]) == 2:
+                    stub(net[1], cx, *straps[cx])
+                    middle.stubs.append((net[1], cx, None))
+                continue
             side.stubs.append((net, cx, cy))
 
-        # gates joined beyond the active area, one contact
-        xs = [g.center().x for g in device.gates]
-        centre = (xs[0] + xs[-1]) / 2
-        if row == "p":
-            pad_x, pad_y = centre - OFFSET, device.active.bottom - GATE_DROP
-        else:
-            pad_x, pad_y = centre + OFFSET, device.active.top + GATE_DROP
-        for g in device.gates:
-            rect(top, GATPOLY, g.left, pad_y, g.right,
-                 g.bottom if row == "p" else g.top)
-        rect(top, GATPOLY, min(device.gates[0].left, pad_x - HALF),
-             pad_y - HALF, max(device.gates[-1].right, pad_x + HALF),
-             pad_y + HALF)
-        poly_contact(top, pad_x, pad_y)
-        via1(top, pad_x, pad_y)
-        middle.stubs.append((gate, pad_x, pad_y))
+        # A shared gate is joined beyond the active area at one contact, a
+        # split gate gets a contact a finger.
+        pad_y = (device.active.bottom - GATE_DROP if row == "p"
+                 else device.active.top + GATE_DROP)
+        pads = gate_pads(entry, device, row)
+        fingers = ([[g] for g in device.gates] if len(pads) > 1
+                   else [device.gates])
+        for (net, pad_x), gates in zip(pads, fingers):
+            for g in gates:
+                rect(top, GATPOLY, g.left, pad_y, g.right,
+                     g.bottom if row == "p" else g.top)
+            rect(top, GATPOLY, min(gates[0].left, pad_x - HALF),
+                 pad_y - HALF, max(gates[-1].right, pad_x + HALF),
+                 pad_y + HALF)
+            poly_contact(top, pad_x, pad_y)
+            via1(top, pad_x, pad_y)
+            middle.stubs.append((net, pad_x, pad_y))
+
+    # supply rails on metal 1 beyond the rows, out to the edge lines
+    for net, (rail_y, xs) in rails.items():
+        hline(top, METAL1, min(xs), max(xs), rail_y, RAIL_WIDTH)
+        via1(top, SUPPLY[net], rail_y)
 
     # One n-well over the p row, and one implant between n-well ties,
     # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
@@ -567,7 +822,7 @@ def lay_pair(slots, top_y, fixed_lanes):
                  box.right + 0.18, box.top + 0.30)
 
     channels.extend([upper, middle, lower])
-    return lower_y[-1] - 0.60
+    return lower_y[-1] - PITCH, p_box
 
 
 def lay_channel(channel):
@@ -579,57 +834,85 @@ def lay_channel(channel):
     for net in channel.nets():
         extra = channel.extra.get(net, [])
         left, right = channel.span(net, extra)
-        hline(top, METAL3, left, right, channel.track[net])
+        short = max(0.0, M3_LENGTH - (right - left)) / 2
+        hline(top, METAL3, left - short, right + short, channel.track[net])
         for x in extra:
             via2(top, x, channel.track[net])
-            if net in risers:
-                risers[net][1].append(channel.track[net])
+
+            # A riser that lands beside a stub of its own net is joined to
+            # it on metal 2 and 3, which leaves no notch between them.
+            for name, stub_x, y in channel.stubs:
+                if name == net and 1e-6 < abs(stub_x - x) < 0.5:
+                    hline(top, METAL2, x, stub_x, channel.track[net], PAD)
+                    hline(top, METAL3, x, stub_x, channel.track[net], PAD)
+                    bridged.add((net, round(min(x, stub_x), 3),
+                                 round(max(x, stub_x), 3)))
+        for name, x, lo, hi, ys in risers:
+            if name == net and lo <= channel.level <= hi:
+                ys.append(channel.track[net])
 
 
-# junction: the column's lines come down onto their tracks
+# junction: the columns' lines come down onto their tracks
 junction = Channel("junction")
-for net, x in (("vsrc", X_PD_L), ("vsrc", X_PD_R), ("vdd", X_PU_L),
-               ("vdd", X_PU_R), ("bl", X_AX_L), ("blb", X_AX_R)):
-    junction.stubs.append((net, x, None))
+junction.level = -1
+for net, x in LINES:
+    if net != "vdd":
+        junction.stubs.append((net, x, None))
+JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
 junction.track = {net: JUNCTION_TOP - PITCH * k
-                  for k, net in enumerate(("vsrc", "vdd", "bl", "blb"))}
+                  for net, k in JUNCTION_TRACKS.items()}
 
-X_VDD = max(slot_places(slots)[2] for slots in (BIT_LINES, SENSE)) + 1.0
-bottom = lay_pair(BIT_LINES, JUNCTION_TOP - PITCH * 4 - 0.30,
-                  {"dl": X_LANES[0], "dlb": X_LANES[1]})
-BOTTOM = lay_pair(SENSE, bottom, {})
+y = JUNCTION_TOP - PITCH * 3 - 0.30
+wells = []
+for pair in PAIRS:
+    y, p_box = lay_pair(pair, y)
+    wells.append(p_box)
+BOTTOM = y
 
-junction.extra = {"vdd": [X_VDD], "bl": [risers["bl"][0]],
-                  "blb": [risers["blb"][0]]}
+junction.extra = {net: riser_xs(net, -1) for net in
+                  ("bl0", "blb0", "bl1", "blb1")}
 for channel in [junction] + channels:
     lay_channel(channel)
+
+# The feet's n-well reaches up to the columns', whose strips tie it, and
+# the driver's, which has no room for a tie, reaches down between the
+# data-line lanes to the sense amplifier's.
+for left, right in WELL_X:
+    rect(top, NWELL, left, wells[0].top, right, strip_y[0])
+rect(top, NWELL, X_AXIS - 0.35, wells[SENSE_PAIR].top, X_AXIS + 0.35,
+     wells[SENSE_PAIR - 1].bottom)
 
 
 # -----------------------------------------------------------------------------
 # Risers and supply lines
 # -----------------------------------------------------------------------------
 
-for net, (x, ys) in risers.items():
+for net, x, first, last, ys in risers:
     stub(net, x, min(ys), max(ys))
 
-for net, x in (("bl", X_AX_L), ("vsrc", X_PD_L), ("vdd", X_PU_L),
-               ("vdd", X_PU_R), ("vsrc", X_PD_R), ("blb", X_AX_R)):
-    vline(top, METAL2, x, junction.track[net], ARRAY_TOP, LINE)
-    m2_segments.append((net, x, junction.track[net] - PAD / 2, ARRAY_TOP,
-                        LINE / 2))
+for net, x in LINES:
+    bottom = strip_y[0] if net == "vdd" else junction.track[net]
+    vline(top, METAL2, x, bottom, ARRAY_TOP, LINE)
+    m2_segments.append((net, x, bottom - PAD / 2, ARRAY_TOP, LINE / 2))
 vline(top, METAL2, X_VSS, BOTTOM, ARRAY_TOP, LINE)
-vline(top, METAL2, X_VDD, BOTTOM, JUNCTION_TOP, LINE)
+vline(top, METAL2, X_VDD, BOTTOM, strip_y[0], LINE)
 m2_segments.append(("vss", X_VSS, BOTTOM, ARRAY_TOP, LINE / 2))
-m2_segments.append(("vdd", X_VDD, BOTTOM, JUNCTION_TOP, LINE / 2))
+m2_segments.append(("vdd", X_VDD, BOTTOM, strip_y[0], LINE / 2))
+
+# The columns' vdd lines meet the edge line on the lowest strip's metal 1.
+rect(top, METAL1, X_PU_L, strip_y[0] - 0.13, X_VDD, strip_y[0] + 0.13)
+via1(top, X_VDD, strip_y[0])
 
 # Every vertical metal 2 piece is checked against the others here, so a
 # clash between nets stops the script rather than reaching DRC or LVS.
 for k, (net, x, y1, y2, half) in enumerate(m2_segments):
     for other, x2, y3, y4, half2 in m2_segments[k + 1:]:
-        if y2 <= y3 - 0.21 or y4 <= y1 - 0.21:
+        if y2 <= y3 - 0.21 + 1e-6 or y4 <= y1 - 0.21 + 1e-6:
             continue
         gap = abs(x - x2) - half - half2
-        if gap < 0.21 and (net != other or gap > 0):
+        if (net, round(min(x, x2), 3), round(max(x, x2), 3)) in bridged:
+            continue
+        if gap < 0.21 - 1e-6 and (net != other or gap > 1e-6):
             raise RuntimeError(f"metal 2 clash: {net} at {x:.3f}, "
                                f"{other} at {x2:.3f}, y {max(y1, y3):.3f}")
 
@@ -649,8 +932,8 @@ def track_label(net):
     raise RuntimeError(f"no track for port {net}")
 
 
-for net in ("pre_b", "csel", "csel_b", "wden", "din", "sae", "q", "dl",
-            "dlb", "vsrc"):
+for net in ("pre_b", "csel0", "csel0_b", "csel1", "csel1_b", "wden", "din",
+            "sae", "q", "dl", "dlb", "vsrc"):
     track_label(net)
 label(top, METAL2, M2_PIN, "vdd", X_VDD - 0.1, BOTTOM, X_VDD + 0.1,
       BOTTOM + 0.4)
@@ -659,5 +942,5 @@ label(top, METAL2, M2_PIN, "vss", X_VSS - 0.1, BOTTOM, X_VSS + 0.1,
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
-print(f"draw_core: {OUT}, {top.dbbox().width():.2f} x "
-      f"{top.dbbox().height():.2f} um")
+box = top.dbbox()
+print(f"draw_core: {OUT}, {box.width():.2f} x {box.height():.2f} um")
