@@ -25,7 +25,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 REFERENCE = re.compile(r"xmem\.xcore(\d+)\.xcol(\d+)\.x(\d+)\.(xl\.xax|xr\.xax|qb|q)\b")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 ECHOED = re.compile(r'^echo\s+"(\w+)\s*=', re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$",
+# A measure's line goes on with its trig and targ or from and to times.
+FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)",
                     re.IGNORECASE)
 FAILURE = re.compile(r"error|fatal|no such|failed|aborted|too small|not available",
                      re.IGNORECASE)

@@ -98,9 +98,13 @@ def test_deck_drops_the_netlists_blocks():
 
 
 def test_figures_of_a_good_log():
-    log = "t_access_ns = 3.52\ntq0_4               =  2.9e-09\nmiss at 55.0 ns\n"
+    log = ("t_access_ns = 3.52\n"
+           "tq0_4               =  2.840346e-09 targ=  4.788963e-08 trig=  4.504928e-08\n"
+           "miss at 55.0 ns, expected 0x55\n"
+           "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     deck = 'echo "t_access_ns = $&t_ns"\n'
-    assert slice_bench.figures(log, deck) == [("t_access_ns", "3.52"), ("tq0_4", "2.9e-09")]
+    assert slice_bench.figures(log, deck) == [("t_access_ns", "3.52"),
+                                              ("tq0_4", "2.840346e-09")]
 
 
 # -----------------------------------------------------------------------------
