@@ -129,6 +129,7 @@ The sources are laid out as follows.
 | `cells/raglan_wordline.sp`  | Macro top, included by the benches                           |
 | `benches/`                  | ngspice testbenches, one a row                               |
 | `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake) |
+| `scripts/slice_bench.py`    | Runs access and wake with the slice's inner names of the netlist |
 | `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
 | `scripts/draw_core.py`      | Layout of the core with the kit's PCells (klayout.db)        |
 | `scripts/layout_rules.py`   | LU.b and wide-metal spacing rules of the specification       |
