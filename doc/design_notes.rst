@@ -406,6 +406,55 @@ each corner and an offset sigma of 35.1 to 36.7 mV. The split at the
 lowered levels on the extracted core has not been simulated, because the
 macro's benches use the core's schematic (section 1.10).
 
+1.13 Weak cell and retained data on the extracted slice
+-------------------------------------------------------
+
+The access bench slows its weak cell with ``alter`` on the schematic's
+access devices, and the wake bench sets its retained data with ``.ic`` on
+the cells' storage nodes, both inside ``xmem.xcore0`` to ``xmem.xcore7``.
+Trimmed copies of both were run with ``signoff sim`` at typical on a copy
+of commit aba6ff0 whose configuration gave the drawn core its layout. signoff
+renamed an inner net of a drawn cell placed at the top of a deck
+(``v(xdut.xcol.x2.q)`` became ``v(xdut.xcol_x2_q)``), but not one inside the
+macro, and it renamed no device. Each such ``.ic`` was ignored as a missing
+node and then stopped ngspice with an ``.ic`` syntax error, and each
+``alter`` gave "no such device or model name". signoff voided both runs,
+so neither failed silently. With the extraction's own names
+(``xmem.xcore0.xcol_x2_q``, access devices X140 and X97) the storage nodes
+started at their set levels and the 84 mV shift lowered the split at SAE of
+that read from 576 mV to 485 mV.
+
+Both benches now run through ``scripts/slice_bench.py``. It places the
+generated deck after signoff's header and netlist, and renames each cell's
+access devices and storage nodes to those of the netlist. An access device
+is found by its nets, with its gate on the cell's word line and its channel
+from the column's bit line (``bl1`` on the q side, ``blb1`` on the qb side
+in column 1) to the storage node. On the schematic the names are left as
+they are. The wake bench keeps ``.ic`` rather than writing its data,
+because the operating point then starts settled in retention, which the
+array source reaches only through leakage, over milliseconds (hold bench).
+
+On the schematic the script's runs gave the same figures as the plain decks
+of commit d69a70a, as listed in the following table. The runs were
+``signoff sim signoff/raglan.toml access --corner slow --at temp=-40`` and
+``signoff sim signoff/raglan.toml wake --corner typical``, with
+``--schematic`` for the script, at aba3b8f for access and 2dd6d42 for wake.
+
+============================ ============ ============ ==================
+Figure                       Plain deck   Script       Corner
+============================ ============ ============ ==================
+t_access_ns                  2.97382      2.97382      slow, -40 C
+dl_split_c5_mv (weak cell)   1155.75      1155.75      slow, -40 C
+access_correct_bits          24           24           slow, -40 C
+wake_correct_bits            256          256          typical
+wake_vsrc_lift_mv            129.7        129.7        typical
+============================ ============ ============ ==================
+
+On the slice as drawn at commit 18065b8, extracted, with the script merged
+on a copy, ``signoff sim signoff/core.toml access --corner slow --at
+temp=-40`` gave 3.43 ns and a weak-cell split of 260 mV, against 368 mV
+with the alter lines taken out of the deck. Every read was correct.
+
 2 Crossing cases
 ================
 
