@@ -453,7 +453,9 @@ wake_vsrc_lift_mv            129.7        129.7        typical
 On the slice as drawn at commit 18065b8, extracted, with the script merged
 on a copy, ``signoff sim signoff/core.toml access --corner slow --at
 temp=-40`` gave 3.43 ns and a weak-cell split of 260 mV, against 368 mV
-with the alter lines taken out of the deck. Every read was correct.
+with the alter lines taken out of the deck. Every read was correct. On the
+same copy ``signoff sim signoff/raglan.toml wake --corner typical`` read
+back 256 of 256 bits, with the array source lifted by 126.3 mV at the start.
 
 2 Crossing cases
 ================
