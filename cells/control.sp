@@ -1,5 +1,5 @@
 * =============================================================================
-* control.sp  Input flops and access phases
+* control.sp  Input registers and access phases
 * =============================================================================
 
 .subckt control clk en we a0 a1 a2 a3 a4
@@ -8,42 +8,45 @@
 + din0 din1 din2 din3 din4 din5 din6 din7 slp sae vdd vss
 
 * clock buffers
-xclkin  ck_n  clk      vdd vss sg13g2_inv_4
-xclkff  ckf   ck_n     vdd vss sg13g2_inv_4
-xclklog ck    ck_n     vdd vss sg13g2_inv_4
-cckf    ckf   vss 10f  $ wire to the flops, about 70 um
-cck     ck    vss 5f   $ wire to the phase gates, about 30 um
+xclkin  ck_n  clk      vdd vss sg13g2_inv_2
+xclkff  ckf   ck_n     vdd vss sg13g2_inv_2  $ 7 flops and their wire, about 33 fF
+xclklog ck    ck_n     vdd vss sg13g2_inv_2
+cckf    ckf   vss 13f  $ 7 flops of 13.9 um in two rows, about 65 um
+cck     ck    vss 6f   $ wire to the phase gates, about 30 um
 
 * retention
-* SLEEP also clears the flops, which gives them a defined state whenever the
-* macro starts in retention. SLEEP moves only with CLK low, so no edge is cut.
+* SLEEP also clears the flops and data latches, which gives them a defined
+* state whenever the macro starts in retention. SLEEP moves only with CLK low,
+* so no edge is cut.
 xslp    slp   sleep    vdd vss sg13g2_buf_2
 xrst    rst_b sleep    vdd vss sg13g2_inv_1
 
-* data clock
-* The data flops load only on a write. Their clock is gated by the raw enable
-* and write inputs, which meet the same setup as the flops, so in a read the
-* data pins may toggle without moving din or the write drivers' gates.
-xwrgo   wrgo  en we    vdd vss sg13g2_and2_1
-xckdat  ckdat ckf wrgo vdd vss sg13g2_lgcp_1
-cckdat  ckdat vss 5f   $ wire to 8 flops, about 40 um
+* data latches
+* The data latches are open only in the precharge phase while EN and WE are
+* both high, so din never moves while wden or a word line is up. They close
+* as precharge ends at the rising edge of CLK and hold the word for the whole
+* write. A gated clock on eight flops drew more, because the masters of the
+* gated flops followed the data pins while their clock was held low.
+xwrgo   wrgo_b  en we         vdd vss sg13g2_nand2_1
+xdgate  dgate_n pre_or wrgo_b vdd vss sg13g2_or2_1
+cdgate  dgate_n vss 23f  $ 8 latches at the slices' pitch, about 115 um
+xlatd0  din0 d0 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd1  din1 d1 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd2  din2 d2 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd3  din3 d3 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd4  din4 d4 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd5  din5 d5 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd6  din6 d6 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xlatd7  din7 d7 dgate_n rst_b vdd vss sg13g2_dllrq_1
 
 * input flops
 xffen   en_q  en_qb ckf en rst_b vdd vss sg13g2_dfrbp_1
 xffwe   we_q  we_qb ckf we rst_b vdd vss sg13g2_dfrbp_1
 xffa0   a0_q  a0_qb ckf a0 rst_b vdd vss sg13g2_dfrbp_1
-xffa1   ra0   a1_qb ckf a1 rst_b vdd vss sg13g2_dfrbp_1
-xffa2   ra1   a2_qb ckf a2 rst_b vdd vss sg13g2_dfrbp_1
-xffa3   ra2   a3_qb ckf a3 rst_b vdd vss sg13g2_dfrbp_1
-xffa4   ra3   a4_qb ckf a4 rst_b vdd vss sg13g2_dfrbp_1
-xffd0   din0  d0_qb ckdat d0 rst_b vdd vss sg13g2_dfrbp_1
-xffd1   din1  d1_qb ckdat d1 rst_b vdd vss sg13g2_dfrbp_1
-xffd2   din2  d2_qb ckdat d2 rst_b vdd vss sg13g2_dfrbp_1
-xffd3   din3  d3_qb ckdat d3 rst_b vdd vss sg13g2_dfrbp_1
-xffd4   din4  d4_qb ckdat d4 rst_b vdd vss sg13g2_dfrbp_1
-xffd5   din5  d5_qb ckdat d5 rst_b vdd vss sg13g2_dfrbp_1
-xffd6   din6  d6_qb ckdat d6 rst_b vdd vss sg13g2_dfrbp_1
-xffd7   din7  d7_qb ckdat d7 rst_b vdd vss sg13g2_dfrbp_1
+xffa1   ra0         ckf a1 rst_b vdd vss sg13g2_dfrbpq_1
+xffa2   ra1         ckf a2 rst_b vdd vss sg13g2_dfrbpq_1
+xffa3   ra2         ckf a3 rst_b vdd vss sg13g2_dfrbpq_1
+xffa4   ra3         ckf a4 rst_b vdd vss sg13g2_dfrbpq_1
 
 * access enable
 * en_qb keeps its own two-input gate because ena rises only 0.08 ns ahead of
@@ -54,11 +57,12 @@ xena    ena   en_qb halt  vdd vss sg13g2_nor2_1
 * read done
 * SAE sets the latch a short delay after the sense amplifier fires, which ends
 * the read word line. SAE never fires in a write, so the write word line stays
-* up for the whole high phase. The clear is delayed from ck_n because a clear
-* that beat the fall of ck would pulse wlen again. Taking it from the ckd line
-* instead cost the rising edge of wlen 0.02 ns at ss -40 C.
+* up for the whole high phase. The clear is taken from the precharge gate,
+* which falls only after ck has fallen, because a clear that beat the fall of
+* ck would pulse wlen again. An inverter there costs less than the delay cell
+* on ck_n that it replaces.
 xsaed   saed    sae           vdd vss sg13g2_dlygate4sd1_1
-xrdclr  rdclr   ck_n          vdd vss sg13g2_dlygate4sd1_1
+xrdclr  rdclr   pre_or        vdd vss sg13g2_inv_1
 xrdn0   rdone   rdclr rdone_b vdd vss sg13g2_nor2_1
 xrdn1   rdone_b saed  rdone   vdd vss sg13g2_nor2_1
 
@@ -72,17 +76,23 @@ xdly    ckd0  ck    vdd vss sg13g2_dlygate4sd3_1
 xdlyb   ckd1  ckd0  vdd vss sg13g2_inv_1
 xdlyc   ckd   ckd1  vdd vss sg13g2_inv_1
 xwlenb  wlen_b ckd ck ena vdd vss sg13g2_nand3_1
-xwlen   wlen  wlen_b   vdd vss sg13g2_inv_4
+xwlen   wlen  wlen_b   vdd vss sg13g2_inv_2  $ 17 row gates, 4 enable gates and 80 um, about 75 fF
 
 * precharge
 * Precharge returns only after wlen has been low for four gate delays, so the
-* word lines are off before the bit lines are pulled up.
-xwlate0 wlate0 wlen    vdd vss sg13g2_inv_1
-xwlate1 wlate1 wlate0  vdd vss sg13g2_inv_1
-xwlate2 wlate2 wlate1  vdd vss sg13g2_inv_1
-xwlate3 wlate  wlate2  vdd vss sg13g2_inv_1
+* word lines are off before the bit lines are pulled up. The four stages are
+* minimum inverters, which delay precharge slightly more than inv_1 cells did
+* for about a third of the switched charge.
+xwlp0   wlate0 wlen   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwln0   wlate0 wlen   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwlp1   wlate1 wlate0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwln1   wlate1 wlate0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwlp2   wlate2 wlate1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwln2   wlate2 wlate1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwlp3   wlate  wlate2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwln3   wlate  wlate2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpre    pre_or ck slp wlate vdd vss sg13g2_or3_1
-xpreb   pre_b pre_or   vdd vss sg13g2_buf_8
+xpreb   pre_b pre_or   vdd vss sg13g2_buf_4  $ 28 um of precharge gates and 117 um, about 50 fF
 
 * column select, write and read enables
 * These follow wlen, not ck, because the flops still show the previous access
@@ -97,6 +107,6 @@ xcs0b   csel0_b csel0  vdd vss sg13g2_inv_2
 xwdenn  wden_n wlen we_q  vdd vss sg13g2_nand2_1
 xwden   wden   wden_n vdd vss sg13g2_inv_2
 xrdenn  rden_n wlen we_qb vdd vss sg13g2_nand2_1
-xrden   rden   rden_n vdd vss sg13g2_inv_2
+xrden   rden   rden_n vdd vss sg13g2_inv_1  $ one gate in se_delay
 
 .ends control
