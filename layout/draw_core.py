@@ -366,44 +366,67 @@ DRIVER = [
     inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
 
-# Sense amplifier. The input pair is four 1 um fingers on one diffusion,
-# B A A B about the axis, under the cross-coupled loads and their reset
-# devices, which mirror about it. The data-line lanes pass between the
-# loads and the reset devices, and the tail device is split in halves at the
-# ends of the row.
-SENSE_P = [
-    (NTAP, 1.0, 1.0, 1, ["vdd"], None),
-    (P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
-    0.625,
-    (P, 0.5, 0.13, 1, ["o0", "vdd"], ("sae", OFFSET)),
-    (P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
-    TIGHT,
-    (P, 0.5, 0.13, 1, ["o1", "vdd"], ("o0", OFFSET)),
-    (P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
-    0.625,
-    (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
+# Sense amplifier and output inverters, placed by hand about the axis with
+# the cross-coupled pair at its centre. A latch node's p drains sit over its
+# n drain and are strapped across the gate channel, where the other half's
+# gates and the output inverter's gate join it, so o0, o1, set and rst stay
+# in the pair. Each input device is two 1 um fingers, dl on the left and dlb
+# on the right, under its data line's lane. The x0 reset device's drain
+# drops straight onto the input device's drain beside the latch.
+SENSE = "sense"
+THROUGH = "through"
+SENSE_HALF = [
+    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -5.85),
+    ("n", (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", OFFSET)), -5.85),
+    ("p", (P, 1.12, 0.13, 2, ["vdd", (STRAP, "rst"), "vdd"], ("o1", 0.5)),
+     -4.80),
+    ("n", (N, 0.74, 0.13, 2, ["vss", (STRAP, "rst"), "vss"], ("o1", 0.5)),
+     -4.80),
+    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x0")], ("sae", -0.9)), -2.49),
+    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x0"], ("dl", 0.0)), -3.24),
+    ("p", (P, 1.0, 0.13, 2, ["vdd", (STRAP, "o0"), "vdd"],
+           [("o1", -0.5), ("sae", 0.5)]), -1.44),
+    ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
 ]
-# The tail halves' gate contacts lie under those of the x0 and x1 reset
-# devices, where one sae stub serves both.
-SENSE_N = [
-    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.275)),
-    (N, 1.0, 0.13, 1, ["o0", "x0"], ("o1", -OFFSET)),
-    (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
-     ["dlb", "dl", "dl", "dlb"]),
-    (N, 1.0, 0.13, 1, ["x1", "o1"], "o0"),
-    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.275)),
-]
+SENSE_LANE = 2.46
+OTHER_SIDE = {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0", "set": "rst",
+              "rst": "set", "dl": "dlb", "dlb": "dl"}
 
-# output inverters and SR latch, each inverter under its latch node's riser
+
+def other_side(entry):
+    """The right half's copy of a left-half entry."""
+    kind, w, l, ng, nets, gate = entry
+
+    def swap(net):
+        if isinstance(net, tuple):
+            return (net[0], OTHER_SIDE.get(net[1], net[1]))
+        return OTHER_SIDE.get(net, net)
+
+    if isinstance(gate, list):
+        gate = [(swap(net), -offset) for net, offset in reversed(gate)]
+    elif isinstance(gate, tuple):
+        gate = (swap(gate[0]), -gate[1])
+    else:
+        gate = swap(gate)
+    return (kind, w, l, ng, [swap(net) for net in reversed(nets)], gate)
+
+
+def sense_places():
+    placed = [(row, entry, X_AXIS + left) for row, entry, left in SENSE_HALF]
+    for row, entry, left in reversed(SENSE_HALF):
+        width = entry_device(entry).active.width()
+        placed.append((row, other_side(entry), X_AXIS - left - width))
+    return placed
+
+
+# SR latch
 OUTPUT = [
-    inv(["set", "vdd"], ["set", "vss"], "o0"),
     ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
      (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
     ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
-    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
 ]
 
 # Q driver and write gates
@@ -424,7 +447,7 @@ WRITE = [
 # lanes lie in the gaps beside the mux legs next to the axis.
 X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
 PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
-         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 2, X_AXIS),
+         SENSE, (flip(OUTPUT), 1, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
 
@@ -439,6 +462,10 @@ RAIL_WIDTH = 0.26
 FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
+
+# The data lines leave their lanes in the driver's lower channel for the
+# input devices' lanes.
+SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
 
 
 class Channel:
@@ -509,6 +536,8 @@ def gate_pads(entry, device, row):
     kind, w, l, ng, nets, gate = entry
     xs = [g.center().x for g in device.gates]
     centre = (xs[0] + xs[-1]) / 2
+    if isinstance(gate, list) and isinstance(gate[0], tuple):
+        return [(net, centre + offset) for net, offset in gate]
     if isinstance(gate, list):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
@@ -549,18 +578,11 @@ def strapped(placed):
 
 def pair_places(pair):
     """Devices and lanes of a pair given as slots of a p and an n device,
-    or as a p row and an n row each placed on its own."""
-    if len(pair) == 3:
-        placed, lanes = slot_places(*pair)
-        return strapped(placed), lanes
-    p_row, p_centre, p_anchor, n_row, n_centre, n_anchor = pair
-    p_placed, p_lanes = slot_places(
-        [item if isinstance(item, float) else (item, None) for item in p_row],
-        p_centre, p_anchor)
-    n_placed, n_lanes = slot_places(
-        [item if isinstance(item, float) else (None, item) for item in n_row],
-        n_centre, n_anchor)
-    return p_placed + n_placed, p_lanes + n_lanes
+    or of the hand-placed sense amplifier."""
+    if pair == SENSE:
+        return sense_places(), []
+    placed, lanes = slot_places(*pair)
+    return strapped(placed), lanes
 
 
 def slot_places(slots, centre, anchor):
@@ -619,7 +641,7 @@ def trial(pair):
             continue
         for column, net in zip(device.columns, nets):
             if isinstance(net, tuple):
-                if row == "p":
+                if row == "p" and net[0] == STRAP:
                     middle.stubs.append((net[1], column.center().x, 0.0))
             elif net is not None and net not in SUPPLY:
                 side.stubs.append((net, column.center().x, 0.0))
@@ -671,6 +693,11 @@ def free_x(net, first, last, candidates):
 GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
 risers = [[net, x, min(seen[net]), max(seen[net]), []]
           for net, x in FIXED.items()]
+for riser in list(risers):
+    if riser[0] in SENSE_LANES:
+        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["lower"]
+        risers.append([riser[0], SENSE_LANES[riser[0]], riser[3],
+                       max(seen[riser[0]]), []])
 for number, (placed, lanes, channels_) in enumerate(trials):
     for net in dict.fromkeys(net for channel in channels_
                              for net in channel.nets()):
@@ -721,6 +748,11 @@ def lay_pair(pair, top_y):
                    for row, e, x in placed if row == "n")
     upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
     p_base = upper_y[-1] - RISE - 0.16 - p_height
+
+    # With no track above the p row its vdd rail would come within 0.02 um
+    # of the vss rail of the pair above, so the row drops by a rail space.
+    if not counts["upper"]:
+        p_base -= 0.20
     middle_top = p_base - GATE_DROP - RISE
     middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
     n_top = middle_y[-1] - RISE - GATE_DROP
@@ -736,6 +768,8 @@ def lay_pair(pair, top_y):
 
     # devices, contacts and stubs
     straps = {}
+    drains = {}
+    through = []
     p_box = pya.DBox()
     implants = [pya.DBox()]
     for row, entry, x in placed:
@@ -780,10 +814,15 @@ def lay_pair(pair, top_y):
                      cx + 0.105, cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            if row == "n":
+                drains[net, round(cx, 3)] = cy
+            if isinstance(net, tuple) and net[0] == THROUGH:
+                through.append((net[1], cx, cy))
+                continue
             if isinstance(net, tuple):
-                straps.setdefault(cx, []).append(cy)
-                if len(straps[cx]) == 2:
-                    stub(net[1], cx, *straps[cx])
+                straps.setdefault(round(cx, 3), []).append(cy)
+                if len(straps[round(cx, 3)]) == 2:
+                    stub(net[1], cx, *straps[round(cx, 3)])
                     middle.stubs.append((net[1], cx, None))
                 continue
             side.stubs.append((net, cx, cy))
@@ -805,6 +844,9 @@ def lay_pair(pair, top_y):
             poly_contact(top, pad_x, pad_y)
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
+
+    for net, x, y in through:
+        stub(net, x, y, drains[net, round(x, 3)])
 
     # supply rails on metal 1 beyond the rows, out to the edge lines
     for net, (rail_y, xs) in rails.items():
