@@ -351,18 +351,23 @@ def flip(slots):
 FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
 
 # Driver inverters, high-side hold and write driver, data-line precharge
-# and equaliser. The precharge devices' data-line contacts sit on the lanes.
+# and equaliser. The hold and write-driver drains of each line lie on the
+# lane that takes it down to the sense amplifier, the equaliser's dl contact
+# on dl's lane from the feet, and the precharge devices close up between
+# them, so a data line's track in the channel above is short.
 DRIVER = [
     inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], "wh0_b"),
-     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], "wd0")),
-    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"), None),
-    0.80,
+    ((P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)),
+     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5))),
+    0.245,
+    ((P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), None),
+    0.245,
     ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
-    0.80,
+    0.31,
     ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
-    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
-     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], "wd1")),
+    0.31,
+    ((P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)),
+     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5))),
     inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
 
@@ -443,10 +448,10 @@ WRITE = [
      (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
 
-# Each pair with the item centred on x, or centred as a whole. The data-line
-# lanes lie in the gaps beside the mux legs next to the axis.
-X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
-PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
+# Each pair with the item centred on x, or centred as a whole. A data line
+# drops from the feet on the strap of one of its mux legs.
+X_DL, X_DLB = X_AXIS - 0.35, X_AXIS + 1.91
+PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 1, X_AXIS - SENSE_LANE),
          SENSE, (flip(OUTPUT), 1, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
@@ -463,8 +468,8 @@ FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
-# The data lines leave their lanes in the driver's lower channel for the
-# input devices' lanes.
+# The data lines leave the feet's lanes in the driver's upper channel for
+# the lanes of the write driver and the input devices.
 SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
 
 
@@ -695,7 +700,7 @@ risers = [[net, x, min(seen[net]), max(seen[net]), []]
           for net, x in FIXED.items()]
 for riser in list(risers):
     if riser[0] in SENSE_LANES:
-        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["lower"]
+        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["upper"]
         risers.append([riser[0], SENSE_LANES[riser[0]], riser[3],
                        max(seen[riser[0]]), []])
 for number, (placed, lanes, channels_) in enumerate(trials):
