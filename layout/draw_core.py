@@ -221,7 +221,7 @@ for x in (X_PU_L, X_PU_R):
 # ties between the vdd lines.
 
 PAIR = 2 * (D_AXIS - S_ROW)
-TIE_GAP = 1.08     # centre of a tap strip to the next source row
+TIE_GAP = 0.83     # centre of a tap strip to the next source row
 X_AXIS = X_WL_R    # mirror axis of the columns
 X_VSS = -1.21
 X_VDD = 2 * X_AXIS - X_WL_L - 0.05
@@ -234,7 +234,7 @@ def mirrored(x):
 
 
 JUNCTION_TOP = 0.0
-strip_y = [JUNCTION_TOP + 1.10]
+strip_y = [JUNCTION_TOP + 0.85]
 row_y = []
 for index in range(16):
     pair, upper = divmod(index, 2)
@@ -260,7 +260,7 @@ for yc in strip_y:
     Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.09, yc - 0.39)
     via1(top, X_VSS, yc)
     for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
-        Device(top, "ntap1", 1.0, 1.0, (left + right) / 2 - 0.5, yc - 0.5)
+        Device(top, "ntap1", 0.6, 0.6, (left + right) / 2 - 0.3, yc - 0.3)
         rect(top, METAL1, left - PAD / 2, yc - 0.3, right + PAD / 2, yc + 0.3)
         via1(top, left, yc)
         via1(top, right, yc)
