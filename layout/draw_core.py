@@ -510,6 +510,12 @@ class Channel:
             for lower, x2 in ups:
                 if upper != lower and abs(x - x2) < 0.5:
                     above[lower].add(upper)
+        # Where the data lines' tracks overlap, the shorter dl goes between
+        # dlb and the select lines.
+        if ("dl" in spans and "dlb" in spans
+                and spans["dl"][1] > spans["dlb"][0]
+                and spans["dlb"][1] > spans["dl"][0]):
+            above["dlb"].add("dl")
 
         index = {}
         left = sorted(nets, key=lambda net: spans[net])
