@@ -434,10 +434,10 @@ OUTPUT = [
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
 ]
 
-# Q driver and write gates
+# Q driver and write gates, q strapped across the gate channel
 WRITE = [
-    ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
-     (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
+    ((P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
+     (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5))),
     inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
