@@ -234,7 +234,7 @@ def mirrored(x):
 
 
 JUNCTION_TOP = 0.0
-strip_y = [JUNCTION_TOP + 0.85]
+strip_y = [JUNCTION_TOP + 0.60]
 row_y = []
 for index in range(16):
     pair, upper = divmod(index, 2)
@@ -915,7 +915,7 @@ JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
 junction.track = {net: JUNCTION_TOP - PITCH * k
                   for net, k in JUNCTION_TRACKS.items()}
 
-y = JUNCTION_TOP - PITCH * 3 - 0.30
+y = JUNCTION_TOP - PITCH * 3
 wells = []
 for pair in PAIRS:
     y, p_box = lay_pair(pair, y)
