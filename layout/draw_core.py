@@ -468,6 +468,11 @@ FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
+# Track order where two nets' tracks overlap. The short dl goes between dlb
+# and the select lines in the feet, and bl0 and blb1 go above blb0 and bl1
+# in the feet's lower channel, away from dl in the driver's upper channel.
+OVER = [("dl", "dlb"), ("bl0", "blb0"), ("blb1", "bl1")]
+
 # The data lines leave the feet's lanes in the driver's upper channel for
 # the lanes of the write driver and the input devices.
 SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
@@ -510,12 +515,11 @@ class Channel:
             for lower, x2 in ups:
                 if upper != lower and abs(x - x2) < 0.5:
                     above[lower].add(upper)
-        # Where the data lines' tracks overlap, the shorter dl goes between
-        # dlb and the select lines.
-        if ("dl" in spans and "dlb" in spans
-                and spans["dl"][1] > spans["dlb"][0]
-                and spans["dlb"][1] > spans["dl"][0]):
-            above["dlb"].add("dl")
+        for upper, lower in OVER:
+            if (upper in spans and lower in spans
+                    and spans[upper][1] > spans[lower][0]
+                    and spans[lower][1] > spans[upper][0]):
+                above[lower].add(upper)
 
         index = {}
         left = sorted(nets, key=lambda net: spans[net])
