@@ -468,10 +468,14 @@ FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
-# Track order where two nets' tracks overlap. The short dl goes between dlb
-# and the select lines in the feet, and bl0 and blb1 go above blb0 and bl1
-# in the feet's lower channel, away from dl in the driver's upper channel.
-OVER = [("dl", "dlb"), ("bl0", "blb0"), ("blb1", "bl1")]
+# Track order of two nets in a channel, where their tracks overlap or
+# always. The short dl goes between dlb and the select lines in the feet,
+# bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away from
+# dl in the driver's upper channel, and wd1 takes the driver's lowest gate
+# track, so its stub beside dlb's lane is short.
+OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True),
+        ("pre_b", "wd1", False), ("wh0_b", "wd1", False),
+        ("wh1_b", "wd1", False)]
 
 # The data lines leave the feet's lanes in the driver's upper channel for
 # the lanes of the write driver and the input devices.
@@ -515,10 +519,11 @@ class Channel:
             for lower, x2 in ups:
                 if upper != lower and abs(x - x2) < 0.5:
                     above[lower].add(upper)
-        for upper, lower in OVER:
+        for upper, lower, overlapping in OVER:
             if (upper in spans and lower in spans
-                    and spans[upper][1] > spans[lower][0]
-                    and spans[lower][1] > spans[upper][0]):
+                    and (not overlapping
+                         or (spans[upper][1] > spans[lower][0]
+                             and spans[lower][1] > spans[upper][0]))):
                 above[lower].add(upper)
 
         index = {}
