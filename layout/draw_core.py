@@ -458,7 +458,8 @@ SENSE_PAIR = 2
 
 # slot geometry
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.20     # via on a device to the nearest track
+RISE      = 0.20     # gate contact to the nearest gate track
+RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
 GATE_DROP = 0.40     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
@@ -633,6 +634,7 @@ def slot_places(slots, centre, anchor):
 
 
 risers = []          # net, x, first and last channel, track y's
+vss_rails = []
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
 bridged = set()      # net and x of metal 2 pieces joined on metal 2
@@ -761,25 +763,28 @@ def lay_pair(pair, top_y):
     counts = {channel.name: channel.pack(extras(channel))
               for channel in (upper, middle, lower)}
 
-    # vertical placement
+    # Vertical placement. The outer channels' nearest tracks lie on the
+    # rows' edges, where a contact's via is still a minimum stub below.
     p_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "p")
     n_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "n")
     upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
-    p_base = upper_y[-1] - RISE - 0.16 - p_height
+    p_base = upper_y[-1] - p_height
 
-    # With no track above the p row its vdd rail would come within 0.02 um
-    # of the vss rail of the pair above, so the row drops by a rail space.
-    if not counts["upper"]:
-        p_base -= 0.20
+    # With few tracks between the pairs the p row drops to keep its vdd rail
+    # clear of the vss rail of the pair above.
+    if vss_rails:
+        p_base -= max(0.0, p_base + p_height + RAIL + RAIL_PITCH
+                      - vss_rails[-1])
     middle_top = p_base - GATE_DROP - RISE
     middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
     n_top = middle_y[-1] - RISE - GATE_DROP
-    lower_top = n_top - n_height - 0.16 - RISE
+    lower_top = n_top - n_height
     lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
     rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
              "vss": [n_top - n_height - RAIL, [X_VSS]]}
+    vss_rails.append(rails["vss"][0])
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: ys[k] for net, k in channel.index.items()}
