@@ -216,9 +216,10 @@ for x in (X_PU_L, X_PU_R):
 # -----------------------------------------------------------------------------
 # Sixteen rows in pairs, row 0 at the bottom next to the mux. Column 1 is
 # column 0 mirrored about the word-line contact between them, which the two
-# cells of a row share. A tap strip below row 0, between rows 7 and 8 and
-# above row 15 holds the substrate tie beside the vss line and the n-well
-# ties between the vdd lines.
+# cells of a row share. A tap strip below row 0 and another above row 15
+# hold the substrate tie beside the vss line and the n-well ties between the
+# vdd lines. Every N+ area of the array stays well within the
+# specification's reach of a substrate tie (LU.b) without a middle strip.
 
 PAIR = 2 * (D_AXIS - S_ROW)
 TIE_GAP = 0.83     # centre of a tap strip to the next source row
@@ -238,10 +239,7 @@ strip_y = [JUNCTION_TOP + 0.60]
 row_y = []
 for index in range(16):
     pair, upper = divmod(index, 2)
-    if index == 8:
-        strip_y.append(row_y[7] + 2 * D_AXIS - S_ROW + TIE_GAP)
-    first = strip_y[-1] + TIE_GAP - S_ROW
-    y = first + (pair % 4) * PAIR
+    y = strip_y[0] + TIE_GAP - S_ROW + pair * PAIR
     row_y.append(y)
     if upper:
         transforms = (pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS),
