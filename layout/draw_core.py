@@ -827,10 +827,21 @@ def lay_pair(pair, top_y):
                      rail_y)
                 xs.append(cx)
                 continue
-            if row == "p":
+            # A strap takes its vias at the contacts' inner ends, so that it
+            # spans only the gate channel.
+            inner = isinstance(net, tuple) and net[0] == STRAP
+            if row == "p" and inner:
+                cy = column.bottom + PAD / 2
+                rect(top, METAL1, cx - 0.105, column.bottom - 0.08,
+                     cx + 0.105, max(column.top, cy + PAD / 2))
+            elif row == "p":
                 cy = column.top - PAD / 2
                 rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
                      column.top + 0.16)
+            elif inner:
+                cy = column.top - PAD / 2
+                rect(top, METAL1, cx - 0.105, min(column.bottom, cy - PAD / 2),
+                     cx + 0.105, column.top + 0.08)
             else:
                 cy = column.bottom + PAD / 2
                 rect(top, METAL1, cx - 0.105, column.bottom - 0.16,
