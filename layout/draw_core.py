@@ -470,11 +470,12 @@ SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 # Track order of two nets in a channel, where their tracks overlap or
 # always. The short dl goes between dlb and the select lines in the feet,
 # bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away from
-# dl in the driver's upper channel, and wd1 takes the driver's lowest gate
-# track, so its stub beside dlb's lane is short.
+# dl in the driver's upper channel, and in the driver's gate channel wd1
+# takes the lowest track and wh1_b the one above wh0_b's, so the stubs
+# beside dlb's lane are short.
 OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True),
         ("pre_b", "wd1", False), ("wh0_b", "wd1", False),
-        ("wh1_b", "wd1", False)]
+        ("wh1_b", "wd1", False), ("wh1_b", "wh0_b", False)]
 
 # The data lines leave the feet's lanes in the driver's upper channel for
 # the lanes of the write driver and the input devices.
