@@ -216,12 +216,13 @@ for x in (X_PU_L, X_PU_R):
 # -----------------------------------------------------------------------------
 # Sixteen rows in pairs, row 0 at the bottom next to the mux. Column 1 is
 # column 0 mirrored about the word-line contact between them, which the two
-# cells of a row share. A tap strip below row 0, between rows 7 and 8 and
-# above row 15 holds the substrate tie beside the vss line and the n-well
-# ties between the vdd lines.
+# cells of a row share. A tap strip below row 0 and another above row 15
+# hold the substrate tie beside the vss line and the n-well ties between the
+# vdd lines. Every N+ area of the array stays well within the
+# specification's reach of a substrate tie (LU.b) without a middle strip.
 
 PAIR = 2 * (D_AXIS - S_ROW)
-TIE_GAP = 1.08     # centre of a tap strip to the next source row
+TIE_GAP = 0.83     # centre of a tap strip to the next source row
 X_AXIS = X_WL_R    # mirror axis of the columns
 X_VSS = -1.21
 X_VDD = 2 * X_AXIS - X_WL_L - 0.05
@@ -234,14 +235,11 @@ def mirrored(x):
 
 
 JUNCTION_TOP = 0.0
-strip_y = [JUNCTION_TOP + 1.10]
+strip_y = [JUNCTION_TOP + 0.60]
 row_y = []
 for index in range(16):
     pair, upper = divmod(index, 2)
-    if index == 8:
-        strip_y.append(row_y[7] + 2 * D_AXIS - S_ROW + TIE_GAP)
-    first = strip_y[-1] + TIE_GAP - S_ROW
-    y = first + (pair % 4) * PAIR
+    y = strip_y[0] + TIE_GAP - S_ROW + pair * PAIR
     row_y.append(y)
     if upper:
         transforms = (pya.DCplxTrans(1, 0, True, 0, y + 2 * D_AXIS),
@@ -260,7 +258,7 @@ for yc in strip_y:
     Device(top, "ptap1", 0.78, 0.78, X_VSS - 0.09, yc - 0.39)
     via1(top, X_VSS, yc)
     for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
-        Device(top, "ntap1", 1.0, 1.0, (left + right) / 2 - 0.5, yc - 0.5)
+        Device(top, "ntap1", 0.6, 0.6, (left + right) / 2 - 0.3, yc - 0.3)
         rect(top, METAL1, left - PAD / 2, yc - 0.3, right + PAD / 2, yc + 0.3)
         via1(top, left, yc)
         via1(top, right, yc)
@@ -351,65 +349,93 @@ def flip(slots):
 FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
 
 # Driver inverters, high-side hold and write driver, data-line precharge
-# and equaliser. The precharge devices' data-line contacts sit on the lanes.
+# and equaliser. The hold and write-driver drains of each line lie on the
+# lane that takes it down to the sense amplifier, the equaliser's dl contact
+# on dl's lane from the feet, and the precharge devices close up between
+# them, so a data line's track in the channel above is short.
 DRIVER = [
     inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], "wh0_b"),
-     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], "wd0")),
-    ((P, 0.35, 0.13, 1, ["vdd", "dl"], "pre_b"), None),
-    0.80,
+    ((P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)),
+     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5))),
+    0.245,
+    ((P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), None),
+    0.245,
     ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
-    0.80,
+    0.31,
     ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
-    ((P, 1.0, 0.13, 1, ["dlb", "vdd"], "wh1_b"),
-     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], "wd1")),
+    0.31,
+    ((P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)),
+     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5))),
     inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
 
-# Sense amplifier. The input pair is four 1 um fingers on one diffusion,
-# B A A B about the axis, under the cross-coupled loads and their reset
-# devices, which mirror about it. The data-line lanes pass between the
-# loads and the reset devices, and the tail device is split in halves at the
-# ends of the row.
-SENSE_P = [
-    (NTAP, 1.0, 1.0, 1, ["vdd"], None),
-    (P, 0.3, 0.13, 1, ["vdd", "x0"], "sae"),
-    0.625,
-    (P, 0.5, 0.13, 1, ["o0", "vdd"], ("sae", OFFSET)),
-    (P, 0.5, 0.13, 1, ["vdd", "o0"], "o1"),
-    TIGHT,
-    (P, 0.5, 0.13, 1, ["o1", "vdd"], ("o0", OFFSET)),
-    (P, 0.5, 0.13, 1, ["vdd", "o1"], "sae"),
-    0.625,
-    (P, 0.3, 0.13, 1, ["x1", "vdd"], ("sae", OFFSET)),
+# Sense amplifier and output inverters, placed by hand about the axis with
+# the cross-coupled pair at its centre. A latch node's p drains sit over its
+# n drain and are strapped across the gate channel, where the other half's
+# gates and the output inverter's gate join it, so o0, o1, set and rst stay
+# in the pair. Each input device is two 1 um fingers, dl on the left and dlb
+# on the right, under its data line's lane. The x0 reset device's drain
+# drops straight onto the input device's drain beside the latch.
+SENSE = "sense"
+THROUGH = "through"
+SENSE_HALF = [
+    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -5.85),
+    ("n", (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", OFFSET)), -5.85),
+    ("p", (P, 1.12, 0.13, 2, ["vdd", (STRAP, "rst"), "vdd"], ("o1", 0.5)),
+     -4.80),
+    ("n", (N, 0.74, 0.13, 2, ["vss", (STRAP, "rst"), "vss"], ("o1", 0.5)),
+     -4.80),
+    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x0")], ("sae", -0.9)), -2.49),
+    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x0"], ("dl", 0.0)), -3.24),
+    ("p", (P, 1.0, 0.13, 2, ["vdd", (STRAP, "o0"), "vdd"],
+           [("o1", -0.5), ("sae", 0.5)]), -1.44),
+    ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
 ]
-# The tail halves' gate contacts lie under those of the x0 and x1 reset
-# devices, where one sae stub serves both.
-SENSE_N = [
-    (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", 0.275)),
-    (N, 1.0, 0.13, 1, ["o0", "x0"], ("o1", -OFFSET)),
-    (N, 4.0, 0.25, 4, ["x1", "tail", "x0", "tail", "x1"],
-     ["dlb", "dl", "dl", "dlb"]),
-    (N, 1.0, 0.13, 1, ["x1", "o1"], "o0"),
-    (N, 1.0, 0.13, 1, ["tail", "vss"], ("sae", -0.275)),
-]
+SENSE_LANE = 2.46
+OTHER_SIDE = {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0", "set": "rst",
+              "rst": "set", "dl": "dlb", "dlb": "dl"}
 
-# output inverters and SR latch, each inverter under its latch node's riser
+
+def other_side(entry):
+    """The right half's copy of a left-half entry."""
+    kind, w, l, ng, nets, gate = entry
+
+    def swap(net):
+        if isinstance(net, tuple):
+            return (net[0], OTHER_SIDE.get(net[1], net[1]))
+        return OTHER_SIDE.get(net, net)
+
+    if isinstance(gate, list):
+        gate = [(swap(net), -offset) for net, offset in reversed(gate)]
+    elif isinstance(gate, tuple):
+        gate = (swap(gate[0]), -gate[1])
+    else:
+        gate = swap(gate)
+    return (kind, w, l, ng, [swap(net) for net in reversed(nets)], gate)
+
+
+def sense_places():
+    placed = [(row, entry, X_AXIS + left) for row, entry, left in SENSE_HALF]
+    for row, entry, left in reversed(SENSE_HALF):
+        width = entry_device(entry).active.width()
+        placed.append((row, other_side(entry), X_AXIS - left - width))
+    return placed
+
+
+# SR latch
 OUTPUT = [
-    inv(["set", "vdd"], ["set", "vss"], "o0"),
     ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
      (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
     ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
-    inv(["vdd", "rst"], ["vss", "rst"], "o1"),
 ]
 
-# Q driver and write gates
+# Q driver and write gates, q strapped across the gate channel
 WRITE = [
-    ((P, 2.24, 0.13, 2, ["vdd", "q", "vdd"], "qn"),
-     (N, 1.48, 0.13, 2, ["vss", "q", "vss"], "qn")),
+    ((P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
+     (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5))),
     inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
     ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
      (PTAP, 0.78, 0.78, 1, ["vss"], None)),
@@ -420,17 +446,18 @@ WRITE = [
      (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
 
-# Each pair with the item centred on x, or centred as a whole. The data-line
-# lanes lie in the gaps beside the mux legs next to the axis.
-X_DL, X_DLB = X_AXIS - 1.385, X_AXIS + 1.385
-PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 4, X_AXIS),
-         (SENSE_P, 5, X_AXIS, SENSE_N, 2, X_AXIS), (OUTPUT, 2, X_AXIS),
+# Each pair with the item centred on x, or centred as a whole. A data line
+# drops from the feet on the strap of one of its mux legs.
+X_DL, X_DLB = X_AXIS - 0.35, X_AXIS + 1.91
+PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 1, X_AXIS - SENSE_LANE),
+         SENSE, (flip(OUTPUT), 1, X_AXIS),
          (WRITE, None, X_AXIS)]
 SENSE_PAIR = 2
 
 # slot geometry
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.20     # via on a device to the nearest track
+RISE      = 0.20     # gate contact to the nearest gate track
+RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
 GATE_DROP = 0.40     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
@@ -439,6 +466,20 @@ RAIL_WIDTH = 0.26
 FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
          "wh1_b": -0.10}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
+
+# Track order of two nets in a channel, where their tracks overlap or
+# always. The short dl goes between dlb and the select lines in the feet,
+# bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away from
+# dl in the driver's upper channel, and in the driver's gate channel wd1
+# takes the lowest track and wh1_b the one above wh0_b's, so the stubs
+# beside dlb's lane are short.
+OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True),
+        ("pre_b", "wd1", False), ("wh0_b", "wd1", False),
+        ("wh1_b", "wd1", False), ("wh1_b", "wh0_b", False)]
+
+# The data lines leave the feet's lanes in the driver's upper channel for
+# the lanes of the write driver and the input devices.
+SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
 
 
 class Channel:
@@ -478,6 +519,12 @@ class Channel:
             for lower, x2 in ups:
                 if upper != lower and abs(x - x2) < 0.5:
                     above[lower].add(upper)
+        for upper, lower, overlapping in OVER:
+            if (upper in spans and lower in spans
+                    and (not overlapping
+                         or (spans[upper][1] > spans[lower][0]
+                             and spans[lower][1] > spans[upper][0]))):
+                above[lower].add(upper)
 
         index = {}
         left = sorted(nets, key=lambda net: spans[net])
@@ -509,6 +556,8 @@ def gate_pads(entry, device, row):
     kind, w, l, ng, nets, gate = entry
     xs = [g.center().x for g in device.gates]
     centre = (xs[0] + xs[-1]) / 2
+    if isinstance(gate, list) and isinstance(gate[0], tuple):
+        return [(net, centre + offset) for net, offset in gate]
     if isinstance(gate, list):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
@@ -549,18 +598,11 @@ def strapped(placed):
 
 def pair_places(pair):
     """Devices and lanes of a pair given as slots of a p and an n device,
-    or as a p row and an n row each placed on its own."""
-    if len(pair) == 3:
-        placed, lanes = slot_places(*pair)
-        return strapped(placed), lanes
-    p_row, p_centre, p_anchor, n_row, n_centre, n_anchor = pair
-    p_placed, p_lanes = slot_places(
-        [item if isinstance(item, float) else (item, None) for item in p_row],
-        p_centre, p_anchor)
-    n_placed, n_lanes = slot_places(
-        [item if isinstance(item, float) else (None, item) for item in n_row],
-        n_centre, n_anchor)
-    return p_placed + n_placed, p_lanes + n_lanes
+    or of the hand-placed sense amplifier."""
+    if pair == SENSE:
+        return sense_places(), []
+    placed, lanes = slot_places(*pair)
+    return strapped(placed), lanes
 
 
 def slot_places(slots, centre, anchor):
@@ -591,6 +633,7 @@ def slot_places(slots, centre, anchor):
 
 
 risers = []          # net, x, first and last channel, track y's
+vss_rails = []
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
 bridged = set()      # net and x of metal 2 pieces joined on metal 2
@@ -619,7 +662,7 @@ def trial(pair):
             continue
         for column, net in zip(device.columns, nets):
             if isinstance(net, tuple):
-                if row == "p":
+                if row == "p" and net[0] == STRAP:
                     middle.stubs.append((net[1], column.center().x, 0.0))
             elif net is not None and net not in SUPPLY:
                 side.stubs.append((net, column.center().x, 0.0))
@@ -671,6 +714,11 @@ def free_x(net, first, last, candidates):
 GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
 risers = [[net, x, min(seen[net]), max(seen[net]), []]
           for net, x in FIXED.items()]
+for riser in list(risers):
+    if riser[0] in SENSE_LANES:
+        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["upper"]
+        risers.append([riser[0], SENSE_LANES[riser[0]], riser[3],
+                       max(seen[riser[0]]), []])
 for number, (placed, lanes, channels_) in enumerate(trials):
     for net in dict.fromkeys(net for channel in channels_
                              for net in channel.nets()):
@@ -714,20 +762,28 @@ def lay_pair(pair, top_y):
     counts = {channel.name: channel.pack(extras(channel))
               for channel in (upper, middle, lower)}
 
-    # vertical placement
+    # Vertical placement. The outer channels' nearest tracks lie on the
+    # rows' edges, where a contact's via is still a minimum stub below.
     p_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "p")
     n_height = max(entry_device(e).active.height()
                    for row, e, x in placed if row == "n")
     upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
-    p_base = upper_y[-1] - RISE - 0.16 - p_height
+    p_base = upper_y[-1] - p_height
+
+    # With few tracks between the pairs the p row drops to keep its vdd rail
+    # clear of the vss rail of the pair above.
+    if vss_rails:
+        p_base -= max(0.0, p_base + p_height + RAIL + RAIL_PITCH
+                      - vss_rails[-1])
     middle_top = p_base - GATE_DROP - RISE
     middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
     n_top = middle_y[-1] - RISE - GATE_DROP
-    lower_top = n_top - n_height - 0.16 - RISE
+    lower_top = n_top - n_height
     lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
     rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
              "vss": [n_top - n_height - RAIL, [X_VSS]]}
+    vss_rails.append(rails["vss"][0])
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: ys[k] for net, k in channel.index.items()}
@@ -736,6 +792,8 @@ def lay_pair(pair, top_y):
 
     # devices, contacts and stubs
     straps = {}
+    drains = {}
+    through = []
     p_box = pya.DBox()
     implants = [pya.DBox()]
     for row, entry, x in placed:
@@ -770,20 +828,36 @@ def lay_pair(pair, top_y):
                      rail_y)
                 xs.append(cx)
                 continue
-            if row == "p":
+            # A strap takes its vias at the contacts' inner ends, so that it
+            # spans only the gate channel.
+            inner = isinstance(net, tuple) and net[0] == STRAP
+            if row == "p" and inner:
+                cy = column.bottom + PAD / 2
+                rect(top, METAL1, cx - 0.105, column.bottom - 0.08,
+                     cx + 0.105, max(column.top, cy + PAD / 2))
+            elif row == "p":
                 cy = column.top - PAD / 2
                 rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
                      column.top + 0.16)
+            elif inner:
+                cy = column.top - PAD / 2
+                rect(top, METAL1, cx - 0.105, min(column.bottom, cy - PAD / 2),
+                     cx + 0.105, column.top + 0.08)
             else:
                 cy = column.bottom + PAD / 2
                 rect(top, METAL1, cx - 0.105, column.bottom - 0.16,
                      cx + 0.105, cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            if row == "n":
+                drains[net, round(cx, 3)] = cy
+            if isinstance(net, tuple) and net[0] == THROUGH:
+                through.append((net[1], cx, cy))
+                continue
             if isinstance(net, tuple):
-                straps.setdefault(cx, []).append(cy)
-                if len(straps[cx]) == 2:
-                    stub(net[1], cx, *straps[cx])
+                straps.setdefault(round(cx, 3), []).append(cy)
+                if len(straps[round(cx, 3)]) == 2:
+                    stub(net[1], cx, *straps[round(cx, 3)])
                     middle.stubs.append((net[1], cx, None))
                 continue
             side.stubs.append((net, cx, cy))
@@ -805,6 +879,9 @@ def lay_pair(pair, top_y):
             poly_contact(top, pad_x, pad_y)
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
+
+    for net, x, y in through:
+        stub(net, x, y, drains[net, round(x, 3)])
 
     # supply rails on metal 1 beyond the rows, out to the edge lines
     for net, (rail_y, xs) in rails.items():
@@ -862,7 +939,7 @@ JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
 junction.track = {net: JUNCTION_TOP - PITCH * k
                   for net, k in JUNCTION_TRACKS.items()}
 
-y = JUNCTION_TOP - PITCH * 3 - 0.30
+y = JUNCTION_TOP - PITCH * 3
 wells = []
 for pair in PAIRS:
     y, p_box = lay_pair(pair, y)
