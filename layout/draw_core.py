@@ -373,9 +373,8 @@ DRIVER = [
 # the cross-coupled pair at its centre. A latch node's p drains sit over its
 # n drain and are strapped across the gate channel, where the other half's
 # gates and the output inverter's gate join it, so o0, o1, set and rst stay
-# in the pair. Each input device is two 1 um fingers, dl on the left and dlb
-# on the right, under its data line's lane. The x0 reset device's drain
-# drops straight onto the input device's drain beside the latch.
+# in the pair. A reset device's drain drops straight onto an input drain of
+# its node beside the latch.
 SENSE = "sense"
 THROUGH = "through"
 SENSE_HALF = [
@@ -385,13 +384,23 @@ SENSE_HALF = [
      -4.80),
     ("n", (N, 0.74, 0.13, 2, ["vss", (STRAP, "rst"), "vss"], ("o1", 0.5)),
      -4.80),
-    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x0")], ("sae", -0.9)), -2.49),
-    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x0"], ("dl", 0.0)), -3.24),
+    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x1")], ("sae", -0.9)), -2.49),
     ("p", (P, 1.0, 0.13, 2, ["vdd", (STRAP, "o0"), "vdd"],
            [("o1", -0.5), ("sae", 0.5)]), -1.44),
     ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
 ]
 SENSE_LANE = 2.46
+
+# Input pair interdigitated as 1 um fingers A B A B (A on dl, B on dlb) in
+# two diffusions beside the latch. The fingers next to a reset drain leave
+# its lane free: the left B finger's contact sits clear of it, and the right
+# A finger, with no contact, is joined to the left one in poly under the row.
+SENSE_INPUT = [
+    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
+           [("dl", -0.63), ("dlb", 0.14)]), -3.24),
+    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
+           [("dl", None), ("dlb", 0.63)]), 1.68),
+]
 OTHER_SIDE = {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0", "set": "rst",
               "rst": "set", "dl": "dlb", "dlb": "dl"}
 
@@ -419,6 +428,7 @@ def sense_places():
     for row, entry, left in reversed(SENSE_HALF):
         width = entry_device(entry).active.width()
         placed.append((row, other_side(entry), X_AXIS - left - width))
+    placed += [(row, entry, X_AXIS + left) for row, entry, left in SENSE_INPUT]
     return placed
 
 
@@ -557,7 +567,8 @@ def gate_pads(entry, device, row):
     xs = [g.center().x for g in device.gates]
     centre = (xs[0] + xs[-1]) / 2
     if isinstance(gate, list) and isinstance(gate[0], tuple):
-        return [(net, centre + offset) for net, offset in gate]
+        return [(net, centre + offset) for net, offset in gate
+                if offset is not None]
     if isinstance(gate, list):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
@@ -639,14 +650,14 @@ m2_segments = []     # net, x, y1, y2, half width, for the clash check
 bridged = set()      # net and x of metal 2 pieces joined on metal 2
 
 
-def stub(net, x, y1, y2):
+def stub(net, x, y1, y2, width=PAD):
     """Metal 2 as wide as its via pads, which leaves no notch between them.
     A short one grows beyond y1 to the minimum area."""
     short = max(0.0, M2_LENGTH - abs(y2 - y1))
     y1 += short if y1 > y2 else -short
-    vline(top, METAL2, x, y1, y2, PAD)
+    vline(top, METAL2, x, y1, y2, width)
     m2_segments.append((net, x, min(y1, y2) - PAD / 2, max(y1, y2) + PAD / 2,
-                        PAD / 2))
+                        width / 2))
 
 
 def trial(pair):
@@ -792,6 +803,7 @@ def lay_pair(pair, top_y):
 
     # devices, contacts and stubs
     straps = {}
+    under = {}
     drains = {}
     through = []
     p_box = pya.DBox()
@@ -869,6 +881,11 @@ def lay_pair(pair, top_y):
         pads = gate_pads(entry, device, row)
         fingers = ([[g] for g in device.gates] if len(pads) > 1
                    else [device.gates])
+        if isinstance(gate, list) and isinstance(gate[0], tuple):
+            fingers = [[g] for g, (net, offset) in zip(device.gates, gate)
+                       if offset is not None]
+            for g, (net, offset) in zip(device.gates, gate):
+                under.setdefault(net, []).append((offset is None, g))
         for (net, pad_x), gates in zip(pads, fingers):
             for g in gates:
                 rect(top, GATPOLY, g.left, pad_y, g.right,
@@ -880,8 +897,22 @@ def lay_pair(pair, top_y):
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
 
+    # A reset drain drops at the array lines' width, so that an input
+    # finger's gate contact fits beside it.
     for net, x, y in through:
-        stub(net, x, y, drains[net, round(x, 3)])
+        stub(net, x, y, drains[net, round(x, 3)], LINE)
+
+    # Fingers without a contact of their own join their net's other
+    # fingers in poly under the n row, clear of the other gates' ends.
+    for net, fingers_ in under.items():
+        if not any(alone for alone, g in fingers_):
+            continue
+        gates = [g for alone, g in fingers_]
+        low = min(g.bottom for g in gates) - 0.18
+        for g in gates:
+            rect(top, GATPOLY, g.left, low, g.right, g.bottom)
+        rect(top, GATPOLY, min(g.left for g in gates), low - 0.16,
+             max(g.right for g in gates), low)
 
     # supply rails on metal 1 beyond the rows, out to the edge lines
     for net, (rail_y, xs) in rails.items():
