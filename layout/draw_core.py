@@ -348,13 +348,29 @@ def flip(slots):
 # the dl legs next to the axis.
 FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
 
-# Driver inverters, high-side hold and write driver, data-line precharge
-# and equaliser. The hold and write-driver drains of each line lie on the
-# lane that takes it down to the sense amplifier, the equaliser's dl contact
-# on dl's lane from the feet, and the precharge devices close up between
-# them, so a data line's track in the channel above is short.
-DRIVER = [
+# Write gates and driver inverters, each NAND2 over the hold device that
+# it drives and beside the inverter that it feeds. The data lines' lanes
+# from the feet cross the pair between the slots, the tie's among them.
+GATES = [
+    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
+    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
+     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
+    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
+    0.60,
+    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
+     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
+    1.47,
     inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
+    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
+]
+
+# High-side hold and write driver, data-line precharge and equaliser. The
+# hold and write-driver drains of each line lie on the lane that takes it
+# down to the sense amplifier, the equaliser's dl contact on dl's lane from
+# the feet, and the precharge devices close up between them, so a data
+# line's track in the channel above is short.
+DRIVER = [
     ((P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)),
      (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5))),
     0.245,
@@ -366,7 +382,6 @@ DRIVER = [
     0.31,
     ((P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)),
      (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5))),
-    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
 ]
 
 # Sense amplifier and output inverters, placed by hand about the axis with
@@ -442,27 +457,20 @@ OUTPUT = [
      (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
 ]
 
-# Q driver and write gates, q strapped across the gate channel
-WRITE = [
+# Q driver beside the SR latch, q strapped across the gate channel
+Q_DRIVER = [
     ((P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
      (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5))),
     inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
-    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
-     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
-    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
-     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
 ]
 
 # Each pair with the item centred on x, or centred as a whole. A data line
 # drops from the feet on the strap of one of its mux legs.
 X_DL, X_DLB = X_AXIS - 0.35, X_AXIS + 1.91
-PAIRS = [(FEET, 4, X_AXIS), (DRIVER, 1, X_AXIS - SENSE_LANE),
-         SENSE, (flip(OUTPUT), 1, X_AXIS),
-         (WRITE, None, X_AXIS)]
-SENSE_PAIR = 2
+PAIRS = [(FEET, 4, X_AXIS), (GATES, 1, X_AXIS - 2.97),
+         (DRIVER, 0, X_AXIS - SENSE_LANE), SENSE,
+         (Q_DRIVER + flip(OUTPUT), 3, X_AXIS)]
+SENSE_PAIR = 3
 
 # slot geometry
 FINGER    = 0.63     # gate contacts of a split gate, centre to centre
@@ -471,21 +479,14 @@ RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
 GATE_DROP = 0.40     # active edge to the centre of a gate contact
 RAIL      = 0.47     # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
-# pre_b ends above wh0_b's track in the driver's gate channel, so the two
-# share a lane at the left edge.
-FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60, "wh0_b": -0.60,
-         "wh1_b": -0.10}
+FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
 
 # Track order of two nets in a channel, where their tracks overlap or
 # always. The short dl goes between dlb and the select lines in the feet,
-# bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away from
-# dl in the driver's upper channel, and in the driver's gate channel wd1
-# takes the lowest track and wh1_b the one above wh0_b's, so the stubs
-# beside dlb's lane are short.
-OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True),
-        ("pre_b", "wd1", False), ("wh0_b", "wd1", False),
-        ("wh1_b", "wd1", False), ("wh1_b", "wh0_b", False)]
+# and bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away
+# from dl in the driver's upper channel.
+OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True)]
 
 # The data lines leave the feet's lanes in the driver's upper channel for
 # the lanes of the write driver and the input devices.
