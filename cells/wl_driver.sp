@@ -44,23 +44,24 @@ xn14 wl14 wlb14 vss vss sg13_lv_nmos w={wn} l=0.13u
 xp15 wl15 wlb15 vwl vwl sg13_lv_pmos w={wp} l=0.13u
 xn15 wl15 wlb15 vss vss sg13_lv_nmos w={wn} l=0.13u
 
-* word-line wire, 16 cells of about 3 um on Metal2 at 0.2 fF/um
-cwire0  wl0  vss 10f
-cwire1  wl1  vss 10f
-cwire2  wl2  vss 10f
-cwire3  wl3  vss 10f
-cwire4  wl4  vss 10f
-cwire5  wl5  vss 10f
-cwire6  wl6  vss 10f
-cwire7  wl7  vss 10f
-cwire8  wl8  vss 10f
-cwire9  wl9  vss 10f
-cwire10 wl10 vss 10f
-cwire11 wl11 vss 10f
-cwire12 wl12 vss 10f
-cwire13 wl13 vss 10f
-cwire14 wl14 vss 10f
-cwire15 wl15 vss 10f
+* word-line route to the array, about 5 um
+* The array's own word-line wire comes from the bit slices' extraction.
+cwire0  wl0  vss 1f
+cwire1  wl1  vss 1f
+cwire2  wl2  vss 1f
+cwire3  wl3  vss 1f
+cwire4  wl4  vss 1f
+cwire5  wl5  vss 1f
+cwire6  wl6  vss 1f
+cwire7  wl7  vss 1f
+cwire8  wl8  vss 1f
+cwire9  wl9  vss 1f
+cwire10 wl10 vss 1f
+cwire11 wl11 vss 1f
+cwire12 wl12 vss 1f
+cwire13 wl13 vss 1f
+cwire14 wl14 vss 1f
+cwire15 wl15 vss 1f
 
 * replica driver
 xprep rwl rwlb vwl vwl sg13_lv_pmos w={wp} l=0.13u
