@@ -67,7 +67,7 @@ cwire15 wl15 vss 1f
 xprep rwl rwlb vwl vwl sg13_lv_pmos w={wp} l=0.13u
 xnrep rwl rwlb vss vss sg13_lv_nmos w={wn} l=0.13u
 
-* replica word line, 32 access gates and the same wire
+* replica word line, 32 access gates and 10 fF of wire
 * The dummy gates have drain and source on vss, so their channel inverts as the
 * line rises, which is the heavier case of a real row.
 xdummy0  vss rwl vss vss sg13_lv_nmos w=0.15u l=0.13u
