@@ -457,6 +457,52 @@ with the alter lines taken out of the deck. Every read was correct. On the
 same copy ``signoff sim signoff/raglan.toml wake --corner typical`` read
 back 256 of 256 bits, with the array source lifted by 126.3 mV at the start.
 
+1.14 Bit slice drawn at pitch
+-----------------------------
+
+The first drawn core was one column over an io 34.45 um wide, five column
+pitches, so each data line crossed two rows of devices on metal 3 and
+carried 23 to 24 fF of wire (section 1.10). The core is now the bit slice:
+both columns of a mux pair, mirrored about their shared word-line contacts,
+over one io at the pitch of two cells. The io lost its series write pair at
+the same time. Each data line has one 3 um pull-down gated by an inverter of
+the high-side hold's NAND2, so wden drives two NAND2 inputs a bit, and the
+data-line precharge is 0.35 + 0.35 um with a 0.2 um equaliser.
+
+The slice was drawn in three passes. Each was checked with ``make gds``,
+``signoff extract signoff/core.toml core`` and ``signoff run
+signoff/core.toml --only drc,lvs,pex,faults`` (DRC clean, LVS match, the
+planted fault caught) and ``make rules`` (0 violations). The capacitances
+are the wire of each net in the extraction (the sum of its C lines).
+
+============================ ========== ========== ========== ==========
+Figure                       fb24bd5    b4c1bc4    2821616    Goal
+============================ ========== ========== ========== ==========
+Width                        14.59 um   14.59 um   14.59 um   14.6 um
+Height                       57.75 um   47.93 um   49.31 um
+Area                         842 um^2   699 um^2   719 um^2   700 um^2
+dl, dlb                      9.2, 9.8   6.6, 7.2   9.6, 9.8   6 fF
+o0, o1                       8.0, 8.5   4.8, 4.3   5.4, 5.5   3 fF
+x0, x1                       4.6, 4.3   2.7, 2.7   4.4, 4.4   3 fF
+wh0_b, wh1_b                 19.0, 15.8 15.8, 15.0 5.6, 4.3
+Total wire                   210.4 fF   195.4 fF   198.7 fF
+============================ ========== ========== ========== ==========
+
+The second pass placed the sense amplifier by hand, closed up the tap
+strips and dropped the array's middle one (every N+ area then lies within
+15.0 um of a substrate tie, against the 20 um of LU.b), but it left the
+input pair as one two-finger device a line, side by side, and the write
+gates' outputs ran the height of the io. The third pass, which is kept,
+interdigitates the input pair's 1 um halves (A B A B, centroids 0.63 um
+apart) with the latch and reset devices mirrored about it, and gives the
+write gates a row pair over the hold devices that they drive. That cut
+wh0_b and wh1_b by about 10 fF each, which switch in every write, and cost
+3 fF on each data line, whose risers now cross the new pair, and 20 um^2.
+The width goal is met, and the area, data-line and latch-node goals are
+missed. The input pair has no dummies, because a dummy finger with its gate
+on vss is a device that LVS does not drop and the row has no room for one
+tied to its own node.
+
 2 Crossing cases
 ================
 
