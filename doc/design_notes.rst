@@ -503,6 +503,58 @@ missed. The input pair has no dummies, because a dummy finger with its gate
 on vss is a device that LVS does not drop and the row has no room for one
 tied to its own node.
 
+1.15 Supply current with the extracted slice
+--------------------------------------------
+
+The macro's configuration now gives the slice its layout, so every
+whole-macro bench simulates its capacitance extraction in all 8 bits. The
+supply bench at typical (``signoff sim signoff/raglan.toml supply --corner
+typical``) was run after each of three attempts, as given in the following
+table, and each run read 112 of 112 bits. The split comes from a copy of
+the same deck with each group of blocks fed through its own 0 V source
+(79e951c) or 1 ohm resistor (789440d).
+
+========================= ========== ========== ========== ==========
+Blocks                    79e951c    0fda1d6    789440d    Budget
+========================= ========== ========== ========== ==========
+control                   111.5 uA   --         95.4 uA    77 uA
+8 slices                  86.2 uA    --         78.4 uA    53 uA
+level_gen                 24.4 uA    --         23.7 uA    19 uA
+se_delay, row_decoder     14.8 uA    --         13.2 uA    11 uA
+total (supply bench)      236.2 uA   219.4 uA   210.9 uA   160 uA
+========================= ========== ========== ========== ==========
+
+1. The slice at pitch with the new io (first layout pass, fb24bd5) gave
+   236.2 uA, against 251.7 uA for the old core with schematic partner
+   columns (section 1.10).
+2. Control was cut from 101.3 to 84.4 uA on the schematic (split at
+   typical, schematic slice): inv_2 clock buffers and wlen driver, pre_b on
+   a buf_4, the unused inverted outputs of the address flops dropped, the
+   read-done clear taken from the precharge gate through an inverter, four
+   minimum inverters in the precharge delay, and wire estimates at the
+   slice pitch. The eight data flops became latches that are open only in
+   precharge while EN and WE are both high. With the clock of the gated
+   flops held low their masters had still followed every toggle of the data
+   pins. With the extracted slice the macro then drew 219.4 uA.
+3. The third layout pass (section 1.14) and a word-line wire estimate in
+   wl_driver that covers only the driver's route, since the slices' own
+   extraction carries the array's word lines, gave 210.9 uA.
+
+The row stays open in ``signoff/pending`` with 210.9 uA. Control (95.4
+against 77 uA) is over its budget by the slices' wire on pre_b and the
+column selects and by its delay cells and input flops, and the slices
+(78.4 against 53 uA) by the wire of the bit lines (9 to 11 fF each), the
+data lines (9.6 and 9.8 fF) and the latch nodes. The levels bench at
+typical read 256 of 256 bits at every code with the new io on the
+schematic slice (``signoff sim signoff/raglan.toml levels --corner typical
+--schematic``, commit b378989).
+
+The data latches close when precharge ends, 0.37 ns after CLK rises at
+typical (a 45 ns run of the gating path, schematic), so D must be held
+that long after CLK. The sequencer's flow budgets 0.1 ns of hold at the
+macro's pins. The old gated data flops were clocked three or four gate
+delays after CLK as well, and their hold was never measured.
+
 2 Crossing cases
 ================
 
