@@ -223,6 +223,35 @@ the last column are from the schematic.
        (io bench, 100 samples at every corner), ``read_access``. The access
        bench reads a weak cell (read current about -3 sigma), and the io
        bench resolves 230 mV, under its 233 mV on the extracted core.
+   * - RV-8
+     - The 'tool:' row of read_access_extracted was a configuration fault.
+       ``signoff/core.toml`` listed every block of the macro with no layout
+       for all but the core, so the access row was judged as a schematic
+       figure.
+     - Major
+     - ``signoff/core.toml`` lists only the drawn slice, with its schematic
+       as the list of files that hold its subcircuits. The decks include
+       the undrawn blocks' schematics. The access bench runs through
+       ``scripts/slice_bench.py``, which names the weak cell's devices as
+       the extraction numbers them (design notes, section 1.13).
+     - Row ``read_access_extracted``: 3.22 ns at -40 C and 3.43 ns at
+       85 C, slow (``signoff sim signoff/core.toml access --corner slow``,
+       commit de6c7e0). Test ``tests/test_configurations.py`` for the kit
+       cells that the bench lists.
+   * - RV-9
+     - The macro signed off on a core with no wires. The drawn io was five
+       column pitches wide, its data lines carried 23 to 24 fF, and with
+       the extracted core the supply bench gave 251.7 uA.
+     - Blocker
+     - The core is the bit slice, both columns of a mux pair over one io
+       at the pitch of two cells, and it has its layout key in
+       ``signoff/raglan.toml``, so every macro bench simulates its
+       extraction. Control's supply was cut, and the write driver became
+       one gated NMOS a data line (design notes, sections 1.14 and 1.15).
+     - Every row of ``signoff/raglan.toml`` on the extracted slice.
+       ``supply_current`` stays open at 210.9 uA against 200 uA after three
+       recorded attempts (``signoff/pending``). Slice 14.59 um wide and
+       719 um^2, data lines 9.6 and 9.8 fF, latch nodes 4.4 to 5.5 fF.
 
 4 Review of the read word-line change
 =====================================
