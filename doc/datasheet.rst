@@ -65,9 +65,13 @@ Level settling, t_lvl          421 ns     ss, code 00 to 11, worst change
 ============================== ========== ===================================
 
 The setup and hold times of EN, WE, A and D at the macro's pins have not
-been characterised. The input flip-flops are the kit's sg13g2_dfrbp_1 behind
-two inverters of clock buffering, and the sequencer's flow budgets 1.0 ns of
-setup and 0.1 ns of hold for them (section 7).
+been characterised. EN, WE and A are captured by the kit's flip-flops
+(sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) behind two inverters of clock
+buffering. D passes through latches (sg13g2_dllrq_1) that are open in
+precharge only while EN and WE are high, and close when precharge ends,
+0.37 ns after CLK rises at typical (schematic). D must therefore be held
+that long, while the sequencer's flow budgets 1.0 ns of setup and 0.1 ns
+of hold at the macro's pins (section 7).
 
 3 Word-line level codes
 =======================
@@ -221,9 +225,9 @@ Core area                        842 um^2             14.59 um by 57.75 um,
                                                       of 16 cells over one io
 ================================ ==================== =======================
 
-Only the core is drawn, so no area is given for the whole macro.
+Only the bit slice is drawn, so no area is given for the whole macro.
 
-The drawn core is shown below (`make plot-layout`).
+The drawn bit slice is shown below (`make plot-layout`).
 
 .. image:: core_layout.png
 
