@@ -19,6 +19,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import butterfly                      # noqa: E402
+from command_env import signoff_environment  # noqa: E402
 from model import margins             # noqa: E402
 
 DECK_BODY = os.path.join(ROOT, "benches", "model_cell.sp")
@@ -33,20 +34,6 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 # Simulation
 # -----------------------------------------------------------------------------
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    values = {name: os.environ.get(name, "") for name in names}
-    for name, value in values.items():
-        if not value:
-            raise BenchError(f"{name} is not set")
-    for name in names[1:]:
-        if not os.path.isfile(values[name]):
-            raise BenchError(f"{name}: {values[name]} not found")
-    if not os.path.isdir(values["SIGNOFF_DIR"]):
-        raise BenchError(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} not a folder")
-    return values
-
 
 def simulate(folder, header, netlist):
     """Write the deck and run ngspice in the run folder."""
@@ -172,7 +159,7 @@ def compare(folder):
 
 def main():
     try:
-        env = environment()
+        env = signoff_environment(BenchError)
         folder = env["SIGNOFF_DIR"]
         simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         figures, notes = compare(folder)

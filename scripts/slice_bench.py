@@ -15,6 +15,9 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from command_env import signoff_environment  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SLICE = "core"
 ACCESS_MODEL = "sg13_lv_nmos"
@@ -196,24 +199,10 @@ def figures(log, deck):
     return found
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    values = {name: os.environ.get(name, "") for name in names}
-    for name, value in values.items():
-        if not value:
-            raise BenchError(f"{name} is not set")
-    for name in names[1:]:
-        if not Path(values[name]).is_file():
-            raise BenchError(f"{name}: {values[name]} not found")
-    if not Path(values["SIGNOFF_DIR"]).is_dir():
-        raise BenchError(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} is not a folder")
-    return values
-
-
 def main(argv):
     if len(argv) != 1:
         raise BenchError("usage: slice_bench.py DECK")
-    env = environment()
+    env = signoff_environment(BenchError)
     deck_path = ROOT / argv[0]
     if not deck_path.is_file():
         raise BenchError(f"{deck_path} not found")

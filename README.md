@@ -26,8 +26,8 @@ The macro is organised as follows.
         +------+-------+          +---^------------------|----------------+
                | 100k        RA   +----+-------+    +-----v---+  +------------------+
         VWL pin<-+   +---------+  | row_decoder|    | se_delay|  | array 16 x 16    |
-CLK,EN,WE,A,D ------>| control |->+------------+    +----+----+  | 8 x (core+column)|
-SLEEP -------------->| flops,  |--PRE,WLEN,CSEL,WDEN,SLP--|----->| precharge, mux   |
+CLK,EN,WE,A,D ------>| control |->+------------+    +----+----+  | 8 bit slices:    |
+SLEEP -------------->| flops,  |--PRE,WLEN,CSEL,WDEN,SLP--|----->| 2 columns, mux   |
                      | phases  |                          +-SAE->| io: WD, SA, latch|--> Q[7:0]
                      +---------+     hold_bias x16 (footer, clamp) on the array source
 ```
