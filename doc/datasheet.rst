@@ -19,12 +19,18 @@ sequencer in SystemVerilog runs the screen at a chosen level and reports
 the failing addresses.
 
 Each figure below names the run that made it and says whether it comes
-from the schematic, the extracted core or the model. Two runs recur:
+from the schematic, the extracted bit slice or the model. Two runs recur:
 
-* CI 8eaa8c4: `.ci/run` on a clean clone of commit 8eaa8c4, 2026-12-26,
-  which ran `signoff run` on `signoff/raglan.toml` (schematic, model and
-  logic) and `signoff/core.toml` (extracted core). The access bench reads
-  a weak cell (read current about -3 sigma) among its cells.
+* CI b6357be: `.ci/run` on a clean clone of commit b6357be, 2026-12-26,
+  which ran `signoff run` on `signoff/raglan.toml` and `signoff/core.toml`.
+  Every whole-macro bench (pattern, levels, access, supply, wake) simulates
+  the drawn bit slice from its capacitance extraction in all 8 bits, with
+  the other blocks as schematics that carry estimated wire loads. The
+  access bench reads a weak cell (read current about -3 sigma) among its
+  cells.
+* CI 8eaa8c4: the same on commit 8eaa8c4, before the slice was drawn at
+  pitch. Its figures are quoted only for blocks that have not changed
+  since (bit cell, level generator, sense amplifier).
 
 2 Ports and timing
 ==================
@@ -49,16 +55,17 @@ VDD, VSS   supply    1.08 V to 1.32 V
 ========== ========= =====================================================
 
 The cycle is 10 ns (100 MHz) with a 50 % duty. The timing figures are given
-in the following table (schematic, CI 8eaa8c4 unless noted).
+in the following table (CI b6357be, extracted slice in the access bench,
+schematic in the rowpath bench, which has no slice).
 
 ============================== ========== ===================================
 Parameter                      Value      Condition
 ============================== ========== ===================================
-CLK to Q, read                 3.18 ns    ss, 1.08 V, 85 C, worst bit
-CLK to Q, extracted core       3.73 ns    ss, 1.08 V, 85 C (signoff/core.toml)
-CLK to word line at 50 %       1.25 ns    ss, 1.08 V, -40 C (rowpath bench)
-Word line to SAE               0.68 ns    ff, 1.32 V, 85 C, shortest
-Address settled before WLEN    0.17 ns    ss, smallest slack
+CLK to Q, read                 3.48 ns    ss, 1.08 V, 85 C, worst bit
+CLK to Q, signoff/core.toml    3.43 ns    ss, 1.08 V, 85 C, worst bit
+CLK to word line at 50 %       1.28 ns    ss, 1.08 V, -40 C (rowpath bench)
+Word line to SAE               0.70 ns    ff, 1.32 V, 85 C, shortest
+Address settled before WLEN    0.19 ns    ss, smallest slack
 First access after SLEEP falls 1 cycle    retention data read back at ss
                                           and ff (256 of 256 bits)
 Level settling, t_lvl          421 ns     ss, code 00 to 11, worst change
@@ -204,7 +211,7 @@ model at 90 % lies 1.9 mV below the transistors on average).
 ============================
 
 The remaining cell and macro figures are given in the following table (CI
-8eaa8c4, schematic unless noted).
+b6357be, schematic unless noted).
 
 ================================ ==================== =======================
 Parameter                        Value                Condition
@@ -213,16 +220,18 @@ Read SNM                         164.3 mV mean,       ff, 1.32 V, 85 C,
                                  16.0 mV sigma        100 samples
 Hold current per bit             0.914 nA             ff, 1.32 V, 85 C,
                                                       retention, 10 samples
-Supply current                   197.3 uA             typical, write and read
+Supply current                   210.9 uA             typical, write and read
                                                       alternating at 100 MHz,
-                                                      90 % code
-Supply current, extracted core   251.7 uA             same, core extracted,
-                                                      commit 96913e8 (design
-                                                      notes, section 1.10)
-Sense-amplifier offset           36.7 mV sigma        ff, 100 samples
-Core area                        842 um^2             14.59 um by 57.75 um,
-                                                      bit slice: two columns
-                                                      of 16 cells over one io
+                                                      90 % code, extracted
+                                                      slice (limit 200 uA,
+                                                      open)
+Sense-amplifier offset           39.4 mV sigma        sf, 100 samples (row
+                                                      38.3 mV, open)
+Slice area                       719 um^2             14.59 um by 49.31 um,
+                                                      two columns of 16 cells
+                                                      over one io
+Slice wiring                     198.7 fF             data lines 9.6 and
+                                                      9.8 fF
 ================================ ==================== =======================
 
 Only the bit slice is drawn, so no area is given for the whole macro.
@@ -237,29 +246,29 @@ The drawn bit slice is shown below (`make plot-layout`).
 A read is three stages in series: CLK to the selected word line, the word
 line to SAE through the replica word line and the delay chain, and SAE to
 Q. The access-time model (`model/access.py`) sums them. Its figures at the
-slow corner, -40 C are given in the following table (CI 8eaa8c4; the first
-two stages from the rowpath bench, the third from the access bench).
+slow corner, -40 C are given in the following table (CI b6357be; the first
+two stages from the rowpath bench, the third from the access bench on the
+extracted slice).
 
 ============================ ============ ==========
 Stage                        Model        Netlist
 ============================ ============ ==========
-CLK to word line at 50 %     1.252 ns     schematic
-Word line to SAE             1.117 ns     schematic
-SAE to Q, worst bit          0.595 ns     schematic
-Sum                          2.965 ns     model
-Access bench, CLK to Q       2.968 ns     schematic
-Access bench, extracted core 3.53 ns      extracted
+CLK to word line at 50 %     1.283 ns     schematic
+Word line to SAE             1.149 ns     schematic
+SAE to Q, worst bit          0.782 ns     slice
+Sum                          3.214 ns     model
+Access bench, CLK to Q       3.272 ns     slice
 ============================ ============ ==========
 
-The sum lies 3 ps below the whole-path bench. The stages come from two
-benches with different loads on the row path.
+The sum lies 58 ps below the whole-path bench. The row path's stages come
+from the rowpath bench, whose word lines carry no slice.
 
 The data-line split at SAE is what the sense amplifier must resolve. With
-the weak cell it is 640 mV at slow, -40 C on the schematic, and 233 mV on
-the extracted core, whose data lines carry 23 to 24 fF of wiring (CI
-8eaa8c4). The latch's offset sigma is at most 36.7 mV (ff, io bench), so the
-extracted figure is 6.3 sigmas, and the io bench resolves 230 mV with no
-wrong decision at every corner (design notes, section 1.12).
+the weak cell it is 377 mV at slow, -40 C on the extracted slice (CI
+b6357be), whose data lines carry 9.6 and 9.8 fF of wiring, against 233 mV
+on the old core with 23 to 24 fF. The io bench resolves 230 mV with no
+wrong decision at every corner, and the latch's offset sigma is at most
+39.4 mV (sf, io bench), so the weak cell's split is 9.6 sigmas.
 
 7 March C- sequencer
 ====================
@@ -327,19 +336,20 @@ setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
 =========
 
 The rows of the sign-off configurations are given in the following table,
-all from CI 8eaa8c4, where `signoff/raglan.toml` ended `SIGNOFF PASS` and
-`signoff/core.toml` `SIGNOFF OPEN`. The figure of a row over several points
-is its worst. Rows that are open are listed in `signoff/pending` with their
-reason.
+all from CI b6357be, where `signoff/core.toml` ended `SIGNOFF PASS` and
+`signoff/raglan.toml` `SIGNOFF FAIL` on sense_offset, which now stands in
+`signoff/pending` beside supply_current (design notes, section 1.16). The
+figure of a row over several points is its worst. "Slice" means the drawn
+bit slice from its extraction in all 8 bits.
 
 =========================== ================================ ========================= ======================= ==========
 Row                         Figure                           Limit                     Where                   Netlist
 =========================== ================================ ========================= ======================= ==========
-function_typical            256 bits                         256                       typical, 4 codes        schematic
-function_every_corner       512 bits                         512                       5 corners               schematic
-read_access                 3.18 ns                          at most 4 ns              ss 1.08 V 85 C          schematic
-read_access (stretch)       3.18 ns                          at most 3 ns, missed      ss 1.08 V 85 C          schematic
-read_access_extracted       3.73 ns, open ('tool:')          at most 4 ns              ss 1.08 V 85 C          extracted
+function_typical            256 bits                         256                       typical, 4 codes        slice
+function_every_corner       512 bits                         512                       5 corners               slice
+read_access                 3.48 ns                          at most 4 ns              ss 1.08 V 85 C          slice
+read_access (stretch)       3.48 ns                          at most 3 ns, missed      ss 1.08 V 85 C          slice
+read_access_extracted       3.43 ns                          at most 4 ns              ss 1.08 V 85 C          slice
 awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
@@ -348,22 +358,22 @@ tracking_90, _83, _75       0.749, 0.942, 1.019 V/V          at least 0.5 V/V   
 wnm_bend                    7.7 mV                           within 15 mV              ss 85 C                 schematic
 read SNM                    164.3 mV mean, 16.0 mV sigma     mean - 4 sigma >= 30 mV   ff 1.32 V 85 C          schematic
 hold_leakage                0.914 nA a bit, mean of 10       at most 1.5 nA            ff 1.32 V 85 C          schematic
-supply_current              197.3 uA                         at most 200 uA            typical, 90 % code      schematic
-supply_level                0.8996                           within 1 % of 0.9         typical                 schematic
-levels_level_*              0.9988, 0.8984, 0.8321, 0.7491   within 1 % of the code    typical                 schematic
+supply_current              210.9 uA, open                   at most 200 uA            typical, 90 % code      slice
+supply_level                0.8987                           within 1 % of 0.9         typical                 slice
+levels_level_*              0.9986, 0.8973, 0.8310, 0.7482   within 1 % of the code    typical                 slice
 buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
 buffer_startup              0.37 %                           within 2 %                15 points               schematic
 level_settling              421 ns                           at most 1000 ns           ss                      schematic
 model_agreement             -10.4 mV                         within 15 mV              typical (5 corners)     model
-sae_after_wordline          0.68 ns                          at least 0.5 ns           ff                      schematic
+sae_after_wordline          0.70 ns                          at least 0.5 ns           ff                      schematic
 sense_resolve               0 errors at 230 mV               0                         5 corners, 100 samples  schematic
-sense_offset                36.7 mV sigma                    at most 38.3 mV           ff, 100 samples         schematic
-wake_read                   256 bits                         256                       ss and ff               schematic
+sense_offset                39.4 mV sigma, open              at most 38.3 mV           sf, 100 samples         schematic
+wake_read                   256 bits                         256                       ss and ff               slice
 hold_data, hold_restore     0 cells, 0.69 ns                 0, at most 5 ns           5 corners               schematic
 row_select, control_phases  0 rows, 0 signals                0                         5 corners               schematic
-address_before_wlen         0.17 ns                          at least 0                ss                      schematic
-precharge_before_wordline   0.49 ns                          at least 0                ff                      schematic
-wordline_before_precharge   0.17 ns                          at least 0                ff                      schematic
+address_before_wlen         0.19 ns                          at least 0                ss                      schematic
+precharge_before_wordline   0.44 ns                          at least 0                ff                      schematic
+wordline_before_precharge   0.21 ns                          at least 0                ff                      schematic
 logic_bench                 0 tests                          0                         37 cases                RTL
 logic_reset                 0 outputs                        0                         Icarus                  RTL
 flow_route_violations       0 markers                        0                         ihp-sg13g2              routed
@@ -371,8 +381,6 @@ flow_setup_slow, _fast      1.126, 2.702 ns                  at least 0         
 flow_hold_slow, _fast       0.291, 0.105 ns                  at least 0                5 % derate              routed
 =========================== ================================ ========================= ======================= ==========
 
-The drawn core passes DRC with no error and matches its schematic in LVS.
-With the extracted core in all 8 bits the supply bench at typical gave
-251.7 uA (commit 96913e8, design notes, section 1.10), so the macro's supply
-current is met only on the schematic, whose core carries no wire loads. The crossing cases
-run outside CI are in the design notes, section 2.
+The drawn bit slice passes DRC with no error and matches its schematic in
+LVS (254 devices). The crossing cases run outside CI are in the design
+notes, section 2, and were run on the earlier core.

@@ -555,6 +555,26 @@ that long after CLK. The sequencer's flow budgets 0.1 ns of hold at the
 macro's pins. The old gated data flops were clocked three or four gate
 delays after CLK as well, and their hold was never measured.
 
+1.16 Offset row of the sense amplifier after the io change
+---------------------------------------------------------
+
+The row ``sense_offset`` holds the whole latch's offset sigma at 38.3 mV,
+a sixth of the 230 mV that the io bench resolves. It was met at every
+corner with 35.1 to 36.7 mV (CI 8eaa8c4), and CI b6357be gave 37.7 to
+39.4 mV, over the row at three corners (39.4 mV at sf). The bench drives
+the data lines from ideal sources, and the amplifier's devices did not
+change. The io bench at sf with the io.sp of commit aba6ff0 put back on a
+copy of b6357be (``signoff sim signoff/raglan.toml io --corner sf
+--schematic``) gave 36.2 mV. The two netlists differ in the write gates
+and driver placed before the amplifier in io.sp. With a fixed seed the
+mismatch draws are taken in netlist order, so the amplifier's devices most
+likely took other draws, which was not checked further. A sigma estimated from 100 samples has a standard error of about
+7 %, and the two figures lie 9 % apart. The row stays open in
+``signoff/pending`` with 39.4 mV, and it closes with the latch redesigned
+for about 12 mV. The smallest split at SAE on the extracted slice is now
+376.7 mV (weak cell, slow, -40 C, access bench, CI b6357be), 9.6 sigmas
+of 39.4 mV.
+
 2 Crossing cases
 ================
 

@@ -65,19 +65,55 @@ first access may start one cycle after SLEEP falls.
 
 ## 3 Results
 
-Every row of the specification, its figure and where it was met are given
-in the datasheet (`doc/datasheet.rst`, section 8), with the margins per
-level, the model and the sequencer. Rows that are open stand in
-`signoff/pending` with their reason.
+The rows of the sign-off configurations are given in the following table,
+from CI b6357be: `.ci/run` on a clean clone of commit b6357be, 2026-12-26.
+"Slice" means that the bench simulated the drawn bit slice from its
+capacitance extraction in all 8 bits, with the other blocks as schematics
+that carry estimated wire loads. The figure of a row over several points is
+its worst. The datasheet (`doc/datasheet.rst`) gives the margins per level,
+the model and the sequencer.
 
-The last `.ci/run` on a clean clone, of commit bbdcd06 on 2026-12-26, took
-2,945 s on 8 cores. `signoff/raglan.toml` ended `SIGNOFF PASS` and
-`signoff/core.toml` ended `SIGNOFF OPEN`, whose only failing row is the
-pending `read_access_extracted`. Its table of rows equals that of the run of
-commit 8eaa8c4, which the datasheet quotes. That is over the aim of 30
-minutes, because the pattern bench at slow alone took 1,877 s in that run
-and the io bench's 500 mismatch runs (4,410 s of one core) share the
-remaining cores with the levels bench (1,068 s).
+| Row                          | Figure                         | Limit                    | Netlist    | Run          |
+|------------------------------|--------------------------------|--------------------------|------------|--------------|
+| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI b6357be   |
+| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI b6357be   |
+| read_access                  | 3.48 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI b6357be   |
+| read_access_extracted        | 3.43 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI b6357be   |
+| read_access (stretch)        | 3.48 ns, missed                | at most 3.0 ns           | slice      | CI b6357be   |
+| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI b6357be   |
+| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI b6357be   |
+| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI b6357be   |
+| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI b6357be   |
+| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI b6357be   |
+| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI b6357be   |
+| supply_current               | 210.9 uA, open                 | at most 200 uA           | slice      | CI b6357be   |
+| supply_level, levels_level_* | within 0.3 % of each code      | within 1 %               | slice      | CI b6357be   |
+| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI b6357be   |
+| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI b6357be   |
+| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI b6357be   |
+| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI b6357be   |
+| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI b6357be   |
+| sense_resolve                | 0 errors at 230 mV             | 0                        | schematic  | CI b6357be   |
+| sense_offset                 | 39.4 mV sigma at sf, open      | at most 38.3 mV          | schematic  | CI b6357be   |
+| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI b6357be   |
+| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI b6357be   |
+| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI b6357be |
+| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI b6357be   |
+| flow rows                    | 0 markers, slacks 0.105 ns and more | at least 0          | routed     | CI b6357be   |
+| core DRC, LVS                | 0 errors, 254 devices match    | 0, match                 | layout     | CI b6357be   |
+| core area                    | 719 um^2, 14.59 um wide        | none                     | layout     | CI b6357be   |
+
+Two rows are open in `signoff/pending` with their reasons. supply_current
+stands at 210.9 uA after three recorded attempts (design notes, section
+1.15). sense_offset, whose latch did not change, gave 39.4 mV at sf against
+its 38.3 mV because the mismatch draws moved with the new order of the io's
+devices (design notes, section 1.16). With both open, `signoff/raglan.toml`
+ends `SIGNOFF OPEN` and `signoff/core.toml` `SIGNOFF PASS`.
+
+The clean-clone run of b6357be took 5,293 s on 8 cores, over the aim of 30
+minutes. The five pattern benches on the extracted slice ran 51 to 54
+minutes each side by side, against 31 minutes at slow on the schematic
+core, and the io bench's 500 mismatch runs followed them.
 
 ## 4 Use
 
