@@ -172,6 +172,7 @@ The sources are laid out as follows.
 | `layout/layout_rules.py`    | LU.b and wide-metal spacing rules of the specification       |
 | `layout/plot_layout.py`     | PNG view of the layout                                       |
 | `scripts/crossings.py`      | Crossing cases outside CI (`make crossings`)                 |
+| `scripts/supply_split.py`   | Supply current of each block group, schematic supply bench   |
 | `rtl/march_sequencer.sv`    | March C- screening sequencer, SystemVerilog                  |
 | `model/`                    | Margin and access-time model, behavioural array model        |
 | `benches/logic/`            | cocotb bench and Icarus reset test of the sequencer          |
