@@ -107,8 +107,10 @@ Two rows are open in `signoff/pending` with their reasons. supply_current
 stands at 210.9 uA after three recorded attempts (design notes, section
 1.15). sense_offset, whose latch did not change, gave 39.4 mV at sf against
 its 38.3 mV because the mismatch draws moved with the new order of the io's
-devices (design notes, section 1.16). With both open, `signoff/raglan.toml`
-ends `SIGNOFF OPEN` and `signoff/core.toml` `SIGNOFF PASS`.
+devices (design notes, section 1.16). In the run of b6357be
+`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/raglan.toml` ended
+`SIGNOFF FAIL` on sense_offset alone, which was listed in `signoff/pending`
+only after that run. No whole CI run has been made since.
 
 The clean-clone run of b6357be took 5,293 s on 8 cores, over the aim of 30
 minutes. The five pattern benches on the extracted slice ran 51 to 54
