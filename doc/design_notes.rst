@@ -567,8 +567,11 @@ change. The io bench at sf with the io.sp of commit aba6ff0 put back on a
 copy of b6357be (``signoff sim signoff/raglan.toml io --corner sf
 --schematic``) gave 36.2 mV. The two netlists differ in the write gates
 and driver placed before the amplifier in io.sp. With a fixed seed the
-mismatch draws are taken in netlist order, so the amplifier's devices most
-likely took other draws, which was not checked further. A sigma estimated from 100 samples has a standard error of about
+mismatch draws are taken in netlist order, so the amplifier's devices took
+other draws. The same new io.sp with only its amplifier's lines moved to the
+top, on a copy, gave 37.9 mV at sf, so the order alone moves the figure by
+4 %. The committed netlist keeps its order, because choosing an order for
+its figure would choose the samples. A sigma estimated from 100 samples has a standard error of about
 7 %, and the two figures lie 9 % apart. The row stays open in
 ``signoff/pending`` with 39.4 mV, and it closes with the latch redesigned
 for about 12 mV. The smallest split at SAE on the extracted slice is now

@@ -106,7 +106,7 @@ the model and the sequencer.
 Two rows are open in `signoff/pending` with their reasons. supply_current
 stands at 210.9 uA after three recorded attempts (design notes, section
 1.15). sense_offset, whose latch did not change, gave 39.4 mV at sf against
-its 38.3 mV, most likely because the mismatch draws moved with the new order of the io's
+its 38.3 mV because the mismatch draws moved with the new order of the io's
 devices (design notes, section 1.16). In the run of b6357be
 `signoff/core.toml` ended `SIGNOFF PASS` and `signoff/raglan.toml` ended
 `SIGNOFF FAIL` on sense_offset alone, which was listed in `signoff/pending`
