@@ -35,19 +35,23 @@ check-generated:
 # Simulation
 # -----------------------------------------------------------------------------
 
+# The macro's configuration simulates the drawn slice from its extraction,
+# so every target that simulates the macro needs the layout.
+GDS := build/gds/core.gds
+
 # Whole macro at every level code, typical corner
-levels: setup
+levels: setup $(GDS)
 	@echo "levels: whole macro at the four level codes, $(CORNER) corner, with the"
 	@echo "levels: extracted slice; about 20 minutes on one core, silent until the end"
 	$(SIGNOFF) sim $(CONFIG) levels --corner $(CORNER)
 
 # Any one bench: make sim BENCH=access CORNER=slow
-sim: setup
+sim: setup $(GDS)
 	@echo "sim: bench $(BENCH) at the $(CORNER) corner; a whole-macro bench takes"
 	@echo "sim: 5 to 40 minutes, the io bench's 100 samples a few minutes on every core"
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup
+signoff: setup $(GDS)
 	@echo "signoff: every bench of $(CONFIG) at every corner on $(JOBS) cores, about an hour"
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
@@ -79,8 +83,8 @@ crossings: setup
 # -----------------------------------------------------------------------------
 
 # LU.b and wide-metal spacing, beside the PDK's own DRC
-rules:
-	$(PYTHON) layout/layout_rules.py build/gds/core.gds
+rules: $(GDS)
+	$(PYTHON) layout/layout_rules.py $(GDS)
 
 # -----------------------------------------------------------------------------
 # Layout
@@ -90,11 +94,17 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-gds:
-	$(KLAYOUT) -zz -r layout/draw_core.py -rd out=build/gds/core.gds
+DRAW := $(KLAYOUT) -zz -r layout/draw_core.py -rd out=$(GDS)
 
-plot-layout: gds
-	$(PYTHON) layout/plot_layout.py build/gds/core.gds doc/core_layout.png
+# gds always draws again, for a planted layout fault applied to a copy
+gds:
+	$(DRAW)
+
+$(GDS): layout/draw_core.py
+	$(DRAW)
+
+plot-layout: $(GDS)
+	$(PYTHON) layout/plot_layout.py $(GDS) doc/core_layout.png
 
 # -----------------------------------------------------------------------------
 # Datasheet plots
