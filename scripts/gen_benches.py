@@ -16,6 +16,7 @@ PERIOD = 10.0          # ns, 100 MHz
 HIGH = 5.0             # ns, CLK rises at this point of each cycle
 EDGE = 0.08            # ns, input edges
 SETUP = 0.5            # ns, inputs change this long after CLK falls
+PIN_HOLD = 0.1         # ns, turnaround bench: inputs change this long after CLK rises
 STEP = 0.05            # ns, transient step and check grid
 Q_LOAD = "10f"         # next stage on each Q
 PIN_LOAD = "10p"       # pad and probe on the VWL monitor pin
@@ -54,19 +55,22 @@ def retained(word):
 # -----------------------------------------------------------------------------
 
 class Sequence:
-    """Cycles of ('idle' | 'write' | 'read', word, data)."""
+    """Cycles of ('idle' | 'write' | 'read', word, data, pins). An operation is
+    sampled at the rising edge of its cycle, and its inputs are driven from
+    LEAD ns into the cycle (after the falling edge) until the next one's."""
 
-    def __init__(self):
+    def __init__(self, lead=SETUP):
         self.ops = []
+        self.lead = lead
 
-    def idle(self, count=1):
-        self.ops += [("idle", 0, 0)] * count
+    def idle(self, count=1, word=0, pins=0):
+        self.ops += [("idle", word, 0, pins)] * count
 
     def write(self, word, data):
-        self.ops.append(("write", word, data))
+        self.ops.append(("write", word, data, data))
 
-    def read(self, word, data):
-        self.ops.append(("read", word, data))
+    def read(self, word, data, pins=0):
+        self.ops.append(("read", word, data, pins))
 
     @property
     def stop(self):
@@ -75,21 +79,21 @@ class Sequence:
     def levels(self, name):
         """Logic level of input NAME in each cycle."""
         out = []
-        for kind, word, data in self.ops:
+        for kind, word, _, pins in self.ops:
             if name == "en":
                 out.append(kind != "idle")
             elif name == "we":
                 out.append(kind == "write")
             elif name.startswith("a"):
-                out.append(kind != "idle" and bool(word >> int(name[1:]) & 1))
+                out.append(bool(word >> int(name[1:]) & 1))
             elif name.startswith("d"):
-                out.append(kind == "write" and bool(data >> int(name[1:]) & 1))
+                out.append(bool(pins >> int(name[1:]) & 1))
         return out
 
     def reads(self):
         """(sample time in ns, expected word) for every read."""
         return [((k + 1) * PERIOD + HIGH - SETUP, data)
-                for k, (kind, _, data) in enumerate(self.ops) if kind == "read"]
+                for k, (kind, _, data, _) in enumerate(self.ops) if kind == "read"]
 
 
 def pwl(points):
@@ -107,11 +111,11 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def data_wave(levels):
+def data_wave(levels, lead=SETUP):
     points = [(0.0, int(levels[0]))]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            t = k * PERIOD + SETUP
+            t = k * PERIOD + lead
             points += [(t, int(levels[k - 1])), (t + EDGE, int(levels[k]))]
     return points
 
@@ -188,7 +192,7 @@ def macro(seq, sleep_points=None, code_params=("lvc0", "lvc1")):
             f"vclk clk_s 0 {pwl(clock_wave(len(seq.ops)))}",
             "rclk clk_s clk 1k"]
     for name in INPUTS:
-        text += [f"v{name} {name}_s 0 {pwl(data_wave(seq.levels(name)))}",
+        text += [f"v{name} {name}_s 0 {pwl(data_wave(seq.levels(name), seq.lead))}",
                  f"r{name} {name}_s {name} 1k"]
     sleep = sleep_points or [(0.0, 0)]
     text += [f"vsleep sleep_s 0 {pwl(sleep)}", "rsleep sleep_s sleep 1k", ""]
@@ -393,6 +397,41 @@ def supply():
             + macro(seq) + deck_control(control))
 
 
+def turnaround_sequence():
+    # Inputs move PIN_HOLD after CLK crosses 50 %. Both edges are EDGE long,
+    # so the inputs' ramps start PIN_HOLD after the clock's.
+    seq = Sequence(lead=HIGH + PIN_HOLD - PERIOD)
+    first, second = 5, 26          # every address bit differs
+    seq.idle(word=second, pins=0x55)
+
+    # Each written word is followed by the opposite data on D, and every
+    # access by the opposite address. The second pass overwrites both words
+    # with their inverse, so a write that is lost leaves a wrong word.
+    for data in (0xAA, 0x55):
+        seq.write(first, data)
+        seq.write(second, data ^ 0xFF)
+        seq.read(first, data, pins=data)
+        seq.read(second, data ^ 0xFF, pins=data ^ 0xFF)
+    seq.idle(word=first, pins=0x55)
+    return seq
+
+
+def turnaround():
+    seq = turnaround_sequence()
+    bits = BITS * len(seq.reads())
+    control = [saves(),
+               f"tran {STEP}n {seq.stop}n",
+               "linearize"]
+    control += check_reads(seq, "all")
+    control += [f"let wrong = {bits} - ok_all",
+                'echo "turnaround_correct_bits = $&ok_all"',
+                'echo "wrong_bits = $&wrong"']
+    return (header("turnaround", "Raglan-Wordline input turnaround testbench",
+                   "Inputs moving just after CLK rises")
+            + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
+            + macro(seq) + deck_control(control))
+
+
 def cell_node(word, bit):
     row, col = word >> 1, word & 1
     return f"xmem.xcore{bit}.xcol{col}.x{row}"
@@ -440,7 +479,7 @@ def main():
     stale = []
     for name, build in [("pattern", pattern), ("levels", levels),
                         ("access", access), ("supply", supply),
-                        ("wake", wake)]:
+                        ("wake", wake), ("turnaround", turnaround)]:
         path = ROOT / "benches" / f"{name}.sp"
         text = build()
         if check:
