@@ -8,8 +8,12 @@ Raglan-Wordline sense amplifier testbench
 * 500 mV). The bench resolves 230 mV, and the offset row asks for six sigmas
 * within it.
 .param split_mv = 230
+.csparam split_mv = {split_mv}
 
-.options method=gear reltol=1e-4
+* trtol=1 with a 50 ps maximum step (the tran lines below) places the flip
+* where a 5 ps fixed step does, in under a third of the time steps. A larger
+* step with the default trtol moves the flip towards zero.
+.options method=gear reltol=1e-4 trtol=1
 
 * -----------------------------------------------------------------------------
 * Supplies and controls
@@ -20,32 +24,25 @@ vpre  pre_b 0 {vdd}
 vwden wden  0 0
 vdin  din   0 0
 
-* SAE, reset 1 ns and evaluate 2 ns, twice
+* SAE, reset 1 ns and evaluate 2 ns, repeated
 .param t_reset = 1n
 .param t_eval  = 2n
 .param t_edge  = 50p
+.csparam t_reset = {t_reset}
+.csparam t_eval  = {t_eval}
+.csparam t_edge  = {t_edge}
 vsae  sae   0 pulse(0 {vdd} {t_reset} {t_edge} {t_edge} {t_eval} {t_reset+t_eval+2*t_edge})
 
 * -----------------------------------------------------------------------------
 * Data lines
 * -----------------------------------------------------------------------------
-* The split under test is dl - dlb. The offset search sets trial_mv, and the
-* resolution check sets direction to 1 for a read of 1 and -1 for a 0. Only
-* the lower line moves, as in a read.
-.param trial_mv  = 0
-.param direction = 0
-.param test_mv   = {trial_mv+direction*split_mv}
-
-* A first read of 300 mV stores the opposite of the expected q (0 during the
-* search). The lines move to the split under test in the following reset.
-.param preset    = {direction < 0 ? 1 : 0}
-.param first_dl  = {vdd-(1-preset)*0.3}
-.param first_dlb = {vdd-preset*0.3}
-.param test_dl   = {vdd-max(0,-test_mv)*1m}
-.param test_dlb  = {vdd-max(0,test_mv)*1m}
-.param t_move    = {t_reset+t_eval+2*t_edge+t_reset/4}
-vdl   dl    0 pwl(0 {first_dl}  {t_move} {first_dl}  {t_move+t_edge} {test_dl})
-vdlb  dlb   0 pwl(0 {first_dlb} {t_move} {first_dlb} {t_move+t_edge} {test_dlb})
+* The split under test is dl - dlb, and only the lower line moves, as in a
+* read. The lines change a quarter of the way into each reset. The control
+* section rewrites both waveforms before every transient, so these are only
+* the first read of a search (300 mV for a 0) and a trial at 0 mV.
+.param t_move = {t_reset+t_eval+2*t_edge+t_reset/4}
+vdl   dl    0 pwl(0 {vdd-0.3} {t_move} {vdd-0.3} {t_move+t_edge} {vdd})
+vdlb  dlb   0 pwl(0 {vdd}     {t_move} {vdd}     {t_move+t_edge} {vdd})
 
 * -----------------------------------------------------------------------------
 * Amplifier and output load
@@ -62,25 +59,40 @@ set num_threads = 1
 option noinit
 save v(sae) v(q) v(vdd)
 
+* read timing
+let supply = @vdd[dc]
+let period = t_reset + t_eval + 2 * t_edge
+let move_1 = period + t_reset / 4
+let move_2 = 2 * period + t_reset / 4
+let arrive_1 = move_1 + t_edge
+let arrive_2 = move_2 + t_edge
+let stop_2 = period + t_reset + t_edge + t_eval
+let stop_3 = stop_2 + period + t_edge
+let preset_dl = supply - 0.3
+
 * =============================================================================
 * Offset search
 * =============================================================================
-* Bisection over +-250 mV to 0.06 mV. Every trial starts from a stored 0, so
-* no trial inherits the previous decision. The state is kept in shell
-* variables, because each tran opens a new plot that hides the last one's
-* vectors.
+* Bisection over +-250 mV in 11 trials. The search's resolution is its last
+* bracket, 500 mV / 2^11 = 0.244 mV, and offset_mv, the bracket's middle,
+* lies within 0.122 mV of the flip. Each trial is its own transient, a read of
+* 300 mV that stores 0 and then the trial read, so no trial inherits the
+* previous decision. The bounds are kept in shell variables, because each
+* tran opens a new plot that hides the last one's vectors.
 set low = -250
 set high = 250
 set lost = 0
-repeat 13
+repeat 11
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam trial_mv = $middle
-  reset
-  tran 5p 6.15n
+  let trial_dl = supply - (middle lt 0) * abs(middle) * 1e-3
+  let trial_dlb = supply - (middle gt 0) * abs(middle) * 1e-3
+  alter @vdl[pwl] = [ 0 $&preset_dl $&move_1 $&preset_dl $&arrive_1 $&trial_dl ]
+  alter @vdlb[pwl] = [ 0 $&supply $&move_1 $&supply $&arrive_1 $&trial_dlb ]
+  tran 5p $&stop_2 0 50p
   let half = v(vdd)[0] / 2
-  meas tran t_second when v(sae) = $&half rise = 2
-  meas tran q_before find v(q) at = $&t_second
+  meas tran t_trial when v(sae) = $&half rise = 2
+  meas tran q_before find v(q) at = $&t_trial
   let lost = $lost + (q_before gt half)
   set lost = "$&lost"
   let one = v(q)[length(v(q)) - 1] gt half
@@ -104,33 +116,35 @@ echo "offset_mv = $&offset_mv"
 * =============================================================================
 * Resolution at split_mv
 * =============================================================================
-* Each read starts from the opposite q, left by the preset read, so a latch
-* that fails to flip is counted.
-alterparam trial_mv = 0
+* One transient of three reads: 300 mV for a 0, then split_mv for a 1, then
+* split_mv for a 0, run to the end of the last SAE fall. Each judged read
+* starts from the opposite q, so a latch that fails to flip is counted, and a
+* failed read for a 1 also fails the read for a 0 that follows it.
+let split_dl = supply - split_mv * 1e-3
+alter @vdl[pwl] = [ 0 $&preset_dl $&move_1 $&preset_dl $&arrive_1 $&supply $&move_2 $&supply $&arrive_2 $&split_dl ]
+alter @vdlb[pwl] = [ 0 $&supply $&move_1 $&supply $&arrive_1 $&split_dl $&move_2 $&split_dl $&arrive_2 $&supply ]
+tran 5p $&stop_3 0 50p
+let half = v(vdd)[0] / 2
 set errors = 0
 set t_sense = 0
-foreach sense 1 -1
-  alterparam direction = $sense
-  reset
-  tran 5p 6.15n
-  let half = v(vdd)[0] / 2
-  let expect = $sense gt 0
-  meas tran t_second when v(sae) = $&half rise = 2
-  meas tran q_before find v(q) at = $&t_second
-  let q_after = v(q)[length(v(q)) - 1]
+foreach read 2 3
+  let expect = $read eq 2
+  meas tran t_read when v(sae) = $&half rise = $read
+  meas tran t_done when v(sae) = $&half fall = $read
+  meas tran q_before find v(q) at = $&t_read
+  meas tran q_after find v(q) at = $&t_done
   let right = ((q_before gt half) ne expect) and ((q_after gt half) eq expect)
   let errors = $errors + 1 - right
   set errors = "$&errors"
 
-  * q crosses half VDD after the second SAE edge only in a right read.
+  * q crosses half VDD after SAE rises only in a right read.
   if right
-    meas tran t_q when v(q) = $&half cross = 1 td = $&t_second
-    let delay = t_q - t_second
+    meas tran t_q when v(q) = $&half cross = 1 td = $&t_read
+    let delay = t_q - t_read
     if delay gt $t_sense
       set t_sense = "$&delay"
     end
   end
-  destroy all
 end
 echo "sense_errors = $errors"
 if $errors eq 0
