@@ -10,9 +10,9 @@ Raglan-Wordline sense amplifier testbench
 .param split_mv = 230
 .csparam split_mv = {split_mv}
 
-* trtol=1 with a 50 ps maximum step (the tran lines below) places the flip
-* where a 5 ps fixed step does, in under a third of the time steps. A larger
-* step with the default trtol moves the flip towards zero.
+* trtol=1 lets the 50 ps maximum step of the tran lines below place a flip
+* about as closely as a 5 ps fixed step does, in under a third of the time
+* steps. With the default trtol a larger step moves flips towards zero.
 .options method=gear reltol=1e-4 trtol=1
 
 * -----------------------------------------------------------------------------
@@ -75,10 +75,11 @@ let preset_dl = supply - 0.3
 * =============================================================================
 * Bisection over +-250 mV in 11 trials. The search's resolution is its last
 * bracket, 500 mV / 2^11 = 0.244 mV, and offset_mv, the bracket's middle,
-* lies within 0.122 mV of the flip. Each trial is its own transient, a read of
-* 300 mV that stores 0 and then the trial read, so no trial inherits the
-* previous decision. The bounds are kept in shell variables, because each
-* tran opens a new plot that hides the last one's vectors.
+* lies within 0.122 mV of the simulated flip. Each trial is its own
+* transient, a read of 300 mV that stores 0 and then the trial read, so no
+* trial inherits the previous decision. The bounds are kept in shell
+* variables, because each tran opens a new plot that hides the last one's
+* vectors.
 set low = -250
 set high = 250
 set lost = 0
