@@ -578,6 +578,99 @@ for about 12 mV. The smallest split at SAE on the extracted slice is now
 376.7 mV (weak cell, slow, -40 C, access bench, CI b6357be), 9.6 sigmas
 of 39.4 mV.
 
+1.18 Offset search of the io bench
+----------------------------------
+
+The io bench took about 6,640 s of CPU in the clean-clone run of b6357be,
+for 100 samples at each of the five corners. Each sample ran 15 transients
+of 6.15 ns at a step of at most 5 ps. Thirteen of them bisected +-250 mV
+down to 0.06 mV, each after ``alterparam`` and ``reset``, and two read
+split_mv, one polarity each. The bench of commit 41316c5 keeps every trial
+as it was, a read of 300 mV that stores 0 and then the trial read with the
+same SAE timing, and it still ends with exit 1 when the flip lies outside
+the span or a preset read is lost. It changes the following:
+
+1. Eleven trials bisect the same span to a bracket of 0.244 mV, the search's
+   resolution, and offset_mv is the bracket's middle.
+2. ``alter`` rewrites the data lines' PWL points, so the netlist is parsed
+   once a sample.
+3. A 50 ps maximum step with trtol=1 replaces the 5 ps fixed step.
+4. One transient of three reads (300 mV for a 0, then 230 mV for a 1, then
+   230 mV for a 0) checks the resolution, and each judged read starts from
+   the opposite q.
+
+The io netlist and the order of its devices did not change, and the bench
+adds no device, so every sample takes the same mismatch draws as before.
+The step was chosen on copies of the old bench's run decks at sf (six
+samples, the old search to 0.06 mV with only the tran line changed, run
+with ``ngspice -b``). A 10 to 50 ps maximum step with the default trtol put
+flips up to 2.7 % closer to zero than the 5 ps step did, and trtol=1 with
+50 ps kept all six within 0.061 mV of it, one step of that search.
+
+The cost of a sample is given in the following table. Both benches were run
+with ``signoff sim signoff/raglan.toml io --corner CORNER --samples 20 -j 1``
+at each corner on the schematic, the old one at commit 7a90af2 and the new
+one at 41316c5, while other simulations shared the machine.
+
+============================ ================== ==================
+Per sample                   Old bench          New bench
+============================ ================== ==================
+Transients                   15                 12
+Time points (corner means)   18,948 to 18,993   3,986 to 4,136
+CPU (corner means)           8.0 to 9.3 s       2.7 to 2.9 s
+CPU (mean of the 100 runs)   8.55 s             2.84 s
+============================ ================== ==================
+
+The same 20 samples are compared in the following table. The reference is
+a copy of 41316c5 with a 2.5 ps fixed step, the default trtol and 13 trials,
+run with the same command. A difference is the largest over the 20 samples
+of the difference in offset_mv, and a sigma is that of the 20 samples.
+
+========= ======== ======== ======== =========== =========== ===========
+Corner    Sigma,   Sigma,   Sigma,   New against Old against New against
+          old      new      2.5 ps   old         2.5 ps      2.5 ps
+========= ======== ======== ======== =========== =========== ===========
+typical   36.40 mV 36.26 mV 36.52 mV 0.46 mV     0.37 mV     0.58 mV
+slow      34.62 mV 34.33 mV 34.70 mV 0.58 mV     0.24 mV     0.70 mV
+fast      38.82 mV 38.74 mV 38.86 mV 0.46 mV     0.31 mV     0.34 mV
+sf        35.72 mV 35.66 mV 36.02 mV 0.40 mV     0.55 mV     0.82 mV
+fs        37.05 mV 37.22 mV 37.53 mV 0.58 mV     1.10 mV     0.64 mV
+========= ======== ======== ======== =========== =========== ===========
+
+The new offsets differ from the old by up to 0.58 mV, more than the
+search's 0.244 mV at every corner (1 to 12 of the 20 samples at each). The
+search is not the cause. Against the 2.5 ps reference both step controls
+leave a time-step error of up to about 2 % of the offset (1.7 % with the
+5 ps step, 2.2 % with the new one, offsets above 10 mV), and both move
+flips towards zero on average, by 0.10 to 0.43 mV with the 5 ps step
+(except 0.02 mV away from zero at fast) and by 0.15 to 0.37 mV with the
+new step. The sigmas of the old bench read 0.1 to 1.3 % under the
+reference and those of the new bench 0.3 to 1.1 % under it. The new sigmas
+lie within 1 % of the old ones, 0.2 % lower on average. With the latch's
+planned 12 mV sigma such an error is about 0.1 mV. t_sense_ps moved by
+0.96 ps at most, and no read was wrong.
+
+The new bench with 100 samples (``signoff sim signoff/raglan.toml io
+--corner CORNER --samples 100 -j 2``, commit 41316c5, schematic) gave the
+figures in the following table. CI b6357be gave 37.7 to 39.4 mV over the
+corners and 39.4 mV at sf with the old bench, and its figures for the other
+corners are not recorded here.
+
+========= =========== ================= ============ ===========
+Corner    Sigma       Largest offset    sense_errors CPU
+========= =========== ================= ============ ===========
+typical   38.57 mV    98.02 mV          0            290 s
+slow      37.86 mV    92.16 mV          0            271 s
+fast      38.69 mV    98.02 mV          0            268 s
+sf        39.41 mV    95.83 mV          0            258 s
+fs        37.83 mV    99.24 mV          0            268 s
+========= =========== ================= ============ ===========
+
+The 500 samples took 1,354 s of CPU here, 2.71 s a sample. At the old
+bench's 8.55 s a sample they would take about 4,270 s on this machine, and
+they took about 6,640 s in CI b6357be. sense_offset stays open in
+``signoff/pending`` at sf.
+
 2 Crossing cases
 ================
 
