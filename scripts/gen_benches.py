@@ -18,7 +18,6 @@ EDGE = 0.08            # ns, input edges
 SETUP = 0.5            # ns, inputs change this long after CLK falls
 PIN_HOLD = 0.1         # ns, turnaround bench: inputs change this long after CLK rises
 STEP = 0.05            # ns, transient step and check grid
-MAX_STEP = 0.25        # ns, largest transient time step
 Q_LOAD = "10f"         # next stage on each Q
 PIN_LOAD = "10p"       # pad and probe on the VWL monitor pin
 
@@ -153,7 +152,7 @@ INNER_NOTE = """
 """
 
 
-def header(name, title, purpose, inner=False):
+def header(name, title, purpose, options="klu", note="", inner=False):
     return f"""{title}
 * =============================================================================
 * {name}.sp  {purpose}
@@ -173,11 +172,8 @@ def header(name, title, purpose, inner=False):
 .include cells/raglan_wordline.sp
 
 * KLU ran the whole macro 14 to 20 % faster than the default solver with the
-* same figures. It breaks .noise, which no whole-macro deck runs. Gear
-* integration, because the trapezoidal rule rang on the 1 kohm input nodes
-* at a 0.25 ns maximum step and stopped with a time step too small, as it
-* did at ff -40 C with worst-case passives in the access deck.
-.options klu method=gear
+* same figures. It breaks .noise, which no whole-macro deck runs.{note}
+.options {options}
 
 """
 
@@ -267,15 +263,15 @@ def pattern():
         for word in range(WORDS):
             seq.read(word, data_of(word))
     control = [saves(),
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n"]
+               f"tran {STEP}n {seq.stop}n"]
     control += vwl_ratio("", PERIOD, seq.stop)
     control += ["linearize"]
     control += check_reads(seq, "all")
     control += ['echo "correct_bits = $&ok_all"']
     return (header("pattern", "Raglan-Wordline checkerboard testbench",
-                   "Checkerboard and inverse, VDD code", inner=True)
+                   "Checkerboard and inverse, VDD code")
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + flipped_start(seq) + deck_control(control))
+            + macro(seq) + deck_control(control))
 
 
 def levels():
@@ -298,7 +294,7 @@ def levels():
         control += [f"alterparam lvc0 = {lv0}",
                     f"alterparam lvc1 = {lv1}",
                     "reset",
-                    f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+                    f"tran {STEP}n {seq.stop}n",
                     "let vh = v(vdd)[0] / 2"]
         control += split_at_sae(tag, sae_after)
         control += vwl_ratio(tag, PERIOD, seq.stop)
@@ -309,9 +305,9 @@ def levels():
     total = " + ".join(f"$count_{tag}" for tag in tags)
     control += [f"let total = {total}", 'echo "correct_bits = $&total"']
     return (header("levels", "Raglan-Wordline level-code testbench",
-                   "Pattern and inverse at each level code", inner=True)
+                   "Pattern and inverse at each level code")
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + flipped_start(seq) + deck_control(control))
+            + macro(seq) + deck_control(control))
 
 
 def split_at_sae(tag, after):
@@ -349,7 +345,7 @@ def access():
             control.append(f"alter @n.xmem.xcore{bit}.xcol1.x{WEAK_ROW}.{half}.xax"
                            f".nsg13_lv_nmos[delvto] = {WEAK_SHIFT_V:.3f}")
 
-    control += [f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+    control += [f"tran {STEP}n {seq.stop}n",
                 "let vh = v(vdd)[0] / 2",
                 "let worst = 0"]
     # every Q toggles in the fifth and sixth cycles
@@ -367,10 +363,13 @@ def access():
     control += ["linearize"]
     control += check_reads(seq, "all")
     control += ['echo "access_correct_bits = $&ok_all"']
+    note = ("\n* Gear integration, because the trapezoidal rule stopped with a time\n"
+            "* step too small at ff, -40 C with worst-case passives.")
     return (header("access", "Raglan-Wordline read access testbench",
-                   "Read access from CLK, VDD code", inner=True)
+                   "Read access from CLK, VDD code", options="klu method=gear", note=note,
+                   inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + flipped_start(seq) + deck_control(control))
+            + macro(seq) + deck_control(control))
 
 
 def supply():
@@ -384,7 +383,7 @@ def supply():
     first, last = 4 * PERIOD, (len(seq.ops) - 1) * PERIOD
     lv1, lv0 = CODES[90]
     control = [saves() + " i(vdd)",
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               f"tran {STEP}n {seq.stop}n",
                f"meas tran iavg avg i(vdd) from={first}n to={last}n",
                "let idd = -iavg * 1e6",
                'echo "idd_ua = $&idd"']
@@ -393,9 +392,9 @@ def supply():
     control += check_reads(seq, "all")
     control += ['echo "supply_correct_bits = $&ok_all"']
     return (header("supply", "Raglan-Wordline supply current testbench",
-                   "Supply current, alternate write and read", inner=True)
+                   "Supply current, alternate write and read")
             + f".param lvc0 = {lv0}\n.param lvc1 = {lv1}\n\n"
-            + macro(seq) + flipped_start(seq) + deck_control(control))
+            + macro(seq) + deck_control(control))
 
 
 def turnaround_sequence():
@@ -421,46 +420,21 @@ def turnaround():
     seq = turnaround_sequence()
     bits = BITS * len(seq.reads())
     control = [saves(),
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               f"tran {STEP}n {seq.stop}n",
                "linearize"]
     control += check_reads(seq, "all")
     control += [f"let wrong = {bits} - ok_all",
                 'echo "turnaround_correct_bits = $&ok_all"',
                 'echo "wrong_bits = $&wrong"']
     return (header("turnaround", "Raglan-Wordline input turnaround testbench",
-                   "Inputs moving just after CLK rises", inner=True)
+                   "Inputs moving just after CLK rises")
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + flipped_start(seq) + deck_control(control))
+            + macro(seq) + deck_control(control))
 
 
 def cell_node(word, bit):
     row, col = word >> 1, word & 1
     return f"xmem.xcore{bit}.xcol{col}.x{row}"
-
-
-def array_state(value_of):
-    """.ic lines that start every cell holding VALUE_OF(word). Only the node
-    at 1 is set. Forcing the 0 node would tie the array source to ground
-    through the driver and undo the retention lift."""
-    ics = []
-    for word in range(WORDS):
-        for bit in range(BITS):
-            high = "q" if value_of(word) >> bit & 1 else "qb"
-            ics.append(f".ic v({cell_node(word, bit)}.{high})={{vdd}}")
-    return "\n".join(ics) + "\n\n"
-
-
-def flipped_start(seq):
-    """Every cell holding the inverse of the first word written to it, and 0
-    where nothing is written, so that each first write flips its cells. The
-    operating point alone leaves every cell at its metastable point, from
-    which a maximum step above 0.05 ns stopped ngspice with a time step too
-    small."""
-    first = {}
-    for kind, word, data, _ in seq.ops:
-        if kind == "write":
-            first.setdefault(word, data ^ 0xFF)
-    return "* array start\n" + array_state(lambda word: first.get(word, 0))
 
 
 def wake():
@@ -471,8 +445,17 @@ def wake():
     # SLEEP falls with CLK and EN low, one full cycle before the first access
     fall = 2 * PERIOD + SETUP
     sleep = [(0.0, 1), (fall, 1), (fall + EDGE, 0)]
+    # Only the node at 1 is set. Forcing the 0 node would tie the array
+    # source to ground through the driver and undo the retention lift.
+    ics = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            value = retained(word) >> bit & 1
+            node = cell_node(word, bit)
+            high = "q" if value else "qb"
+            ics.append(f".ic v({node}.{high})={{vdd}}")
     control = [saves() + " v(xmem.vsrc)",
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               f"tran {STEP}n {seq.stop}n",
                "let lift_mv = 1000 * v(xmem.vsrc)[0]",
                'echo "wake_vsrc_lift_mv = $&lift_mv"']
     control += vwl_ratio("", PERIOD, seq.stop)
@@ -482,8 +465,8 @@ def wake():
     return (header("wake", "Raglan-Wordline retention and wake-up testbench",
                    "Read-back after retention and wake-up", inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq, sleep) + "* retained data\n" + array_state(retained)
-            + deck_control(control))
+            + macro(seq, sleep) + "* retained data\n" + "\n".join(ics)
+            + "\n\n" + deck_control(control))
 
 
 def deck_control(lines):
