@@ -22,31 +22,57 @@ xslp    slp   sleep    vdd vss sg13g2_buf_2
 xrst    rst_b sleep    vdd vss sg13g2_inv_1
 
 * data latches
-* The data latches are open only in the precharge phase while EN and WE are
-* both high, so din never moves while wden or a word line is up. They close
-* as precharge ends at the rising edge of CLK and hold the word for the whole
-* write. A gated clock on eight flops drew more, because the masters of the
-* gated flops followed the data pins while their clock was held low.
+* The data latches are open only in precharge while EN and WE are both
+* high, so din never moves while wden or a word line is up. CLK closes them
+* through one NOR stage, two gate delays after the pin, and a buffer on each
+* D makes up the rest of the hold at the pins. The end of precharge closed
+* them four stages later and needed 0.3 to 0.7 ns of hold. The opening
+* waits for EN and WE, so dstop drives the NOR input next to the output,
+* and the NOR has two devices in series, not three; a three-input NOR took
+* 0.6 ns to open at ss -40 C. A gated clock on eight flops drew more, because
+* the masters of the gated flops followed the data pins while their clock was
+* held low.
 xwrgo   wrgo_b  en we         vdd vss sg13g2_nand2_1
-xdgate  dgate_n pre_or wrgo_b vdd vss sg13g2_or2_1
-cdgate  dgate_n vss 23f  $ 8 latches at the slices' pitch, about 115 um
-xlatd0  din0 d0 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd1  din1 d1 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd2  din2 d2 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd3  din3 d3 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd4  din4 d4 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd5  din5 d5 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd6  din6 d6 dgate_n rst_b vdd vss sg13g2_dllrq_1
-xlatd7  din7 d7 dgate_n rst_b vdd vss sg13g2_dllrq_1
+xdstop  dstop   pre_or wrgo_b vdd vss sg13g2_or2_1
+xdgate  dgate   clk dstop     vdd vss sg13g2_nor2_2  $ 8 latch gates and 115 um, about 40 fF
+cdgate  dgate vss 23f  $ 8 latches at the slices' pitch, about 115 um
+xdbuf0  d0_l d0  vdd vss sg13g2_buf_1
+xlatd0  din0 d0_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf1  d1_l d1  vdd vss sg13g2_buf_1
+xlatd1  din1 d1_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf2  d2_l d2  vdd vss sg13g2_buf_1
+xlatd2  din2 d2_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf3  d3_l d3  vdd vss sg13g2_buf_1
+xlatd3  din3 d3_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf4  d4_l d4  vdd vss sg13g2_buf_1
+xlatd4  din4 d4_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf5  d5_l d5  vdd vss sg13g2_buf_1
+xlatd5  din5 d5_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf6  d6_l d6  vdd vss sg13g2_buf_1
+xlatd6  din6 d6_l dgate rst_b vdd vss sg13g2_dlhrq_1
+xdbuf7  d7_l d7  vdd vss sg13g2_buf_1
+xlatd7  din7 d7_l dgate rst_b vdd vss sg13g2_dlhrq_1
 
 * input flops
-xffen   en_q  en_qb ckf en rst_b vdd vss sg13g2_dfrbp_1
-xffwe   we_q  we_qb ckf we rst_b vdd vss sg13g2_dfrbp_1
-xffa0   a0_q  a0_qb ckf a0 rst_b vdd vss sg13g2_dfrbp_1
-xffa1   ra0         ckf a1 rst_b vdd vss sg13g2_dfrbpq_1
-xffa2   ra1         ckf a2 rst_b vdd vss sg13g2_dfrbpq_1
-xffa3   ra2         ckf a3 rst_b vdd vss sg13g2_dfrbpq_1
-xffa4   ra3         ckf a4 rst_b vdd vss sg13g2_dfrbpq_1
+* A buffer ahead of each flop delays its input by about the two clock
+* inverters ahead of ckf, which keeps the hold at the pins under 0.1 ns. The
+* address flops alone needed 0.12 ns at ss -40 C. EN and WE reach the data
+* latches' gate unbuffered, where they can only close the latches once CLK
+* has risen.
+xenbuf  en_f en vdd vss sg13g2_buf_1
+xffen   en_q  en_qb ckf en_f rst_b vdd vss sg13g2_dfrbp_1
+xwebuf  we_f we vdd vss sg13g2_buf_1
+xffwe   we_q  we_qb ckf we_f rst_b vdd vss sg13g2_dfrbp_1
+xa0buf  a0_f a0 vdd vss sg13g2_buf_1
+xffa0   a0_q  a0_qb ckf a0_f rst_b vdd vss sg13g2_dfrbp_1
+xa1buf  a1_f a1 vdd vss sg13g2_buf_1
+xffa1   ra0         ckf a1_f rst_b vdd vss sg13g2_dfrbpq_1
+xa2buf  a2_f a2 vdd vss sg13g2_buf_1
+xffa2   ra1         ckf a2_f rst_b vdd vss sg13g2_dfrbpq_1
+xa3buf  a3_f a3 vdd vss sg13g2_buf_1
+xffa3   ra2         ckf a3_f rst_b vdd vss sg13g2_dfrbpq_1
+xa4buf  a4_f a4 vdd vss sg13g2_buf_1
+xffa4   ra3         ckf a4_f rst_b vdd vss sg13g2_dfrbpq_1
 
 * access enable
 * en_qb keeps its own two-input gate because ena rises only 0.08 ns ahead of
