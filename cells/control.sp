@@ -24,54 +24,99 @@ xrst    rst_b sleep    vdd vss sg13g2_inv_1
 * data latches
 * The data latches are open only in precharge while EN and WE are both
 * high, so din never moves while wden or a word line is up. CLK closes them
-* through one NOR stage, two gate delays after the pin, and a buffer on each
-* D makes up the rest of the hold at the pins. The end of precharge closed
-* them four stages later and needed 0.3 to 0.7 ns of hold. The opening
-* waits for EN and WE, so dstop drives the NOR input next to the output,
-* and the NOR has two devices in series, not three; a three-input NOR took
-* 0.6 ns to open at ss -40 C. A gated clock on eight flops drew more, because
-* the masters of the gated flops followed the data pins while their clock was
-* held low.
-xwrgo   wrgo_b  en we         vdd vss sg13g2_nand2_1
-xdstop  dstop   pre_or wrgo_b vdd vss sg13g2_or2_1
-xdgate  dgate   clk dstop     vdd vss sg13g2_nor2_2  $ 8 latch gates and 115 um, about 40 fF
+* through one NOR stage, two gate delays after the pin, and two minimum
+* inverters on each D make up the rest of the hold at the pins. Closed at
+* the end of precharge, four stages later, they needed 0.3 to 0.7 ns of
+* hold. The opening waits for EN and WE, so they meet rdclr in one NAND
+* whose output drives the NOR input next to the output, and the NOR has two
+* devices in series, not three: a three-input NOR took 0.6 ns to open at
+* ss -40 C. A gated clock on eight flops drew more, because the masters of
+* the gated flops followed the data pins while their clock was held low.
+xdstop  dstop   we en rdclr vdd vss sg13g2_nand3_1
+xdgate  dgate   clk dstop   vdd vss sg13g2_nor2_2  $ 8 latch gates and 115 um, about 40 fF
 cdgate  dgate vss 23f  $ 8 latches at the slices' pitch, about 115 um
-xdbuf0  d0_l d0  vdd vss sg13g2_buf_1
+xdp0a  d0_b d0   vdd vdd sg13_lv_pmos w=0.30u l=0.13u  $ minimum pairs give the delay for the least switched charge
+xdn0a  d0_b d0   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp0b  d0_l d0_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn0b  d0_l d0_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd0  din0 d0_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf1  d1_l d1  vdd vss sg13g2_buf_1
+xdp1a  d1_b d1   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn1a  d1_b d1   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp1b  d1_l d1_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn1b  d1_l d1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd1  din1 d1_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf2  d2_l d2  vdd vss sg13g2_buf_1
+xdp2a  d2_b d2   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn2a  d2_b d2   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp2b  d2_l d2_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn2b  d2_l d2_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd2  din2 d2_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf3  d3_l d3  vdd vss sg13g2_buf_1
+xdp3a  d3_b d3   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn3a  d3_b d3   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp3b  d3_l d3_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn3b  d3_l d3_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd3  din3 d3_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf4  d4_l d4  vdd vss sg13g2_buf_1
+xdp4a  d4_b d4   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn4a  d4_b d4   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp4b  d4_l d4_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn4b  d4_l d4_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd4  din4 d4_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf5  d5_l d5  vdd vss sg13g2_buf_1
+xdp5a  d5_b d5   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn5a  d5_b d5   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp5b  d5_l d5_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn5b  d5_l d5_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd5  din5 d5_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf6  d6_l d6  vdd vss sg13g2_buf_1
+xdp6a  d6_b d6   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn6a  d6_b d6   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp6b  d6_l d6_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn6b  d6_l d6_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd6  din6 d6_l dgate rst_b vdd vss sg13g2_dlhrq_1
-xdbuf7  d7_l d7  vdd vss sg13g2_buf_1
+xdp7a  d7_b d7   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn7a  d7_b d7   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdp7b  d7_l d7_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xdn7b  d7_l d7_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xlatd7  din7 d7_l dgate rst_b vdd vss sg13g2_dlhrq_1
 
 * input flops
-* A buffer ahead of each flop delays its input by about the two clock
-* inverters ahead of ckf, which keeps the hold at the pins under 0.1 ns. The
-* address flops alone needed 0.12 ns at ss -40 C. EN and WE reach the data
-* latches' gate unbuffered, where they can only close the latches once CLK
-* has risen.
-xenbuf  en_f en vdd vss sg13g2_buf_1
+* Two minimum inverters ahead of each flop delay its input by about the two
+* clock inverters ahead of ckf, which keeps the hold at the pins under
+* 0.1 ns. The address flops alone needed 0.12 ns at ss -40 C. Kit buffers
+* there and on D cost 4.6 uA in the supply bench, since the pins toggle
+* every cycle. EN and WE also reach the data latches' gate undelayed, and
+* once CLK has risen they can no longer open the latches.
+xenpa  en_b en   vdd vdd sg13_lv_pmos w=0.30u l=0.13u  $ minimum pairs, as on D
+xenna  en_b en   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xenpb  en_f en_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xennb  en_f en_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffen   en_q  en_qb ckf en_f rst_b vdd vss sg13g2_dfrbp_1
-xwebuf  we_f we vdd vss sg13g2_buf_1
+xwepa  we_b we   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwena  we_b we   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwepb  we_f we_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwenb  we_f we_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffwe   we_q  we_qb ckf we_f rst_b vdd vss sg13g2_dfrbp_1
-xa0buf  a0_f a0 vdd vss sg13g2_buf_1
+xa0pa  a0_b a0   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa0na  a0_b a0   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xa0pb  a0_f a0_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa0nb  a0_f a0_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffa0   a0_q  a0_qb ckf a0_f rst_b vdd vss sg13g2_dfrbp_1
-xa1buf  a1_f a1 vdd vss sg13g2_buf_1
+xa1pa  a1_b a1   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa1na  a1_b a1   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xa1pb  a1_f a1_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa1nb  a1_f a1_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffa1   ra0         ckf a1_f rst_b vdd vss sg13g2_dfrbpq_1
-xa2buf  a2_f a2 vdd vss sg13g2_buf_1
+xa2pa  a2_b a2   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa2na  a2_b a2   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xa2pb  a2_f a2_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa2nb  a2_f a2_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffa2   ra1         ckf a2_f rst_b vdd vss sg13g2_dfrbpq_1
-xa3buf  a3_f a3 vdd vss sg13g2_buf_1
+xa3pa  a3_b a3   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa3na  a3_b a3   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xa3pb  a3_f a3_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa3nb  a3_f a3_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffa3   ra2         ckf a3_f rst_b vdd vss sg13g2_dfrbpq_1
-xa4buf  a4_f a4 vdd vss sg13g2_buf_1
+xa4pa  a4_b a4   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa4na  a4_b a4   vss vss sg13_lv_nmos w=0.15u l=0.13u
+xa4pb  a4_f a4_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xa4nb  a4_f a4_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xffa4   ra3         ckf a4_f rst_b vdd vss sg13g2_dfrbpq_1
 
 * access enable
