@@ -7,7 +7,7 @@ Row path testbench
 .param vwlv  = {vdd*level/100}
 .param tr    = 80p
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 * supplies
 vdd  vdd 0 {vdd}
