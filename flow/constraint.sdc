@@ -53,10 +53,12 @@ set_output_delay {*}$outside -min 0.0 $host_outputs
 set_input_delay  {*}$outside -max 4.0 $macro_inputs
 set_input_delay  {*}$outside -min 0.5 $macro_inputs
 
-# The macro's input flip-flops capture at the next edge. Their setup and the
-# wire to the macro get 1.0 ns, their hold 0.1 ns.
-set_output_delay {*}$outside -max 1.0 $macro_outputs
-set_output_delay {*}$outside -min -0.1 $macro_outputs
+# The macro captures at the next edge. Its worst setup and hold at the pins
+# are 0.606 and 0.020 ns, from the inputs bench at every point of the slow
+# and fast corners (signoff sim signoff/raglan.toml inputs --corner slow and
+# fast, --at temp=-40 and 85, commit c8c7096, schematic), rounded up to 10 ps.
+set_output_delay {*}$outside -max 0.61 $macro_outputs
+set_output_delay {*}$outside -min -0.02 $macro_outputs
 
 # -----------------------------------------------------------------------------
 # Reset
