@@ -71,14 +71,44 @@ First access after SLEEP falls 1 cycle    retention data read back at ss
 Level settling, t_lvl          421 ns     ss, code 00 to 11, worst change
 ============================== ========== ===================================
 
-The setup and hold times of EN, WE, A and D at the macro's pins have not
-been characterised. EN, WE and A are captured by the kit's flip-flops
-(sg13g2_dfrbp_1 and sg13g2_dfrbpq_1) behind two inverters of clock
-buffering. D passes through latches (sg13g2_dllrq_1) that are open in
-precharge only while EN and WE are high, and close when precharge ends,
-0.37 ns after CLK rises at typical (schematic). D must therefore be held
-that long, while the sequencer's flow budgets 1.0 ns of setup and 0.1 ns
-of hold at the macro's pins (section 7).
+EN, WE and A are captured by the kit's flip-flops (sg13g2_dfrbp_1 and
+sg13g2_dfrbpq_1) behind two inverters of clock buffering, and D by latches
+(sg13g2_dlhrq_1) that are open in precharge only while EN and WE are high.
+CLK closes the latches through one NOR stage, and two minimum inverters
+ahead of every latch and flop delay each input by about the clock's own
+stages. The setup and hold times at the pins are given in the following
+table at ss 1.08 V and ff 1.32 V, each the worst of both data edges and of
+every bit of a bus. A negative hold means that the input may change before
+CLK rises.
+
+============================== ========== ========== ========== ==========
+Parameter                      ss -40 C   ss 85 C    ff -40 C   ff 85 C
+============================== ========== ========== ========== ==========
+Setup, A                       0.089 ns   0.074 ns   0.020 ns   0.030 ns
+Setup, D                       0.129 ns   0.129 ns   0.045 ns   0.050 ns
+Setup, EN                      0.606 ns   0.587 ns   0.247 ns   0.257 ns
+Setup, WE                      0.596 ns   0.572 ns   0.243 ns   0.253 ns
+Hold, A                        -0.029 ns  -0.034 ns  0.020 ns   0.020 ns
+Hold, D                        -0.009 ns  -0.009 ns  0.000 ns   0.000 ns
+Hold, EN                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
+Hold, WE                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
+CLK to Q, read, worst bit      3.266 ns   3.483 ns   --         1.728 ns
+============================== ========== ========== ========== ==========
+
+The setup and hold figures come from the inputs bench, which runs control
+with the row decoder, the word-line drivers, se_delay and estimated array
+loads on the schematic, with every pin driven through 1 kohm with 80 ps
+edges, and finds each figure by bisection to 10 ps (``signoff sim
+signoff/raglan.toml inputs --corner slow --at temp=-40``, likewise at 85 C
+and at fast, commit c8c7096). EN and WE need the longer setup because they
+also open the data latches, whose D must pass before CLK closes them. CLK
+to Q comes from the access bench on the extracted slice (``signoff sim
+signoff/raglan.toml access --corner slow --at temp=-40``, likewise, commit
+c8c7096). At ff -40 C the access bench stops with a time step too small on
+the level-code input lvl0 at 0.66 ns, before the first clock edge, with
+this control and with that of commit 7a90af2 alike, so that figure is
+missing. The sequencer's flow takes the worst setup and hold as its
+output budgets (section 7).
 
 3 Word-line level codes
 =======================
@@ -311,7 +341,8 @@ The logic bench (cocotb on Icarus) drives the sequencer against the array
 model of `model/array.py`, with stuck-at, transition, level-only and
 coupling faults injected at known addresses, in 37 cases over every level
 code. The flow takes it through the kit's stock OpenROAD flow at 100 MHz.
-Their figures are given in the following table (CI 8eaa8c4).
+Their figures are given in the following table (CI 8eaa8c4, and the
+slacks from ``make flow`` on commit fd73616 with the budgets below).
 
 =============================== ============ =================================
 Figure                          Value        Condition
@@ -320,17 +351,19 @@ Reported addresses that differ  0            37 cases, both directions
 from those injected
 Outputs X or Z after reset      0            Icarus, 34 checks
 Route markers                   0            ihp-sg13g2, detailed router
-Setup slack, slow library       1.126 ns     1.08 V, 125 C, 5 % derate
-Hold slack, slow library        0.291 ns     1.08 V, 125 C, 5 % derate
-Setup slack, fast library       2.702 ns     1.32 V, -40 C, 5 % derate
-Hold slack, fast library        0.105 ns     1.32 V, -40 C, 5 % derate
+Setup slack, slow library       1.106 ns     1.08 V, 125 C, 5 % derate
+Hold slack, slow library        0.286 ns     1.08 V, 125 C, 5 % derate
+Setup slack, fast library       2.694 ns     1.32 V, -40 C, 5 % derate
+Hold slack, fast library        0.096 ns     1.32 V, -40 C, 5 % derate
 Cell area                       34,445 um^2  after fill-free placement, 40 %
                                              core utilisation
 =============================== ============ =================================
 
 The log takes most of the area: 16 entries of 16 bits and 32 logged flags.
-The port budgets assume 4.0 ns from CLK to Q of the macro, and 1.0 ns of
-setup and 0.1 ns of hold at its input flops (`flow/constraint.sdc`).
+The port budgets assume 4.0 ns from CLK to Q of the macro, and the worst
+setup and hold at its pins from section 2, 0.61 and 0.02 ns rounded up to
+10 ps (`flow/constraint.sdc`). The budgets were 1.0 and 0.1 ns before they
+were measured.
 
 8 Results
 =========
@@ -380,6 +413,13 @@ flow_route_violations       0 markers                        0                  
 flow_setup_slow, _fast      1.126, 2.702 ns                  at least 0                5 % derate              routed
 flow_hold_slow, _fast       0.291, 0.105 ns                  at least 0                5 % derate              routed
 =========================== ================================ ========================= ======================= ==========
+
+The rows of the inputs bench (input_hold and input_setup at every corner,
+and their hot and cold rows at slow and fast) were added after that run.
+At ss and ff, each at -40 and 85 C, the bench read at most 0.020 ns of hold
+and 0.606 ns of setup (section 2, schematic, commit c8c7096), against
+0.1 and 1.0 ns. The typical, sf and fs corners of those rows have not been
+run.
 
 The drawn bit slice passes DRC with no error and matches its schematic in
 LVS (254 devices). The crossing cases run outside CI are in the design

@@ -578,6 +578,70 @@ for about 12 mV. The smallest split at SAE on the extracted slice is now
 376.7 mV (weak cell, slow, -40 C, access bench, CI b6357be), 9.6 sigmas
 of 39.4 mV.
 
+1.19 Hold of the inputs at the pins
+-----------------------------------
+
+The sequencer holds the macro's inputs for 0.1 ns after CLK, and a write is
+followed on the same edge by the next operation. The data latches closed
+only when precharge ended, four stages after CLK, so D had to be held
+longer than that. The inputs bench (``signoff sim signoff/raglan.toml
+inputs``) finds the setup and hold of A, D, EN and WE at the pins by
+bisection on control with the row path and estimated array loads
+(schematic). With the control of commit 7a90af2 it gave the hold in the
+following table at typical, together with the figures of the steps that
+followed at slow, -40 C, where the gates are slowest.
+
+=================================== ========= ========= ========= ========= ==========
+Control                             Corner    Hold A    Hold D    Setup     Supply
+=================================== ========= ========= ========= ========= ==========
+Latches closed by precharge         typical   0.048 ns  0.361 ns  0.105 ns  210.9 uA
+NOR3 of CLK, no delays              slow      0.122 ns  0.112 ns  0.746 ns  --
+NOR2 of CLK, kit buffers (d0147cc)  slow      0.038 ns  0.013 ns  0.685 ns  215.5 uA
+NOR2 of CLK, inverter pairs         slow      -0.029 ns -0.009 ns 0.606 ns  213.1 uA
+=================================== ========= ========= ========= ========= ==========
+
+Setup is the worst of the four inputs, which is EN or WE in every row.
+Supply is the supply bench at typical on the extracted slice (``signoff
+sim signoff/raglan.toml supply --corner typical``). With the last control
+the bench read 0.020 ns of hold at fast (A, both temperatures), the
+largest of the four points of slow and fast at -40 and 85 C (commit
+c8c7096). The typical, sf and fs corners have not been run.
+
+1. The latches are now transparent-high (sg13g2_dlhrq_1), and their gate
+   is a NOR of CLK and a stop term, so CLK closes them through one stage.
+   With a three-input NOR of CLK, precharge and the write enable, the
+   address flops still needed 0.122 ns at slow, because ckf is two
+   inverters after CLK, and a falling D 0.112 ns. The NOR's three series
+   PMOS took 0.6 ns to open the latches after a late WE.
+2. A kit buffer (sg13g2_buf_1) ahead of each of the fifteen input latches
+   and flops brought every hold under 0.04 ns at slow. The stop term went
+   into a two-input NOR beside CLK, next to its output. The supply bench
+   then read 215.5 uA, 4.6 uA over the control that it replaced, since the
+   supply bench moves WE every cycle and D in most.
+3. The buffers became two minimum inverters each (W 0.15 and 0.30 um),
+   which give as much delay for about half the switched charge, and EN, WE
+   and rdclr now meet in one NAND3, so the latches open two stages sooner.
+   The supply bench read 213.1 uA (commit 0114ebf), 2.2 uA over the old
+   control, with 112 of 112 bits read back.
+
+With the new control the rowpath bench stopped at slow in its operating
+point with a time step too small on clk, while typical and fast ran. The
+deck now uses KLU, as the whole-macro decks do, and then met every row at
+typical, slow and fast (``signoff sim signoff/raglan.toml rowpath``,
+commit e1a7834, schematic). At slow the address settled 0.193 ns before
+wlen, as before.
+
+The access bench on the extracted slice read 3.266 and 3.483 ns from CLK
+to Q at slow (-40 and 85 C) and 1.728 ns at fast, 85 C (commit c8c7096),
+against 3.272 and 3.48 ns before. At fast, -40 C it stops at 0.66 ns with
+a time step too small on the level-code input lvl0, with the control of
+commit 7a90af2 as well, so that case is open.
+
+The first cut of the inputs bench judged the first EN test on din after a
+data test whose failure left din at 1, so EN passed early in the searches
+where the data test before it failed. The latches now stay open 2 ns longer
+ahead of that test, which writes din to 0 whatever the data test did.
+
 2 Crossing cases
 ================
 

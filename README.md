@@ -112,6 +112,15 @@ devices (design notes, section 1.16). In the run of b6357be
 `SIGNOFF FAIL` on sense_offset alone, which was listed in `signoff/pending`
 only after that run. No whole CI run has been made since.
 
+The inputs bench (`scripts/input_timing.py`) finds the setup and hold of
+A, D, EN and WE at the pins by bisection, on the schematic of control with
+the row path. Its rows were added after that CI run. At ss and ff, each at
+-40 and 85 C, it read at most 0.020 ns of hold and 0.606 ns of setup,
+against 0.1 and 1.0 ns (`signoff sim signoff/raglan.toml inputs --corner
+slow --at temp=-40` and likewise, commit c8c7096), and the typical, sf and
+fs corners have not been run. A run takes 8 or 9 transients, about 10
+minutes on one core of a busy machine.
+
 The clean-clone run of b6357be took 5,293 s on 8 cores, over the aim of 30
 minutes. The five pattern benches on the extracted slice ran 51 to 54
 minutes each side by side, against 31 minutes at slow on the schematic
