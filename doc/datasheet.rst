@@ -100,7 +100,9 @@ with the row decoder, the word-line drivers, se_delay and estimated array
 loads on the schematic, with every pin driven through 1 kohm with 80 ps
 edges, and finds each figure by bisection to 10 ps (``signoff sim
 signoff/raglan.toml inputs --corner slow --at temp=-40``, likewise at 85 C
-and at fast, commit c8c7096). EN and WE need the longer setup because they
+and at fast, commit c8c7096). Each cycle is judged on the access that
+follows, which must take the right word line, column and data and start
+at most 50 ps later than with settled inputs. EN and WE need the longer setup because they
 also open the data latches, whose D must pass before CLK closes them. CLK
 to Q comes from the access bench on the extracted slice (``signoff sim
 signoff/raglan.toml access --corner slow --at temp=-40``, likewise, commit

@@ -47,6 +47,8 @@ SETTLE = 6.0
 DATA_SETTLE = 7.0
 LATE_SETTLE = 8.0
 
+# A cycle passes only if its access starts at most PUSHOUT later than the
+# settled read or write, so a late capture counts as a failure.
 RESOLUTION = 0.01
 PUSHOUT = 0.05
 SETUP_RANGE = (-0.3, 0.98)
