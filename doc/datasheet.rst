@@ -420,8 +420,9 @@ The rows of the inputs bench (input_hold and input_setup at every corner,
 and their hot and cold rows at slow and fast) were added after that run.
 At ss and ff, each at -40 and 85 C, the bench read at most 0.020 ns of hold
 and 0.606 ns of setup (section 2, schematic, commit c8c7096), against
-0.1 and 1.0 ns. The typical, sf and fs corners of those rows have not been
-run.
+0.1 and 1.0 ns. At sf, -40 C and fs, 85 C it read 0.011 and 0.010 ns of
+hold and 0.462 and 0.322 ns of setup (commit e6d06bc). The typical corner
+of those rows has not been run.
 
 The drawn bit slice passes DRC with no error and matches its schematic in
 LVS (254 devices). The crossing cases run outside CI are in the design

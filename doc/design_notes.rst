@@ -605,7 +605,8 @@ Supply is the supply bench at typical on the extracted slice (``signoff
 sim signoff/raglan.toml supply --corner typical``). With the last control
 the bench read 0.020 ns of hold at fast (A, both temperatures), the
 largest of the four points of slow and fast at -40 and 85 C (commit
-c8c7096). The typical, sf and fs corners have not been run.
+c8c7096). At sf, -40 C and fs, 85 C it read 0.011 and 0.010 ns of hold
+(commit e6d06bc), and the typical corner has not been run.
 
 1. The latches are now transparent-high (sg13g2_dlhrq_1), and their gate
    is a NOR of CLK and a stop term, so CLK closes them through one stage.

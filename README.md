@@ -117,8 +117,9 @@ A, D, EN and WE at the pins by bisection, on the schematic of control with
 the row path. Its rows were added after that CI run. At ss and ff, each at
 -40 and 85 C, it read at most 0.020 ns of hold and 0.606 ns of setup,
 against 0.1 and 1.0 ns (`signoff sim signoff/raglan.toml inputs --corner
-slow --at temp=-40` and likewise, commit c8c7096), and the typical, sf and
-fs corners have not been run. A run takes 8 or 9 transients, about 10
+slow --at temp=-40` and likewise, commit c8c7096). At sf, -40 C and fs,
+85 C it read 0.011 and 0.010 ns of hold and 0.462 and 0.322 ns of setup
+(commit e6d06bc), and the typical corner has not been run. A run takes 8 or 9 transients, about 10
 minutes on one core of a busy machine.
 
 The clean-clone run of b6357be took 5,293 s on 8 cores, over the aim of 30
