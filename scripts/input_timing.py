@@ -24,7 +24,6 @@ from command_env import signoff_environment  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "input_timing.sp"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-NGSPICE_LIMIT_S = 900
 
 # -----------------------------------------------------------------------------
 # Stimulus
@@ -487,9 +486,8 @@ def simulate(folder, header, netlist, offsets, run):
         waves_path.unlink()
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                timeout=NGSPICE_LIMIT_S, stdout=subprocess.DEVNULL,
-                                stderr=subprocess.STDOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    except OSError as error:
         raise BenchError(f"ngspice: {error}") from error
     log = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0:
