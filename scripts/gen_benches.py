@@ -17,6 +17,10 @@ HIGH = 5.0             # ns, CLK rises at this point of each cycle
 EDGE = 0.08            # ns, input edges
 SETUP = 0.5            # ns, inputs change this long after CLK falls
 STEP = 0.05            # ns, transient step and check grid
+# A larger maximum step (0.1 to 0.5 ns, trapezoidal or Gear) stopped the
+# pattern and supply decks with a time step too small while the array left
+# the metastable point at which the operating point puts every cell.
+MAX_STEP = 0.05        # ns, largest transient time step
 Q_LOAD = "10f"         # next stage on each Q
 PIN_LOAD = "10p"       # pad and probe on the VWL monitor pin
 
@@ -259,7 +263,7 @@ def pattern():
         for word in range(WORDS):
             seq.read(word, data_of(word))
     control = [saves(),
-               f"tran {STEP}n {seq.stop}n"]
+               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n"]
     control += vwl_ratio("", PERIOD, seq.stop)
     control += ["linearize"]
     control += check_reads(seq, "all")
@@ -290,7 +294,7 @@ def levels():
         control += [f"alterparam lvc0 = {lv0}",
                     f"alterparam lvc1 = {lv1}",
                     "reset",
-                    f"tran {STEP}n {seq.stop}n",
+                    f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
                     "let vh = v(vdd)[0] / 2"]
         control += split_at_sae(tag, sae_after)
         control += vwl_ratio(tag, PERIOD, seq.stop)
@@ -341,7 +345,7 @@ def access():
             control.append(f"alter @n.xmem.xcore{bit}.xcol1.x{WEAK_ROW}.{half}.xax"
                            f".nsg13_lv_nmos[delvto] = {WEAK_SHIFT_V:.3f}")
 
-    control += [f"tran {STEP}n {seq.stop}n",
+    control += [f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
                 "let vh = v(vdd)[0] / 2",
                 "let worst = 0"]
     # every Q toggles in the fifth and sixth cycles
@@ -379,7 +383,7 @@ def supply():
     first, last = 4 * PERIOD, (len(seq.ops) - 1) * PERIOD
     lv1, lv0 = CODES[90]
     control = [saves() + " i(vdd)",
-               f"tran {STEP}n {seq.stop}n",
+               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
                f"meas tran iavg avg i(vdd) from={first}n to={last}n",
                "let idd = -iavg * 1e6",
                'echo "idd_ua = $&idd"']
@@ -416,7 +420,7 @@ def wake():
             high = "q" if value else "qb"
             ics.append(f".ic v({node}.{high})={{vdd}}")
     control = [saves() + " v(xmem.vsrc)",
-               f"tran {STEP}n {seq.stop}n",
+               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
                "let lift_mv = 1000 * v(xmem.vsrc)[0]",
                'echo "wake_vsrc_lift_mv = $&lift_mv"']
     control += vwl_ratio("", PERIOD, seq.stop)
