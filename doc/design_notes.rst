@@ -578,6 +578,203 @@ for about 12 mV. The smallest split at SAE on the extracted slice is now
 376.7 mV (weak cell, slow, -40 C, access bench, CI b6357be), 9.6 sigmas
 of 39.4 mV.
 
+1.17 Maximum time step of the whole-macro decks
+-----------------------------------------------
+
+The whole-macro decks (pattern, levels, access, supply and wake) are
+written by ``scripts/gen_benches.py`` with an output step of 0.05 ns, which
+is also the grid on which every read is checked. With no maximum step
+ngspice bounds the time step by the output step, so the decks never step
+more than 50 ps, also through the quiet half of each cycle. A larger
+maximum step was tried to shorten the pattern benches, the longest runs of
+CI. Every larger value stopped at least one deck with a time step too
+small, so each transient now names its maximum step (``MAX_STEP``) and it
+equals the output step, 0.05 ns. ngspice treats it exactly as before: the
+pattern deck at typical, cut to 60 ns, gave 1343 time points and the same
+figures with and without it.
+
+The trials are listed in the following table. The supply rows ran
+``signoff sim signoff/raglan.toml supply --corner typical`` on a copy of
+commit 7a90af2 with the tran line and the options edited, to the end
+unless a length is given. The pattern rows of a given length ran ngspice on
+signoff's netlist of the same deck of 7a90af2, edited the same way, and the
+two pattern rows without a length ran ``signoff sim`` on the whole deck.
+Every run simulated the extracted bit slice (capacitance) in all 8 bits
+with the other blocks' schematics. The CPU times are user time on a
+machine shared with other runs.
+
+======================= =========== ================= ===================
+Deck, corner, length    Integration Maximum step      Result, CPU time
+======================= =========== ================= ===================
+supply, typical         trapezoidal none              210.886 uA, 394 s
+supply, typical         trapezoidal 0.25 ns           212.692 uA, 271 s
+supply, typical         Gear        0.25 ns           210.116 uA, 295 s
+supply, typical         Gear        0.5 ns            210.144 uA, 282 s
+supply, typical         trapezoidal 0.5 ns            stopped at 5.71 ns
+supply, typical, 40 ns  trapezoidal 0.1 ns            stopped at 0.78 ns
+supply, typical, 40 ns  trapezoidal 0.15, 0.2, 0.3 ns ran
+supply, typical, 40 ns  Gear        0.1 ns            ran
+pattern, typical, 60 ns trapezoidal 0.1 ns            stopped at 0.43 ns
+pattern, typical, 60 ns trapezoidal 0.15 ns           stopped at 2.21 ns
+pattern, typical, 60 ns trapezoidal 0.2 ns            stopped at 4.33 ns
+pattern, typical, 60 ns trapezoidal 0.25, 0.3 ns      ran
+pattern, typical, 60 ns Gear        0.1, 0.15, 0.3 ns ran
+pattern, typical, 60 ns Gear        0.2, 0.5 ns       stopped at 5.64 ns
+pattern, typical        Gear        0.25 ns           stopped at 5.72 ns
+pattern, slow, 250 ns   trapezoidal 0.25 ns           stopped at 4.44 ns
+pattern, slow, 250 ns   Gear        0.1 ns            stopped at 4.90 ns
+pattern, slow, 250 ns   Gear        0.15 ns           stopped at 4.16 ns
+pattern, slow           Gear        0.25 ns           stopped at 186.8 ns
+======================= =========== ================= ===================
+
+Every stop named node lvl0 or lvl1, the level-code input behind its
+1 kohm source, which does not move in these decks. ngspice names the first
+node in its order that failed to converge, and the level-code inputs come
+first, so the name does not point at the cause. The operating point of
+each deck is found by gmin stepping and leaves every cell at its
+metastable point (q and qb at 0.597 V at typical). The cells of all 8
+slices leave it together in the first cycle, and every stop before 6 ns
+lies in that time. In a failing run whose nodes were all saved
+(pattern, typical, Gear, 0.25 ns), the storage node of the same cell in
+seven slices fell from 0.49 to 0.10 V over the last two accepted steps. A
+Newton limit of 100 iterations (``itl4=100``) left the three stops that it
+was tried on (5.72, 5.64 and 4.44 ns) where they were. With every cell's q
+node set to VDD by ``.ic`` on the extraction's names, on a copy, the
+pattern deck at typical ran 60 ns at 0.25 ns with either method. At slow
+it stopped later, in the writes: at 166.7 ns (word 15) with the
+trapezoidal rule, and at 296.8 ns (word 28) with Gear in a run of the whole
+deck. Without the start, Gear had stopped at 186.8 ns (word 17). A defined
+start of the array is therefore needed for a longer step but is not
+enough. In the Gear run with the start, the eight data lines fell together
+from 1.15 to 0.51 V in the last accepted step (117 ps) while the write
+gate node ``wd0`` rose, and the step control did not recover from the
+next one. The stops in the writes at slow are not understood further. Where
+a longer step ran, it saved 25 to 31 % of the CPU time and moved the
+supply current by +0.85 % with the trapezoidal rule and by -0.36 % with
+Gear. The step gives CI no time back until those stops are fixed.
+
+The figures of the committed decks (before, commit 7a90af2) and of the
+decks with the named step (after, commit 32b7211) are given in the
+following table. Each pair came from ``signoff sim signoff/raglan.toml
+BENCH --corner CORNER`` with the extracted slice, and the access bench runs
+at -40 and 85 C at each corner. The wake bench was added at slow, where
+its row is judged. The tolerance is zero, so every figure must
+be the same to its printed digits, because the bound on the step did not
+change. Every figure was the same. The margin is given for each row that
+judges a figure at that corner.
+
+====================== ======================= ======== ===== ====================================
+Run                    Figure                  Before   After Row and margin
+====================== ======================= ======== ===== ====================================
+pattern, typical       correct_bits            512      same  met, 512 needed
+                       vwl_ratio               0.998554 same  no row
+pattern, slow          correct_bits            512      same  met, 512 needed
+                       vwl_ratio               0.998281 same  no row
+levels, typical        correct_bits            256      same  met, 256 needed
+                       correct_bits_100 to _75 64 each  same  no row
+                       vwl_ratio_100           0.998634 same  0.0086 above 0.99
+                       vwl_ratio_90            0.897248 same  0.0062 above 0.891
+                       vwl_ratio_83            0.831037 same  0.0060 above 0.825
+                       vwl_ratio_75            0.748164 same  0.0057 above 0.7425
+                       dl_split_100_mv         859.258  same  no row
+                       dl_split_90_mv          705.092  same  no row
+                       dl_split_83_mv          577.509  same  no row
+                       dl_split_75_mv          398.773  same  no row
+levels, slow           correct_bits            224      same  no row at slow
+                       correct_bits_100 to _83 64 each  same  no row at slow
+                       correct_bits_75         32       same  no row at slow
+                       vwl_ratio_100           0.998381 same  no row at slow
+                       vwl_ratio_90            0.895887 same  no row at slow
+                       vwl_ratio_83            0.82974  same  no row at slow
+                       vwl_ratio_75            0.746956 same  no row at slow
+                       dl_split_100_mv         599.666  same  no row
+                       dl_split_90_mv          356.057  same  no row
+                       dl_split_83_mv          283.92   same  no row
+                       dl_split_75_mv          225.25   same  no row
+supply, typical        idd_ua                  210.886  same  missed, 10.9 uA over 200 uA
+                       vwl_ratio               0.898654 same  0.0077 above 0.891
+                       supply_correct_bits     112      same  no row
+supply, slow           idd_ua                  183      same  no row at slow
+                       vwl_ratio               0.897268 same  no row at slow
+                       supply_correct_bits     112      same  no row
+access, typical, -40 C t_access_ns             2.10951  same  no row at typical
+                       dl_split_c4_mv          830.367  same  no row
+                       dl_split_c5_mv          740.928  same  no row
+                       vwl_ratio               0.998833 same  no row
+                       access_correct_bits     24       same  no row
+access, typical, 85 C  t_access_ns             2.34393  same  no row at typical
+                       dl_split_c4_mv          870.099  same  no row
+                       dl_split_c5_mv          818.535  same  no row
+                       vwl_ratio               0.998668 same  no row
+                       access_correct_bits     24       same  no row
+access, slow, -40 C    t_access_ns             3.27209  same  0.73 ns under 4.0 ns, stretch missed
+                       dl_split_c4_mv          581.682  same  no row
+                       dl_split_c5_mv          376.684  same  no row
+                       vwl_ratio               0.998508 same  no row
+                       access_correct_bits     24       same  no row
+access, slow, 85 C     t_access_ns             3.47573  same  0.52 ns under 4.0 ns, stretch missed
+                       dl_split_c4_mv          703.203  same  no row
+                       dl_split_c5_mv          546.483  same  no row
+                       vwl_ratio               0.998325 same  no row
+                       access_correct_bits     24       same  no row
+wake, slow             wake_correct_bits       256      same  met, 256 needed
+                       wake_vsrc_lift_mv       240.911  same  no row
+                       vwl_ratio               0.998349 same  no row
+====================== ======================= ======== ===== ====================================
+
+The user CPU and wall times of the same runs are given in the following
+table. The before runs of access ran their two temperatures side by side
+and the after runs one after the other, so only their CPU times compare.
+The machine carried other work at a load of 5 to 8 on 8 cores, so the
+times of equal decks differ by up to 10 %.
+
+================ ========== =========== ========= ==========
+Run              Before CPU Before wall After CPU After wall
+================ ========== =========== ========= ==========
+pattern, typical 1541 s     25:53       1555 s    29:12
+pattern, slow    1536 s     25:48       1520 s    28:37
+levels, typical  888 s      15:22       930 s     18:50
+levels, slow     876 s      15:13       922 s     18:37
+supply, typical  394 s      6:35        359 s     5:59
+supply, slow     346 s      5:47        356 s     5:56
+access, typical  198 s      2:08        196 s     3:16
+access, slow     195 s      1:46        203 s     3:24
+wake, slow       433 s      7:48        444 s     8:06
+================ ========== =========== ========= ==========
+
+The access bench with the named step was also run at fast, sf and fs
+(``signoff sim signoff/raglan.toml access --corner CORNER`` at 32b7211,
+extracted slice), with the results in the following table. Every read that
+ran was correct (24 of 24 bits). The wake bench at fast, the other corner
+of its row, read back 256 of 256 bits with the named step, with the array
+source lifted by 124.664 mV at the start (``signoff sim
+signoff/raglan.toml wake --corner fast`` at 32b7211).
+
+=========== ================== ============== ============== =========
+Corner      t_access_ns        dl_split_c4_mv dl_split_c5_mv vwl_ratio
+=========== ================== ============== ============== =========
+fast, -40 C stopped at 0.66 ns --             --             --
+fast, 85 C  1.72421            948.891        908.641        0.99895
+sf, -40 C   2.65027            595.745        449.95         0.998798
+sf, 85 C    2.8275             665.362        556.045        0.998659
+fs, -40 C   1.74599            973.369        888.619        0.998877
+fs, 85 C    2.02066            995.518        931.874        0.998696
+=========== ================== ============== ============== =========
+
+At fast and -40 C the bench stopped at 0.66 ns with a time step too small,
+before any input edge, and the committed deck of 7a90af2 stopped at the
+same time. No row runs the access bench at fast, so CI does not show it.
+The case of the crossing list with worst-case passives at ff and -40 C ran
+to the end on the schematic core once the deck used Gear (section 2), and
+on the extracted slice the same stop now comes at the corner's own
+passives. With every cell's q node set to VDD by ``.ic`` on the
+extraction's names, on a copy of the same netlist, the run went to the end
+with 1.49333 ns and 24 of 24 bits. The cause is again the metastable start
+of the array, and the fix is a defined start in every whole-macro deck,
+for instance through ``scripts/slice_bench.py``, which already renames the
+wake bench's ``.ic`` lines for the extraction. That fix is open, and with
+it the maximum step can be tried again.
+
 2 Crossing cases
 ================
 
