@@ -18,8 +18,8 @@ EDGE = 0.08            # ns, input edges
 SETUP = 0.5            # ns, inputs change this long after CLK falls
 STEP = 0.05            # ns, transient step and check grid
 # A larger maximum step (0.1 to 0.5 ns, trapezoidal or Gear) stopped the
-# pattern and supply decks with a time step too small while the array left
-# the metastable point at which the operating point puts every cell.
+# pattern and supply decks with a time step too small, as the cells left
+# the metastable point of the operating point and, at slow, in writes.
 MAX_STEP = 0.05        # ns, largest transient time step
 Q_LOAD = "10f"         # next stage on each Q
 PIN_LOAD = "10p"       # pad and probe on the VWL monitor pin
