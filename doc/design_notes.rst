@@ -933,6 +933,29 @@ data test whose failure left din at 1, so EN passed early in the searches
 where the data test before it failed. The latches now stay open 2 ns longer
 ahead of that test, which writes din to 0 whatever the data test did.
 
+1.20 Access deck at ff -40 C from the metastable start
+------------------------------------------------------
+
+The access bench at fast, -40 C stopped at 0.66 ns with a time step too
+small, before the first clock edge, on the decks of commits 7a90af2 and
+c8c7096 (section 1.17). No row runs it there, but the datasheet gives CLK
+to Q at that point. The operating point left every cell at its metastable
+point, and the eight slices left it together. The access deck now starts
+every cell holding the inverse of the first word written to it, and 0
+where nothing is written, through ``.ic`` lines that
+``scripts/slice_bench.py`` renames after the extraction, as in the wake
+deck. Every first write then flips its cells. With it the bench ran at
+fast, -40 C to 1.498 ns with 24 of 24 bits (``signoff sim
+signoff/raglan.toml access --corner fast --at temp=-40``, extracted slice,
+on the working tree of commit c1e1b5f with the start added). At slow it
+gave 3.266 ns at -40 C and 3.483 ns at 85 C with 24 of 24 bits, the same
+access times as without the start at commit c8c7096, and splits at SAE of
+578.2 and 401.1 mV at -40 C and 705.4 and 570.8 mV at 85 C (``signoff sim
+signoff/raglan.toml access --corner slow``, same tree). The other
+whole-macro decks keep the operating point's start, because with a larger
+step the start alone did not keep them running (section 1.17) and at
+0.05 ns none of them stopped.
+
 2 Crossing cases
 ================
 

@@ -345,3 +345,63 @@ which were fixed at commit d3d217d.
      - Minor
      - Entries at and past fail_count read as zero.
      - ``logic_bench``: every run reads the entry at fail_count.
+
+6 Review of the bit slice drawn at pitch
+========================================
+
+The slice drawn at pitch, its extraction, control, the io and the flow's
+constraints were read against their netlists, with short runs at one corner
+and a run of the supply bench with other transient settings. The findings
+below are those taken up so far. RV-10 to RV-13, RV-15 to RV-17 and RV-19 (the
+latch's offset and the slice's balance, the sense point and the read path's
+supply, the level generator in retention and during an access, and the
+layout script's router) are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-14
+     - D had to be held 0.3 to 0.7 ns after CLK, because the data latches
+       closed only when precharge ended, while the sequencer holds its
+       outputs 0.1 ns. With every input moving 0.1 ns after CLK rises, all
+       32 bits read back wrong at typical (turnaround bench, commit
+       982f940, extracted slice), and none on a copy with the inputs held
+       1.0 ns.
+     - Blocker
+     - CLK closes the data latches through one NOR2 stage, and two
+       minimum inverters ahead of every data latch and input flop delay
+       the input by about the clock's own stages (design notes, section
+       1.19). The flow budgets the measured setup and hold.
+     - Rows ``turnaround_wrong_bits`` (every corner) and
+       ``turnaround_wrong_bits_cold`` (ff -40 C): 0 of 32 bits wrong on
+       the extracted slice at every point (commit c1e1b5f). Rows
+       ``input_hold`` and ``input_setup`` (inputs bench at ss and ff, both
+       temperatures): at most 0.020 ns of hold and 0.606 ns of setup.
+       Flow rows with ``-max 0.61`` and ``-min -0.02`` at the macro's pins.
+   * - RV-18
+     - CI took 5,293 s of its 120-minute limit, most of it five pattern
+       benches of 51 to 54 minutes and the io bench's 500 samples.
+     - Major
+     - The io bench finds each offset in 12 transients at a 50 ps maximum
+       step, a third of its CPU time, with the same samples (design notes,
+       section 1.18). A larger maximum step for the whole-macro decks was
+       tried at 0.1 to 0.5 ns with both integration methods, and with a
+       defined start of the array, and every setting stopped at least one
+       deck, so the step stays at 0.05 ns with every figure unchanged
+       (section 1.17).
+     - Each bench's time in the CI log. The clean-clone time is stated in
+       the README.
+   * - RV-20
+     - On a fresh clone ``make levels`` stopped at once, because the
+       macro's configuration reads the slice's layout and nothing built it.
+     - Major
+     - Every target that simulates the macro depends on the layout file,
+       which is drawn when missing or older than its script.
+     - ``make levels`` on a fresh clone of commit 982f940: layout drawn,
+       256 of 256 bits, exit 0 in 14 min 52 s.

@@ -373,7 +373,8 @@ def access():
                    "Read access from CLK, VDD code", options="klu method=gear", note=note,
                    inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + deck_control(control))
+            + macro(seq) + "* array start, so that every first write flips its cells\n"
+            + flipped_start(seq) + deck_control(control))
 
 
 def supply():
@@ -441,6 +442,30 @@ def cell_node(word, bit):
     return f"xmem.xcore{bit}.xcol{col}.x{row}"
 
 
+def array_state(value_of):
+    """.ic lines that start every cell holding VALUE_OF(word). Only the node
+    at 1 is set. Forcing the 0 node would tie the array source to ground
+    through the driver and undo the retention lift."""
+    ics = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            high = "q" if value_of(word) >> bit & 1 else "qb"
+            ics.append(f".ic v({cell_node(word, bit)}.{high})={{vdd}}")
+    return "\n".join(ics) + "\n\n"
+
+
+def flipped_start(seq):
+    """Every cell holding the inverse of the first word written to it, and 0
+    where nothing is written, so that each first write flips its cells. The
+    operating point alone leaves every cell at its metastable point, from
+    which the access deck stopped with a time step too small at ff -40 C."""
+    first = {}
+    for kind, word, data, _ in seq.ops:
+        if kind == "write":
+            first.setdefault(word, data ^ 0xFF)
+    return array_state(lambda word: first.get(word, 0))
+
+
 def wake():
     seq = Sequence()
     seq.idle(3)
@@ -449,15 +474,6 @@ def wake():
     # SLEEP falls with CLK and EN low, one full cycle before the first access
     fall = 2 * PERIOD + SETUP
     sleep = [(0.0, 1), (fall, 1), (fall + EDGE, 0)]
-    # Only the node at 1 is set. Forcing the 0 node would tie the array
-    # source to ground through the driver and undo the retention lift.
-    ics = []
-    for word in range(WORDS):
-        for bit in range(BITS):
-            value = retained(word) >> bit & 1
-            node = cell_node(word, bit)
-            high = "q" if value else "qb"
-            ics.append(f".ic v({node}.{high})={{vdd}}")
     control = [saves() + " v(xmem.vsrc)",
                f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
                "let lift_mv = 1000 * v(xmem.vsrc)[0]",
@@ -469,8 +485,8 @@ def wake():
     return (header("wake", "Raglan-Wordline retention and wake-up testbench",
                    "Read-back after retention and wake-up", inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq, sleep) + "* retained data\n" + "\n".join(ics)
-            + "\n\n" + deck_control(control))
+            + macro(seq, sleep) + "* retained data\n" + array_state(retained)
+            + deck_control(control))
 
 
 def deck_control(lines):
