@@ -3,8 +3,10 @@
 # =============================================================================
 
 import os
+from pathlib import Path
 
 NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def signoff_environment(error):
@@ -20,3 +22,15 @@ def signoff_environment(error):
     if not os.path.isdir(values["SIGNOFF_DIR"]):
         raise error(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} is not a folder")
     return values
+
+
+def spiceinit(error):
+    """ngspice start-up for a command bench's own runs: one thread and the
+    kit's compiled models. A missing model raises error(message)."""
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (folder / name).is_file():
+            raise error(f"{folder / name} not found")
+        lines.append(f"osdi {folder / name}")
+    return "\n".join(lines) + "\n"

@@ -10,7 +10,6 @@ run moves all sixteen searches one bisection step on.
 """
 
 import math
-import os
 import subprocess
 import sys
 from collections import namedtuple
@@ -19,11 +18,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_env import signoff_environment  # noqa: E402
+from command_env import signoff_environment, spiceinit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "input_timing.sp"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # -----------------------------------------------------------------------------
 # Stimulus
@@ -460,15 +458,6 @@ def summary(searches):
 # Simulation
 # -----------------------------------------------------------------------------
 
-def spiceinit():
-    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        if not (folder / name).is_file():
-            raise BenchError(f"{folder / name} not found")
-        lines.append(f"osdi {folder / name}")
-    return "\n".join(lines) + "\n"
-
 
 def check_log(text):
     for line in text.splitlines():
@@ -532,7 +521,7 @@ def characterise(folder, header, netlist):
 def main():
     env = signoff_environment(BenchError)
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(BenchError))
     (folder / "searches.txt").write_text("run   test           offset   judged   at pins\n")
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()

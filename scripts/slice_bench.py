@@ -8,7 +8,6 @@ Called by signoff with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set,
 or by hand with the same three variables.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -16,12 +15,11 @@ from collections import namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_env import signoff_environment  # noqa: E402
+from command_env import signoff_environment, spiceinit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICE = "core"
 ACCESS_MODEL = "sg13_lv_nmos"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # A storage node or an access device of one cell, named as in the schematic:
 # bit, column, row and the part (xl.xax, xr.xax, q or qb).
@@ -173,15 +171,6 @@ def run_deck(deck, header, netlist, subckts):
     return resolve("\n".join(out) + "\n", devices)
 
 
-def spiceinit():
-    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        if not (folder / name).is_file():
-            raise BenchError(f"{folder / name} not found")
-        lines.append(f"osdi {folder / name}")
-    return "\n".join(lines) + "\n"
-
 
 def figures(log, deck):
     """The log's "name = number" lines, after checking that ngspice reported
@@ -212,7 +201,7 @@ def main(argv):
     subckts = read_subckts(netlist.read_text())
 
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(BenchError))
     (folder / "run.sp").write_text(run_deck(deck, header, netlist, subckts))
     with open(folder / "run.log", "w") as log:
         try:
