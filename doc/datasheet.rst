@@ -92,7 +92,7 @@ Hold, A                        -0.029 ns  -0.034 ns  0.020 ns   0.020 ns
 Hold, D                        -0.009 ns  -0.009 ns  0.000 ns   0.000 ns
 Hold, EN                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
 Hold, WE                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
-CLK to Q, read, worst bit      3.266 ns   3.483 ns   --         1.728 ns
+CLK to Q, read, worst bit      3.266 ns   3.483 ns   1.498 ns   1.728 ns
 ============================== ========== ========== ========== ==========
 
 The setup and hold figures come from the inputs bench, which runs control
@@ -106,11 +106,19 @@ at most 50 ps later than with settled inputs. EN and WE need the longer setup be
 also open the data latches, whose D must pass before CLK closes them. CLK
 to Q comes from the access bench on the extracted slice (``signoff sim
 signoff/raglan.toml access --corner slow --at temp=-40``, likewise, commit
-c8c7096). At ff -40 C the access bench stops with a time step too small on
-the level-code input lvl0 at 0.66 ns, before the first clock edge, with
-this control and with that of commit 7a90af2 alike, so that figure is
-missing. The sequencer's flow takes the worst setup and hold as its
-output budgets (section 7).
+c8c7096). At ff -40 C the bench stopped before the first clock edge while
+every cell left its metastable start, so the access deck now starts each
+cell in a defined state, and the figure there comes from ``signoff sim
+signoff/raglan.toml access --corner fast --at temp=-40`` on that deck
+(design notes, section 1.20). The sequencer's flow takes the worst setup
+and hold as its output budgets (section 7).
+
+A synchronous driver may move every input 0.1 ns after CLK rises. The
+turnaround bench does so on the whole macro with the extracted slice, in
+writes each followed by a write or a read with the opposite data and
+address, and reads every written word back. It read 32 of 32 bits at
+typical, ss, ff, sf and fs and at ff -40 C (``signoff sim
+signoff/raglan.toml turnaround --corner CORNER``, commit c1e1b5f).
 
 3 Word-line level codes
 =======================
