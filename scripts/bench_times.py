@@ -4,8 +4,10 @@
 # =============================================================================
 """Print the wall time of every bench run under a signoff output folder.
 
-A run's time is taken from its deck being written (run.sp) to its log's
-last write (run.log). Usage: bench_times.py build/signoff/raglan
+A command bench's run is timed from its command line being written
+(command.log.cmd) to its log's last write (command.log), and a deck's from
+the deck (run.sp) to its log (run.log). Usage: bench_times.py
+build/signoff/raglan
 """
 
 import collections
@@ -13,14 +15,19 @@ import pathlib
 import sys
 
 
+PAIRS = (("command.log.cmd", "command.log"), ("run.sp", "run.log"))
+
+
 def runs(folder):
-    for log in sorted(pathlib.Path(folder).rglob("run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.exists():
-            continue
-        parts = log.relative_to(folder).parts
-        bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
-        yield bench, log.parent.name, log.stat().st_mtime - deck.stat().st_mtime
+    folders = {log.parent for name in ("run.log", "command.log")
+               for log in pathlib.Path(folder).rglob(name)}
+    for run in sorted(folders):
+        for start, end in PAIRS:
+            if (run / start).exists() and (run / end).exists():
+                parts = run.relative_to(folder).parts
+                bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
+                yield bench, run.name, (run / end).stat().st_mtime - (run / start).stat().st_mtime
+                break
 
 
 def main(argv):
