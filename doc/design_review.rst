@@ -395,8 +395,9 @@ layout script's router) are not fixed yet.
        defined start of the array, and every setting stopped at least one
        deck, so the step stays at 0.05 ns with every figure unchanged
        (section 1.17).
-     - Each bench's time in the CI log. The clean-clone time is stated in
-       the README.
+     - Each bench's time in the CI log. The clean-clone run of commit
+       25945a5 took 2,448 s on 8 cores, stated in the README, with every
+       row of every configuration kept.
    * - RV-20
      - On a fresh clone ``make levels`` stopped at once, because the
        macro's configuration reads the slice's layout and nothing built it.

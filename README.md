@@ -66,66 +66,68 @@ first access may start one cycle after SLEEP falls.
 ## 3 Results
 
 The rows of the sign-off configurations are given in the following table,
-from CI b6357be: `.ci/run` on a clean clone of commit b6357be, 2026-12-26.
+from CI 25945a5: `.ci/run` on a clean clone of commit 25945a5, 2026-12-26.
 "Slice" means that the bench simulated the drawn bit slice from its
 capacitance extraction in all 8 bits, with the other blocks as schematics
 that carry estimated wire loads. The figure of a row over several points is
 its worst. The datasheet (`doc/datasheet.rst`) gives the margins per level,
-the model and the sequencer.
+the timing at the pins, the model and the sequencer.
 
 | Row                          | Figure                         | Limit                    | Netlist    | Run          |
 |------------------------------|--------------------------------|--------------------------|------------|--------------|
-| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI b6357be   |
-| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI b6357be   |
-| read_access                  | 3.48 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI b6357be   |
-| read_access_extracted        | 3.43 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI b6357be   |
-| read_access (stretch)        | 3.48 ns, missed                | at most 3.0 ns           | slice      | CI b6357be   |
-| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI b6357be   |
-| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI b6357be   |
-| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI b6357be   |
-| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI b6357be   |
-| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI b6357be   |
-| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI b6357be   |
-| supply_current               | 210.9 uA, open                 | at most 200 uA           | slice      | CI b6357be   |
-| supply_level, levels_level_* | within 0.3 % of each code      | within 1 %               | slice      | CI b6357be   |
-| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI b6357be   |
-| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI b6357be   |
-| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI b6357be   |
-| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI b6357be   |
-| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI b6357be   |
-| sense_resolve                | 0 errors at 230 mV             | 0                        | schematic  | CI b6357be   |
-| sense_offset                 | 39.4 mV sigma at sf, open      | at most 38.3 mV          | schematic  | CI b6357be   |
-| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI b6357be   |
-| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI b6357be   |
-| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI b6357be |
-| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI b6357be   |
-| flow rows                    | 0 markers, slacks 0.105 ns and more | at least 0          | routed     | CI b6357be   |
-| core DRC, LVS                | 0 errors, 254 devices match    | 0, match                 | layout     | CI b6357be   |
-| core area                    | 719 um^2, 14.59 um wide        | none                     | layout     | CI b6357be   |
+| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI 25945a5   |
+| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI 25945a5   |
+| turnaround_wrong_bits, _cold | 0 bits, 5 corners and ff -40 C | 0                        | slice      | CI 25945a5   |
+| input_hold                   | 0.020 ns, ff -40 C             | at most 0.1 ns           | schematic  | CI 25945a5   |
+| input_setup                  | 0.606 ns, ss -40 C             | at most 1.0 ns           | schematic  | CI 25945a5   |
+| read_access                  | 3.48 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 25945a5   |
+| read_access_extracted        | 3.44 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 25945a5   |
+| read_access (stretch)        | 3.48 ns, missed                | at most 3.0 ns           | slice      | CI 25945a5   |
+| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI 25945a5   |
+| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI 25945a5   |
+| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 25945a5   |
+| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 25945a5   |
+| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 25945a5   |
+| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI 25945a5   |
+| supply_current               | 213.1 uA, open                 | at most 200 uA           | slice      | CI 25945a5   |
+| supply_level, levels_level_* | within 0.3 % of each code      | within 1 %               | slice      | CI 25945a5   |
+| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 25945a5   |
+| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 25945a5   |
+| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 25945a5   |
+| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI 25945a5   |
+| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 25945a5   |
+| sense_resolve                | 0 errors at 230 mV             | 0                        | schematic  | CI 25945a5   |
+| sense_offset                 | 39.4 mV sigma at sf, open      | at most 38.3 mV          | schematic  | CI 25945a5   |
+| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI 25945a5   |
+| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI 25945a5   |
+| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI 25945a5 |
+| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI 25945a5   |
+| flow rows                    | 0 markers, slacks 0.096 ns and more | at least 0          | routed     | CI 25945a5   |
+| core DRC, LVS                | 0 errors, match                | 0, match                 | layout     | CI 25945a5   |
+| core area                    | 719 um^2, 14.59 um wide        | none                     | layout     | CI 25945a5   |
 
-Two rows are open in `signoff/pending` with their reasons. supply_current
-stands at 210.9 uA after three recorded attempts (design notes, section
-1.15). sense_offset, whose latch did not change, gave 39.4 mV at sf against
-its 38.3 mV because the mismatch draws moved with the new order of the io's
-devices (design notes, section 1.16). In the run of b6357be
-`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/raglan.toml` ended
-`SIGNOFF FAIL` on sense_offset alone, which was listed in `signoff/pending`
-only after that run. No whole CI run has been made since.
+Two rows are open in `signoff/pending` with their reasons, and nothing
+else failed. supply_current stands at 213.1 uA after three recorded
+attempts (design notes, section 1.15), 2.2 uA of it added by the input
+stage that needs at most 0.1 ns of hold at the pins (section 1.19).
+sense_offset, whose latch did not change, gave 39.4 mV at sf against its
+38.3 mV, because the mismatch draws moved with the new order of the io's
+devices (section 1.16). In that run `signoff/core.toml` ended `SIGNOFF
+PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`.
 
-The inputs bench (`scripts/input_timing.py`) finds the setup and hold of
-A, D, EN and WE at the pins by bisection, on the schematic of control with
-the row path. Its rows were added after that CI run. At ss and ff, each at
--40 and 85 C, it read at most 0.020 ns of hold and 0.606 ns of setup,
-against 0.1 and 1.0 ns (`signoff sim signoff/raglan.toml inputs --corner
-slow --at temp=-40` and likewise, commit c8c7096). At sf, -40 C and fs,
-85 C it read 0.011 and 0.010 ns of hold and 0.462 and 0.322 ns of setup
-(commit e6d06bc), and the typical corner has not been run. A run takes 8 or 9 transients, about 10
-minutes on one core of a busy machine.
-
-The clean-clone run of b6357be took 5,293 s on 8 cores, over the aim of 30
-minutes. The five pattern benches on the extracted slice ran 51 to 54
-minutes each side by side, against 31 minutes at slow on the schematic
-core, and the io bench's 500 mismatch runs followed them.
+The clean-clone run of 25945a5 took 2,448 s on 8 cores, against 5,293 s
+for b6357be, and stayed over the aim of 30 minutes. The tests, the layout
+and its rules took under a minute. The five pattern benches on the
+extracted slice started first and ran 32 to 33 minutes side by side (9,647
+s in all), the longest of them setting the run's length, while the other
+benches shared the remaining cores (inputs 2,741 s over 4 runs, io 1,535 s
+over 500 samples, levels 1,165 s, wake 1,033 s, turnaround 862 s, butterfly
+503 s, supply 460 s). The io bench now finds each offset in a third of its
+former time (design notes, section 1.18). A larger maximum transient step
+was tried for the whole-macro decks and dropped, because every setting
+above 0.05 ns stopped at least one deck (section 1.17). The commits after
+25945a5 change the documents, the command benches' shared ngspice start-up
+and CI's table of bench times.
 
 ## 4 Use
 
@@ -137,6 +139,10 @@ tests.
 make levels
 make test
 ```
+
+`make levels` draws the slice's layout first where it is missing, because
+the macro's benches simulate its extraction, and the two commands work in
+either order on a fresh clone.
 
 `signoff` is a tool that the project needs: it judges every bench against
 the specification's limits (`signoff/raglan.limits.toml`, copied from the
@@ -177,8 +183,9 @@ The sources are laid out as follows.
 | `cells/`                    | One SPICE subcircuit a block, hand-written                   |
 | `cells/raglan_wordline.sp`  | Macro top, included by the benches                           |
 | `benches/`                  | ngspice testbenches, one a row                               |
-| `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake) |
+| `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake, turnaround) |
 | `scripts/slice_bench.py`    | Runs access and wake with the slice's inner names of the netlist |
+| `scripts/input_timing.py`   | Setup and hold of the inputs at the pins, by bisection       |
 | `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
 | `layout/draw_core.py`       | Layout of the bit slice with the kit's PCells (klayout.db)   |
 | `layout/layout_rules.py`    | LU.b and wide-metal spacing rules of the specification       |
