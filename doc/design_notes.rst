@@ -770,10 +770,15 @@ on the extracted slice the same stop now comes at the corner's own
 passives. With every cell's q node set to VDD by ``.ic`` on the
 extraction's names, on a copy of the same netlist, the run went to the end
 with 1.49333 ns and 24 of 24 bits. The cause is again the metastable start
-of the array, and the fix is a defined start in every whole-macro deck,
-for instance through ``scripts/slice_bench.py``, which already renames the
-wake bench's ``.ic`` lines for the extraction. That fix is open, and with
-it the maximum step can be tried again.
+of the array. The access deck now starts from a defined state (section
+1.20). The same start in every whole-macro deck, through
+``scripts/slice_bench.py``, with Gear and a 0.25 ns maximum step, was tried
+at commit 830ff83 and reverted. The pattern deck of that commit ran at
+typical and slow with 512 bits in 1483 and 1456 s of CPU, about 5 % under
+the runs above. On copies of it with the control of 7a90af2, the supply
+deck at typical read 213.64 uA in 291 s, and the levels deck at slow
+stopped at 96.8 ns with a time step too small (``signoff sim
+signoff/raglan.toml BENCH --corner CORNER``, extracted slice).
 
 1.18 Offset search of the io bench
 ----------------------------------
