@@ -127,7 +127,9 @@ former time (design notes, section 1.18). A larger maximum transient step
 was tried for the whole-macro decks and dropped, because every setting
 above 0.05 ns stopped at least one deck (section 1.17). The commits after
 25945a5 change the documents, the command benches' shared ngspice start-up
-and CI's table of bench times.
+and CI's table of bench times. A clean-clone run of bcc5ce7, which holds
+all of them but a note in the design notes, took 2,333 s with the same
+verdicts and the same two open rows.
 
 ## 4 Use
 
