@@ -239,6 +239,10 @@ def vwl_ratio(tag, start, stop):
             f'echo "{name} = $&ratio"']
 
 
+def transient(seq):
+    return f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n"
+
+
 def join_continuations(lines):
     """ngspice control lines take no '+' continuation, so merge them."""
     out = []
@@ -267,7 +271,7 @@ def pattern():
         for word in range(WORDS):
             seq.read(word, data_of(word))
     control = [saves(),
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n"]
+               transient(seq)]
     control += vwl_ratio("", PERIOD, seq.stop)
     control += ["linearize"]
     control += check_reads(seq, "all")
@@ -298,7 +302,7 @@ def levels():
         control += [f"alterparam lvc0 = {lv0}",
                     f"alterparam lvc1 = {lv1}",
                     "reset",
-                    f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+                    transient(seq),
                     "let vh = v(vdd)[0] / 2"]
         control += split_at_sae(tag, sae_after)
         control += vwl_ratio(tag, PERIOD, seq.stop)
@@ -349,7 +353,7 @@ def access():
             control.append(f"alter @n.xmem.xcore{bit}.xcol1.x{WEAK_ROW}.{half}.xax"
                            f".nsg13_lv_nmos[delvto] = {WEAK_SHIFT_V:.3f}")
 
-    control += [f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+    control += [transient(seq),
                 "let vh = v(vdd)[0] / 2",
                 "let worst = 0"]
     # every Q toggles in the fifth and sixth cycles
@@ -388,7 +392,7 @@ def supply():
     first, last = 4 * PERIOD, (len(seq.ops) - 1) * PERIOD
     lv1, lv0 = CODES[90]
     control = [saves() + " i(vdd)",
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               transient(seq),
                f"meas tran iavg avg i(vdd) from={first}n to={last}n",
                "let idd = -iavg * 1e6",
                'echo "idd_ua = $&idd"']
@@ -425,7 +429,7 @@ def turnaround():
     seq = turnaround_sequence()
     bits = BITS * len(seq.reads())
     control = [saves(),
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               transient(seq),
                "linearize"]
     control += check_reads(seq, "all")
     control += [f"let wrong = {bits} - ok_all",
@@ -475,7 +479,7 @@ def wake():
     fall = 2 * PERIOD + SETUP
     sleep = [(0.0, 1), (fall, 1), (fall + EDGE, 0)]
     control = [saves() + " v(xmem.vsrc)",
-               f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n",
+               transient(seq),
                "let lift_mv = 1000 * v(xmem.vsrc)[0]",
                'echo "wake_vsrc_lift_mv = $&lift_mv"']
     control += vwl_ratio("", PERIOD, seq.stop)
