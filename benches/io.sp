@@ -3,11 +3,11 @@ Raglan-Wordline sense amplifier testbench
 * io.sp  Sense amplifier offset and resolution
 * =============================================================================
 
-* The smallest data-line split at SAE is that of the access bench's weak cell
-* on the extracted core, 233 mV at slow, -40 C (the schematic's is above
-* 500 mV). The bench resolves 230 mV, and the offset row asks for six sigmas
-* within it.
-.param split_mv = 230
+* The bench resolves 75 mV, six sigmas of the latch's 12 mV offset budget
+* plus 3 mV for the trip point of the drawn slice. The weak cell's split at
+* SAE on the extracted slice is still far larger (376.7 mV at slow, -40 C,
+* CI b6357be), until SAE is brought forward.
+.param split_mv = 75
 .csparam split_mv = {split_mv}
 
 * trtol=1 lets the 50 ps maximum step of the tran lines below place a flip
