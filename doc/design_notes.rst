@@ -961,6 +961,196 @@ whole-macro decks keep the operating point's start, because with a larger
 step the start alone did not keep them running (section 1.17) and at
 0.05 ns none of them stopped.
 
+1.21 Latch sized for matching
+-----------------------------
+
+The sense amplifier keeps its StrongARM-type topology and its nodes, and
+its devices are sized for matching. The data lines stay near VDD, so the
+input pair leaves saturation as soon as its drains (x0, x1) have fallen by
+a threshold, and from then on the cross-coupled NMOS set the currents. In
+the old latch their threshold mismatch therefore reached the input
+amplified. An NMOS gate capacitor on each x node now holds x up while the
+outputs fall, so the pair keeps control for longer and the latch's own
+mismatch is divided by the gain built on x. The cross-coupled NMOS are
+longer, and at L 0.35 um their threshold lies below that of the pair at L
+0.25 um, so they conduct while the pair is still saturated. In an operating
+point at ff 85 C with 0.8 V from source to bulk the threshold was 0.453 V
+at L 0.13 um, 0.347 V at 0.25 um and 0.284 V at 0.5 um.
+
+The devices of the old and the new latch are listed in the following table
+(``cells/io.sp``, old at commit b3d8749, new at commit 9ba10e6). The
+precharge, the write path and the output latch did not change. The
+amplifier has 15 devices against 11.
+
+=================== ===================== ================================
+Device              Old                   New
+=================== ===================== ================================
+xsin0, xsin1        W 2 um, L 0.25 um     W 4 um, L 0.25 um, 4 fingers
+xsdm0, xsdm1        none                  W 1 um, L 0.25 um, gate on vss
+xstl                W 2 um, L 0.13 um     W 2 um, L 0.25 um
+xsn0, xsn1          W 1 um, L 0.13 um     W 3 um, L 0.35 um
+xsp0, xsp1          W 0.5 um, L 0.13 um   W 1 um, L 0.2 um
+xscx0, xscx1        none                  W 3 um, L 0.5 um, gate on x
+xrs0, xrs1          W 0.5 um, L 0.13 um   W 0.5 um, L 0.13 um
+xrx0, xrx1          W 0.3 um, L 0.13 um   W 1 um, L 0.13 um
+=================== ===================== ================================
+
+Each input device is drawn as two halves of two 1 um fingers with its drain
+in the middle of each half, in the order A B B A, and a dummy finger with
+its gate on vss and both diffusions on tail closes each end of the row. The
+dummies are devices of the schematic, so LVS matches them.
+
+With every device's mismatch taken out of the draw except that of one
+group, the old sizes (with dummies added) at slow gave 8.3 mV from the
+input pair, 28.8 mV from the cross-coupled NMOS, 2.6 mV from the
+cross-coupled PMOS and 2.7 mV from the tail and resets. The new latch at
+fast, its worst corner, gives 6.4 mV, 5.6 mV, 2.6 mV and 1.8 mV. Both sets
+come from 20 samples of ``signoff sim signoff/raglan.toml io --corner
+CORNER --samples 20 -j 1`` on copies of commit b3d8749 with the trial
+io.sp, schematic.
+
+The results of the io bench are given in the following table, from
+``signoff sim signoff/raglan.toml io --corner typical,slow,fast,sf,fs
+--samples 100 -j 3`` at commit 9ba10e6, schematic. The bench now resolves
+75 mV and the row ``sense_offset`` holds the sigma at 12.0 mV. The old
+sigmas are those of section 1.18 (commit 41316c5, same latch). t_sense is
+the largest over the 100 samples, from SAE to Q, at 75 mV.
+
+========= =========== =========== ================= ============ ===========
+Corner    Old sigma   New sigma   Largest offset    sense_errors t_sense
+========= =========== =========== ================= ============ ===========
+typical   38.57 mV    8.64 mV     20.87 mV          0            449 ps
+slow      37.86 mV    7.60 mV     17.21 mV          0            655 ps
+fast      38.69 mV    10.08 mV    25.76 mV          0            360 ps
+sf        39.41 mV    7.79 mV     17.70 mV          0            530 ps
+fs        37.83 mV    9.69 mV     24.54 mV          0            416 ps
+========= =========== =========== ================= ============ ===========
+
+At the old split of 230 mV, t_sense at slow was 523 ps with the old latch
+(``signoff sim signoff/raglan.toml io --corner slow --samples 100 -j 4``,
+commit b3d8749) and is 626 ps with the new one (the same command with
+``--at split_mv=230``, commit 9ba10e6). The access bench at slow on the
+schematic (``signoff sim signoff/raglan.toml access --corner slow
+--schematic``, on copies of commit b3d8749 with each io.sp) read 3.022 ns
+at -40 C and 3.254 ns at 85 C with the old latch, and 3.187 ns and
+3.474 ns with the new one. The extracted access was not run, because the
+drawn slice still holds the old latch. Added to the 3.483 ns of section
+1.20, the 0.22 ns would give about 3.70 ns at 85 C (estimate).
+
+The switched charge was taken from a side deck of the io bench's reads at
+typical, 1.2 V, 27 C, not committed. It reads 0 and 1 in turn at 100 mV
+with the bench's SAE timing, and integrates the io's supply current over
+three reads and the current of the SAE source over one rising edge. The
+charge per read and io is given in the following table.
+
+================== ============ ============ ============
+Charge per read    Old latch    First cut    New latch
+================== ============ ============ ============
+From VDD           63.8 fC      132.6 fC     136.1 fC
+Into SAE           8.3 fC       10.2 fC      14.0 fC
+Sum                72.1 fC      142.8 fC     150.1 fC
+================== ============ ============ ============
+
+About 34 fC of the 78 fC added is the gate capacitors on x (a trial with
+them at W 2 um drew 11 fC less). Most of the rest is the larger gates of
+the cross-coupled NMOS and the larger drains on x. With a read every 20 ns
+in all eight bits, as in the supply bench, it adds about 31 uA at typical
+(estimate, 78 fC x 8 / 20 ns). The supply row was not run with the new
+latch.
+
+The kickback was taken from a second side deck, not committed. The bit
+lines are ideal sources behind the column's mux legs (NMOS W 1.2 um, PMOS W
+0.4 um, both on), each data line carries 36 fF, and the split is 100 mV. A
+dip is the fall of a line from its level at SAE to its lowest in the 1.5 ns
+after SAE. The figures are given in the following table.
+
+============ ========= ============== ============== ==============
+Line         Corner    Old latch      First cut      New latch
+============ ========= ============== ============== ==============
+Higher line  typical   92.7 mV        81.6 mV        110.3 mV
+Lower line   typical   91.7 mV        93.1 mV        116.6 mV
+Higher line  fast      109.4 mV       82.3 mV        116.6 mV
+Lower line   fast      106.9 mV       89.5 mV        120.7 mV
+============ ========= ============== ============== ==============
+
+The new latch does nothing to isolate the data lines. Both x nodes still
+fall from VDD to ground in every read, and the pair is twice as wide, so it
+couples twice the gate-to-drain capacitance into the lines. With the first
+cut's tail the capacitors on x slowed that fall, and the dips were up to 27
+mV smaller at fast. With the wider tail they are 7 to 27 % larger than with
+the old latch. The lower line dips 4 to 6 mV more than the higher one, so
+the kick widens the split at the latch. Keeping the kick off the bit lines
+is left to the mux, which is to close at SAE.
+
+The design failures met on the way are described in sections 1.22 to 1.24.
+
+1.22 Decision kept by a slow latch reset
+----------------------------------------
+
+The io bench resets the latch for 1 ns between reads, and each trial of its
+search follows a read of 0. Trials with longer output reset devices (W 1 um
+at L 0.5 um or 1 um, W 0.5 um at L 0.5 um or 1 um), tried for their
+matching, left the fallen output short of VDD at the end of the reset, so
+every sample's offset moved towards the last decision. The mean offset at
+fast was 13 to 162 mV over 20 samples, and with W 0.5 um at L 1 um every
+search failed. The output reset stayed at W 0.5 um, L 0.13 um.
+
+With the capacitors on x, the old x reset (W 0.3 um) left x0 and x1
+31 mV apart and up to 45 mV under VDD at the end of a reset at slow, after
+a read of 0 (side deck). With the amplifier's devices out of the mismatch
+draw the io bench at slow gave 2.3 to 3.3 mV of offset in 4 samples. The x
+reset is now W 1 um. It leaves 1.3 mV between x0 and x1, and the same run
+gave -0.1 to 0.9 mV. Both runs used ``signoff sim signoff/raglan.toml io
+--corner slow --samples 4`` on copies of commit b3d8749 with the trial
+io.sp, schematic.
+
+1.23 Latch topologies that missed the budget
+--------------------------------------------
+
+Before the gate capacitors, several designs were tried with the io bench
+(20 samples, ``signoff sim signoff/raglan.toml io --corner CORNER
+--samples 20 -j 1`` on copies of commit b3d8749 with the trial io.sp,
+schematic). Fast was the worst corner wherever both were run, because at
+1.32 V the pair's overdrive is largest and it leaves saturation soonest.
+
+1. Longer and wider cross-coupled devices alone, with the input pair at W 4
+   um (cross-coupled NMOS W 2 to 6 um at L 0.5 um), gave 6.8 to 12.8 mV at
+   slow but 13.2 to 17.8 mV at fast. The NMOS at W 2 um, L 1 um was worse
+   (15.0 mV at slow).
+2. A double-tail latch, whose first stage discharges its own nodes and
+   whose second stage is a cross-coupled pair with a PMOS tail on an
+   inverted SAE, gave 19.7 to 30.9 mV at fast. The first stage's nodes fell
+   from VDD within 150 ps with a gain of about 2.6, because its pair leaves
+   saturation just as early. The first sizing decided against the input,
+   because the second stage started after the first had collapsed and the
+   gate coupling of the falling nodes decided it.
+3. An output reset of W 2 um at L 0.5 um gave 6.9 mV at fast. It worked by
+   kicking the outputs and x up to 1.74 V at SAE, 0.42 V above VDD, and it
+   loaded SAE with 41 fC a read against 8 fC. It was dropped, because no
+   node of the io should rise that far above the supply.
+4. Equalisers between the outputs and between the x nodes, a tail switched
+   two inverter delays after SAE, and capacitors on the outputs made the
+   offset no smaller. A capacitor between x0 and x1 made it larger (31 mV
+   at fast), and a capacitor from each x node to ground made it smaller
+   (13.3 mV from 24.5 mV at fast with 10 fF), which led to the gate
+   capacitors on x.
+
+1.24 Read access with the first cut's tail
+------------------------------------------
+
+The first cut of the new latch (commit a258029) had a tail of W 1 um, a
+quarter of the pair's width. It gave offset sigmas of 7.08 to 8.66 mV at
+the five corners and no wrong decision at 75 mV (``signoff sim
+signoff/raglan.toml io --corner typical,slow,fast,sf,fs --samples 100
+-j 2``, commit f84e429, schematic), and t_sense at slow was 805 ps. The
+access bench at slow on the schematic read 3.251 ns at -40 C and 3.544 ns
+at 85 C, 0.29 ns later than with the old latch, which would have left the
+extracted access at 85 C with little margin under its 4.0 ns limit. The
+weak tail made the x nodes fall slowly. The tail is now W 2 um (commit
+9ba10e6). It gives back 0.07 ns of the access and 0.15 ns of t_sense at
+slow (805 ps to 655 ps at 75 mV), and the offset sigma rose to 7.60 to
+10.08 mV.
+
 2 Crossing cases
 ================
 
