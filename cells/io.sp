@@ -58,7 +58,7 @@ xstl  tail sae  vss  vss sg13_lv_nmos w=2u   l=0.25u
 xsn0  o0   o1   x0   vss sg13_lv_nmos w=3u   l=0.35u
 xsn1  o1   o0   x1   vss sg13_lv_nmos w=3u   l=0.35u
 
-* cross-coupled PMOS, under 2 mV of the offset at every size tried
+* cross-coupled PMOS, 1 to 3 mV of the offset in every sizing tried
 xsp0  o0   o1   vdd  vdd sg13_lv_pmos w=1u   l=0.2u
 xsp1  o1   o0   vdd  vdd sg13_lv_pmos w=1u   l=0.2u
 
