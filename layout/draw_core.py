@@ -287,111 +287,148 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 # Row pairs under the columns, each a p row above an n row. Sources and
 # drains of the p row climb on metal 2 to metal 3 tracks in the channel above
 # it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows, where a p and an n drain of one
-# slot on the same net are strapped. Supplies reach the rows on metal 1 rails
-# beyond them. A net in more than one channel turns on a metal 2 riser that
-# passes no other net's via, and dl and dlb keep fixed lanes from the mux
-# legs down to the sense amplifier's gates.
+# track in the channel between the rows. Supplies reach the rows on metal 1
+# rails beyond them, and a net in more than one channel turns on a metal 2
+# riser.
 #
-# An entry is kind, W, L, fingers, the net of each contact column (None for
-# a diffusion that joins nothing else) and the gate net, one gate net a
-# finger, or a gate net and its contact's offset. A number between slots is
-# the gap after the slot before it.
+# A device is its row, then kind, W, L, fingers, the net of each contact
+# column and the gate, then the left edge of its active area. A column net
+# of None joins nothing else. (STRAP, net) joins a p and an n drain of one
+# place across the gate channel, (THROUGH, net) drops a p drain onto an n
+# drain below it. A gate is one net, one net a finger, or a net and its
+# contact's offset from the centre.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
-STRAP = "strap"
-TIGHT = 0.40
-LANE_GAP = 0.75
+STRAP, THROUGH = "strap", "through"
 OFFSET = 0.25      # gate contact beside the gate, left in p rows
 
 
-def inv(p_nets, n_nets, gate, p_w=1.12, n_w=0.74):
-    return ((P, p_w, 0.13, 1, p_nets, gate), (N, n_w, 0.13, 1, n_nets, gate))
+def mirror(half, swap):
+    """The right half's copy of a left half, mirrored about X_AXIS, with
+    its nets renamed by swap."""
+    def rename(net):
+        if isinstance(net, tuple):
+            return (net[0], swap.get(net[1], net[1]))
+        return swap.get(net, net)
 
-
-def column_foot(c):
-    bl, blb = f"bl{c}", f"blb{c}"
-    return [
-        ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
-         (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-        ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
-        ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
-         (N, 1.2, 0.13, 1, [blb, "dlb"], f"csel{c}")),
-        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
-         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
-    ]
-
-
-def mirror_gate(gate):
-    if isinstance(gate, list):
-        return list(reversed(gate))
-    if isinstance(gate, tuple):
-        return (gate[0], -gate[1])
-    return gate
-
-
-def flip(slots):
-    """Mirror a slot list: slots and nets right to left."""
     out = []
-    for item in reversed(slots):
-        if isinstance(item, float):
-            out.append(item)
-            continue
-        out.append(tuple(None if e is None else
-                         e[:4] + (list(reversed(e[4])), mirror_gate(e[5]))
-                         for e in item))
+    for row, entry, x in reversed(half):
+        kind, w, l, ng, nets, gate = entry
+        if isinstance(gate, list) and isinstance(gate[0], tuple):
+            gate = [(rename(net), None if offset is None else -offset)
+                    for net, offset in reversed(gate)]
+        elif isinstance(gate, list):
+            gate = [rename(net) for net in reversed(gate)]
+        elif isinstance(gate, tuple):
+            gate = (rename(gate[0]), -gate[1])
+        elif gate is not None:
+            gate = rename(gate)
+        width = entry_device(entry).active.width()
+        out.append((row, (kind, w, l, ng, [rename(net) for net in
+                                           reversed(nets)], gate),
+                    2 * X_AXIS - x - width))
     return out
 
 
-# Column feet. The data lines drop between the mux legs of each column, with
-# the dl legs next to the axis.
-FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
+def entry_device(entry, x=0.0, y=0.0, cell=None):
+    kind, w, l, ng, nets, gate = entry
+    return Device(cell, kind, w, l, x, y, ng=ng)
 
-# Write gates and driver inverters, each NAND2 over the hold device that
-# it drives and beside the inverter that it feeds. The data lines' lanes
-# from the feet cross the pair between the slots, the tie's among them.
+
+# -----------------------------------------------------------------------------
+# Column feet
+# -----------------------------------------------------------------------------
+# Precharge, equaliser and mux legs of column 0, and column 1 mirrored. The
+# data lines drop between the mux legs of each column, with the dl legs next
+# to the axis.
+
+FOOT = [
+    ("p", (P, 1.0, 0.13, 2, ["bl0", "vdd", "blb0"], "pre_b"), -0.02),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), -0.02),
+    ("p", (P, 0.3, 0.13, 1, ["bl0", "blb0"], "pre_b"), 2.05),
+    ("p", (P, 0.4, 0.13, 1, ["blb0", (STRAP, "dlb")], ("csel0_b", -OFFSET)),
+     3.61),
+    ("n", (N, 1.2, 0.13, 1, ["blb0", (STRAP, "dlb")], ("csel0", -OFFSET)),
+     3.61),
+    ("p", (P, 0.4, 0.13, 1, ["bl0", (STRAP, "dl")], ("csel0_b", -OFFSET)),
+     5.17),
+    ("n", (N, 1.2, 0.13, 1, ["bl0", (STRAP, "dl")], ("csel0", -OFFSET)),
+     5.17),
+]
+FEET = FOOT + mirror(FOOT, {"bl0": "bl1", "blb0": "blb1", "csel0": "csel1",
+                            "csel0_b": "csel1_b"})
+FEET_TRACKS = {
+    "upper":  [["bl0", "blb1"], ["blb0", "bl1"]],
+    "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"],
+               ["dl"], ["dlb"]],
+    "lower":  [["bl0", "blb1"], ["blb0", "bl1"]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Write gates
+# -----------------------------------------------------------------------------
+# Each NAND2 sits over the hold device that it drives and beside the
+# inverter that it feeds.
+
 GATES = [
-    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
-    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
-     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
-    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
-    0.60,
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    1.47,
-    inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
-    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
-     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "dinb"), "vdd"], ("din", OFFSET)), 0.99),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "dinb"), "vss"], ("din", OFFSET)), 0.99),
+    ("p", (P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]), 2.55),
+    ("n", (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"]), 2.55),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.62),
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.62),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 6.03),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 6.03),
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "wd0"), "vdd"], ("wh1_b", OFFSET)), 8.50),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "wd0"), "vss"], ("wh1_b", OFFSET)), 8.50),
+    ("p", (P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     10.06),
+    ("n", (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"]), 10.06),
 ]
+GATES_TRACKS = {
+    "upper":  [["wh0_b", "wh1_b"]],
+    "middle": [["dinb"], ["din", "wden"], ["wd0"], ["wh0_b", "wh1_b"],
+               ["wd1"]],
+    "lower":  [["wh0_b", "wh1_b"]],
+}
 
-# High-side hold and write driver, data-line precharge and equaliser. The
-# hold and write-driver drains of each line lie on the lane that takes it
-# down to the sense amplifier, the equaliser's dl contact on dl's lane from
-# the feet, and the precharge devices close up between them, so a data
-# line's track in the channel above is short.
+
+# -----------------------------------------------------------------------------
+# Write driver and data-line precharge
+# -----------------------------------------------------------------------------
+# The hold and write-driver drains of each line lie on the riser that takes
+# it down to the sense amplifier, and the precharge devices close up
+# between them.
+
 DRIVER = [
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)),
-     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5))),
-    0.245,
-    ((P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), None),
-    0.245,
-    ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
-    0.31,
-    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
-    0.31,
-    ((P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)),
-     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5))),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)), 3.06),
+    ("n", (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5)), 3.06),
+    ("p", (P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), 4.625),
+    ("p", (P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), 5.68),
+    ("p", (P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), 6.86),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)), 7.98),
+    ("n", (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5)), 7.98),
 ]
+DRIVER_TRACKS = {
+    "upper":  [["dl"], ["dlb"]],
+    "middle": [["pre_b", "wh1_b"], ["wh0_b", "wd1"], ["wd0"]],
+    "lower":  [["dl", "dlb"]],
+}
 
-# Sense amplifier and output inverters, placed by hand about the axis with
-# the cross-coupled pair at its centre. A latch node's p drains sit over its
+
+# -----------------------------------------------------------------------------
+# Sense amplifier
+# -----------------------------------------------------------------------------
+# The left half, placed about the axis with the cross-coupled pair at its
+# centre, and the right half mirrored. A latch node's p drains sit over its
 # n drain and are strapped across the gate channel, where the other half's
-# gates and the output inverter's gate join it, so o0, o1, set and rst stay
-# in the pair. A reset device's drain drops straight onto an input drain of
-# its node beside the latch.
-SENSE = "sense"
-THROUGH = "through"
+# gates and the output inverter's gate join it. A reset device's drain drops
+# straight onto an input drain of its node beside the latch.
+
 SENSE_HALF = [
     ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -5.85),
     ("n", (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", OFFSET)), -5.85),
@@ -404,7 +441,7 @@ SENSE_HALF = [
            [("o1", -0.5), ("sae", 0.5)]), -1.44),
     ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
 ]
-SENSE_LANE = 2.46
+SENSE_HALF = [(row, entry, X_AXIS + x) for row, entry, x in SENSE_HALF]
 
 # Input pair interdigitated as 1 um fingers A B A B (A on dl, B on dlb) in
 # two diffusions beside the latch. The fingers next to a reset drain leave
@@ -412,154 +449,120 @@ SENSE_LANE = 2.46
 # A finger, with no contact, is joined to the left one in poly under the row.
 SENSE_INPUT = [
     ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", -0.63), ("dlb", 0.14)]), -3.24),
+           [("dl", -0.63), ("dlb", 0.14)]), X_AXIS - 3.24),
     ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", None), ("dlb", 0.63)]), 1.68),
+           [("dl", None), ("dlb", 0.63)]), X_AXIS + 1.68),
 ]
-OTHER_SIDE = {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0", "set": "rst",
-              "rst": "set", "dl": "dlb", "dlb": "dl"}
+SENSE = (SENSE_HALF
+         + mirror(SENSE_HALF, {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0",
+                               "set": "rst", "rst": "set"})
+         + SENSE_INPUT)
+SENSE_TRACKS = {
+    "upper":  [],
+    "middle": [["sae"], ["rst", "dl", "o0"], ["o1", "set"], ["dlb"]],
+    "lower":  [["tail"], ["x0"], ["x1"]],
+}
 
 
-def other_side(entry):
-    """The right half's copy of a left-half entry."""
-    kind, w, l, ng, nets, gate = entry
+# -----------------------------------------------------------------------------
+# Output latch
+# -----------------------------------------------------------------------------
+# Q driver and its inverter, then the SR latch, q strapped across the gate
+# channel.
 
-    def swap(net):
-        if isinstance(net, tuple):
-            return (net[0], OTHER_SIDE.get(net[1], net[1]))
-        return OTHER_SIDE.get(net, net)
-
-    if isinstance(gate, list):
-        gate = [(swap(net), -offset) for net, offset in reversed(gate)]
-    elif isinstance(gate, tuple):
-        gate = (swap(gate[0]), -gate[1])
-    else:
-        gate = swap(gate)
-    return (kind, w, l, ng, [swap(net) for net in reversed(nets)], gate)
-
-
-def sense_places():
-    placed = [(row, entry, X_AXIS + left) for row, entry, left in SENSE_HALF]
-    for row, entry, left in reversed(SENSE_HALF):
-        width = entry_device(entry).active.width()
-        placed.append((row, other_side(entry), X_AXIS - left - width))
-    placed += [(row, entry, X_AXIS + left) for row, entry, left in SENSE_INPUT]
-    return placed
-
-
-# SR latch
 OUTPUT = [
-    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
-     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
-     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
+     -0.02),
+    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5)),
+     -0.02),
+    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 2.05),
+    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 2.05),
+    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 3.61),
+    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 3.61),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 5.68),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 5.68),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 7.43),
+    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 7.43),
+]
+OUTPUT_TRACKS = {
+    "upper":  [["qd", "qdb"]],
+    "middle": [["qn", "qdb", "set"], ["q", "rst"], ["qd"]],
+    "lower":  [["qd", "qdb"]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Route tables
+# -----------------------------------------------------------------------------
+# Pairs from the columns down. The junction takes the columns' lines onto
+# their tracks above the feet. A riser is a net, its x and the channels of
+# its first and last track.
+
+PAIRS = [("feet", FEET, FEET_TRACKS), ("gates", GATES, GATES_TRACKS),
+         ("driver", DRIVER, DRIVER_TRACKS), ("sense", SENSE, SENSE_TRACKS),
+         ("output", OUTPUT, OUTPUT_TRACKS)]
+JUNCTION_TRACKS = [["vsrc"], ["bl0", "bl1"], ["blb0", "blb1"]]
+
+RISERS = [
+    ("bl0",    3.25,          "junction",     "feet.lower"),
+    ("blb0",   2.71,          "junction",     "feet.lower"),
+    ("bl1",    9.125,         "junction",     "feet.lower"),
+    ("blb1",   10.685,        "junction",     "feet.lower"),
+    ("pre_b",  -0.60,         "feet.middle",  "driver.middle"),
+    ("dl",     X_AXIS - 0.35, "feet.middle",  "driver.upper"),
+    ("dlb",    X_AXIS + 1.91, "feet.middle",  "driver.upper"),
+    ("wh0_b",  4.245,         "gates.upper",  "driver.middle"),
+    ("wh1_b",  9.685,         "gates.upper",  "driver.middle"),
+    ("wd0",    2.35,          "gates.middle", "driver.middle"),
+    ("wd1",    11.55,         "gates.middle", "driver.middle"),
+    ("dl",     X_AXIS - 2.46, "driver.upper", "sense.middle"),
+    ("dlb",    X_AXIS + 2.46, "driver.upper", "sense.middle"),
+    ("rst",    1.50,          "sense.middle", "output.middle"),
+    ("set",    10.32,         "sense.middle", "output.middle"),
+    ("qd",     5.30,          "output.upper", "output.lower"),
+    ("qdb",    6.55,          "output.upper", "output.lower"),
 ]
 
-# Q driver beside the SR latch, q strapped across the gate channel
-Q_DRIVER = [
-    ((P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
-     (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5))),
-    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
-]
 
-# Each pair with the item centred on x, or centred as a whole. A data line
-# drops from the feet on the strap of one of its mux legs.
-X_DL, X_DLB = X_AXIS - 0.35, X_AXIS + 1.91
-PAIRS = [(FEET, 4, X_AXIS), (GATES, 1, X_AXIS - 2.97),
-         (DRIVER, 0, X_AXIS - SENSE_LANE), SENSE,
-         (Q_DRIVER + flip(OUTPUT), 3, X_AXIS)]
-SENSE_PAIR = 3
+# -----------------------------------------------------------------------------
+# Drawing the pairs
+# -----------------------------------------------------------------------------
 
-# slot geometry
-FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.20     # gate contact to the nearest gate track
+FINGER     = 0.63    # gate contacts of a split gate, centre to centre
+RISE       = 0.20    # gate contact to the nearest gate track
 RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
-GATE_DROP = 0.40     # active edge to the centre of a gate contact
-RAIL      = 0.47     # row edge to the centre of its supply rail
+GATE_DROP  = 0.40    # active edge to the centre of a gate contact
+RAIL       = 0.47    # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
-FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60}
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
-
-# Track order of two nets in a channel, where their tracks overlap or
-# always. The short dl goes between dlb and the select lines in the feet,
-# and bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away
-# from dl in the driver's upper channel.
-OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True)]
-
-# The data lines leave the feet's lanes in the driver's upper channel for
-# the lanes of the write driver and the input devices.
-SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
+LEVELS = ["junction"] + [f"{name}.{side}" for name, devices, tracks in PAIRS
+                         for side in ("upper", "middle", "lower")]
 
 
 class Channel:
-    """Metal 3 tracks between two rows. A stub comes down to its track from
-    the row above or up from the row below, and where two nets' stubs pass
-    within a lane of each other the one from above gets the higher track."""
+    """Metal 3 tracks between two rows, and the stubs that reach them."""
 
-    def __init__(self, name):
+    def __init__(self, name, tracks):
         self.name = name
+        self.level = LEVELS.index(name)
+        self.tracks = tracks
+        self.index = {net: k for k, nets in enumerate(tracks) for net in nets}
         self.stubs = []       # net, x, y of the via the stub starts from
-        self.down = set()     # net and x of the stubs from the row above
         self.track = {}
-        self.extra = {}
 
     def nets(self):
-        return list(dict.fromkeys(net for net, x, y in self.stubs))
+        return list(self.index)
 
-    def span(self, net, extra):
-        xs = [x for name, x, y in self.stubs if name == net] + extra
+    def risers(self, net):
+        return [x for name, x, first, last in RISERS
+                if name == net and LEVELS.index(first) <= self.level
+                <= LEVELS.index(last)]
+
+    def span(self, net):
+        xs = [x for name, x, y in self.stubs if name == net] + self.risers(net)
+        if not xs:
+            raise RuntimeError(f"{self.name}: track of {net} joins nothing")
         return min(xs), max(xs)
-
-    def pack(self, extras):
-        """Track index of each net, top first, left edge first."""
-        nets = self.nets()
-        spans = {net: self.span(net, extras.get(net, [])) for net in nets}
-        downs = [(net, x) for net, x, y in self.stubs
-                 if (net, x) in self.down]
-        ups = [(net, x) for net, x, y in self.stubs
-               if (net, x) not in self.down]
-        for net, x, first, last, ys in risers:
-            if net in nets and first == self.level:
-                ups.append((net, x))
-            elif net in nets and last == self.level:
-                downs.append((net, x))
-        above = {net: set() for net in nets}
-        for upper, x in downs:
-            for lower, x2 in ups:
-                if upper != lower and abs(x - x2) < 0.5:
-                    above[lower].add(upper)
-        for upper, lower, overlapping in OVER:
-            if (upper in spans and lower in spans
-                    and (not overlapping
-                         or (spans[upper][1] > spans[lower][0]
-                             and spans[lower][1] > spans[upper][0]))):
-                above[lower].add(upper)
-
-        index = {}
-        left = sorted(nets, key=lambda net: spans[net])
-        while left:
-            track = len(set(index.values()))
-            done = set(index)
-            end = None
-            for net in list(left):
-                if not above[net] <= done:
-                    continue
-                if end is None or spans[net][0] - end >= 0.60:
-                    index[net] = track
-                    end = spans[net][1]
-                    left.remove(net)
-            if end is None:
-                raise RuntimeError(f"{self.name} channel {self.level}: "
-                                   f"stubs cross among {left}")
-        self.index = index
-        return len(set(index.values()))
-
-
-def entry_device(entry, x=0.0, y=0.0, cell=None):
-    kind, w, l, ng, nets, gate = entry
-    return Device(cell, kind, w, l, x, y, ng=ng)
 
 
 def gate_pads(entry, device, row):
@@ -579,72 +582,6 @@ def gate_pads(entry, device, row):
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
-def strapped(placed):
-    """A p and an n device of one slot that share a drain net are joined by
-    a metal 2 strap across the gate channel, with both gate contacts on the
-    other side, the data lines first. The strapped column's net becomes
-    (STRAP, net) in both entries."""
-    out = list(placed)
-    for k, (row, p_entry, x) in enumerate(placed):
-        for j, (row2, n_entry, x2) in enumerate(placed):
-            if (row, row2) != ("p", "n") or abs(x - x2) > 1e-6:
-                continue
-            if (p_entry[3] != 1 or n_entry[3] != 1 or p_entry[2] != n_entry[2]
-                    or not isinstance(p_entry[5], str)
-                    or not isinstance(n_entry[5], str)):
-                continue
-            sides = [side for side, (p_net, n_net)
-                     in enumerate(zip(p_entry[4], n_entry[4]))
-                     if p_net == n_net and p_net not in SUPPLY]
-            if not sides:
-                continue
-            side = max(sides, key=lambda side: p_entry[4][side] in FIXED)
-            for index, row_, entry, x_ in ((k, "p", p_entry, x),
-                                           (j, "n", n_entry, x2)):
-                nets = list(entry[4])
-                nets[side] = (STRAP, nets[side])
-                gate = (entry[5], OFFSET if side == 0 else -OFFSET)
-                out[index] = (row_, entry[:4] + (nets, gate), x_)
-    return out
-
-
-def pair_places(pair):
-    """Devices and lanes of a pair given as slots of a p and an n device,
-    or of the hand-placed sense amplifier."""
-    if pair == SENSE:
-        return sense_places(), []
-    placed, lanes = slot_places(*pair)
-    return strapped(placed), lanes
-
-
-def slot_places(slots, centre, anchor):
-    """Row, entry and left edge of every device and the lanes between
-    slots, with the item at index centre on x = anchor."""
-    x = 0.0
-    placed, lanes, spans = [], [], []
-    for item in slots:
-        if isinstance(item, float):
-            x += item - LANE_GAP
-            spans.append((x - item, x))
-            if lanes:
-                lanes[-1] = x - item / 2 if item >= LANE_GAP else None
-            continue
-        width = max(entry_device(e).active.width() for e in item if e)
-        placed += [(row, entry, x) for row, entry in zip("pn", item) if entry]
-        spans.append((x, x + width))
-        x += width + LANE_GAP
-        lanes.append(x - LANE_GAP / 2)
-    if centre is None:
-        shift = anchor - (x - LANE_GAP) / 2
-    else:
-        left, right = spans[centre]
-        shift = anchor - (left + right) / 2
-    placed = [(row, entry, x + shift) for row, entry, x in placed]
-    lanes = [lane + shift for lane in lanes[:-1] if lane is not None]
-    return placed, lanes
-
-
-risers = []          # net, x, first and last channel, track y's
 vss_rails = []
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
@@ -661,118 +598,12 @@ def stub(net, x, y1, y2, width=PAD):
                         width / 2))
 
 
-def trial(pair):
-    """Channels of a pair with stubs at trial heights."""
-    placed, lanes = pair_places(pair)
-    upper, middle, lower = (Channel(name)
-                            for name in ("upper", "middle", "lower"))
-    for row, entry, x in placed:
-        device = entry_device(entry, x)
-        kind, w, l, ng, nets, gate = entry
-        side = upper if row == "p" else lower
-        if kind in (PTAP, NTAP):
-            continue
-        for column, net in zip(device.columns, nets):
-            if isinstance(net, tuple):
-                if row == "p" and net[0] == STRAP:
-                    middle.stubs.append((net[1], column.center().x, 0.0))
-            elif net is not None and net not in SUPPLY:
-                side.stubs.append((net, column.center().x, 0.0))
-                if row == "n":
-                    side.down.add((net, column.center().x))
-        for net, x in gate_pads(entry, device, row):
-            middle.stubs.append((net, x, 0.0))
-            if row == "p":
-                middle.down.add((net, x))
-    return placed, lanes, (upper, middle, lower)
-
-
-# Nets in more than one channel of the periphery get a riser lane, one
-# that no stub of another net comes near in any pair that the riser crosses.
-LEVEL = {"upper": 0, "middle": 1, "lower": 2}
-trials = [trial(pair) for pair in PAIRS]
-seen = {}
-for number, (placed, lanes, channels_) in enumerate(trials):
-    for channel in channels_:
-        for net in channel.nets():
-            seen.setdefault(net, set()).add(3 * number + LEVEL[channel.name])
-for net in ("bl0", "blb0", "bl1", "blb1"):
-    seen[net].add(-1)
-
-
-def free_x(net, first, last, candidates):
-    """Nearest place to the net's stubs for a riser from channel first to
-    channel last that keeps clear of every other net there."""
-    stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
-             for channel in chans
-             if first <= 3 * k + LEVEL[channel.name] <= last
-             for name, x, y in channel.stubs]
-    stubs += [(other, x) for other, x, lo, hi, ys in risers
-              if lo <= last and first <= hi]
-    mine = [x for name, x in stubs if name == net]
-    options = [x for x in candidates + mine + GRID
-               if all(abs(x - other_x) >= 0.5
-                      or (name == net and abs(x - other_x) < 1e-6)
-                      for name, other_x in stubs)]
-    if not options:
-        return None
-    mean = sum(mine) / len(mine)
-    return min(options, key=lambda x: abs(x - mean))
-
-
-# The free place nearest the net's own contacts, among the lanes between
-# slots and a 0.05 um grid. A net that finds no place from its first channel
-# to its last turns on one of its tracks between.
-GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
-risers = [[net, x, min(seen[net]), max(seen[net]), []]
-          for net, x in FIXED.items()]
-for riser in list(risers):
-    if riser[0] in SENSE_LANES:
-        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["upper"]
-        risers.append([riser[0], SENSE_LANES[riser[0]], riser[3],
-                       max(seen[riser[0]]), []])
-for number, (placed, lanes, channels_) in enumerate(trials):
-    for net in dict.fromkeys(net for channel in channels_
-                             for net in channel.nets()):
-        if (net in SUPPLY or len(seen[net]) < 2
-                or any(r[0] == net for r in risers)):
-            continue
-        levels = sorted(seen[net])
-        first = levels[0]
-        while first < levels[-1]:
-            for last in reversed([l for l in levels if l > first]):
-                candidates = [lane for k in range(first // 3, last // 3 + 1)
-                              for lane in trials[k][1]]
-                x = free_x(net, first, last, candidates)
-                if x is not None:
-                    break
-            else:
-                raise RuntimeError(f"no riser lane for {net}")
-            risers.append([net, x, first, last, []])
-            first = last
-
-
-def riser_xs(net, level):
-    return [x for name, x, lo, hi, ys in risers
-            if name == net and lo <= level <= hi]
-
-
-def lay_pair(pair, top_y):
+def lay_pair(name, placed, tracks, top_y):
     """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, (upper, middle, lower) = trial(pair)
-    number = len(channels) // 3
-    for channel in (upper, middle, lower):
-        channel.level = 3 * number + LEVEL[channel.name]
-
-    def extras(channel):
-        extra = {}
-        for net in channel.nets():
-            if riser_xs(net, channel.level):
-                extra[net] = riser_xs(net, channel.level)
-        return extra
-
-    counts = {channel.name: channel.pack(extras(channel))
-              for channel in (upper, middle, lower)}
+    upper, middle, lower = (Channel(f"{name}.{side}", tracks[side])
+                            for side in ("upper", "middle", "lower"))
+    counts = {"upper": len(upper.tracks), "middle": len(middle.tracks),
+              "lower": len(lower.tracks)}
 
     # Vertical placement. The outer channels' nearest tracks lie on the
     # rows' edges, where a contact's via is still a minimum stub below.
@@ -799,8 +630,6 @@ def lay_pair(pair, top_y):
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: ys[k] for net, k in channel.index.items()}
-        channel.extra = extras(channel)
-        channel.stubs = []
 
     # devices, contacts and stubs
     straps = {}
@@ -941,62 +770,59 @@ def lay_channel(channel):
             stub(net, x, y, track)
         via2(top, x, track)
     for net in channel.nets():
-        extra = channel.extra.get(net, [])
-        left, right = channel.span(net, extra)
+        y = channel.track[net]
+        left, right = channel.span(net)
         short = max(0.0, M3_LENGTH - (right - left)) / 2
-        hline(top, METAL3, left - short, right + short, channel.track[net])
-        for x in extra:
-            via2(top, x, channel.track[net])
+        hline(top, METAL3, left - short, right + short, y)
+        for x in channel.risers(net):
+            via2(top, x, y)
 
             # A riser that lands beside a stub of its own net is joined to
             # it on metal 2 and 3, which leaves no notch between them.
-            for name, stub_x, y in channel.stubs:
+            for name, stub_x, stub_y in channel.stubs:
                 if name == net and 1e-6 < abs(stub_x - x) < 0.5:
-                    hline(top, METAL2, x, stub_x, channel.track[net], PAD)
-                    hline(top, METAL3, x, stub_x, channel.track[net], PAD)
+                    hline(top, METAL2, x, stub_x, y, PAD)
+                    hline(top, METAL3, x, stub_x, y, PAD)
                     bridged.add((net, round(min(x, stub_x), 3),
                                  round(max(x, stub_x), 3)))
-        for name, x, lo, hi, ys in risers:
-            if name == net and lo <= channel.level <= hi:
-                ys.append(channel.track[net])
 
 
 # junction: the columns' lines come down onto their tracks
-junction = Channel("junction")
-junction.level = -1
+junction = Channel("junction", JUNCTION_TRACKS)
 for net, x in LINES:
     if net != "vdd":
         junction.stubs.append((net, x, None))
-JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
 junction.track = {net: JUNCTION_TOP - PITCH * k
-                  for net, k in JUNCTION_TRACKS.items()}
+                  for net, k in junction.index.items()}
 
-y = JUNCTION_TOP - PITCH * 3
-wells = []
-for pair in PAIRS:
-    y, p_box = lay_pair(pair, y)
-    wells.append(p_box)
+y = JUNCTION_TOP - PITCH * len(JUNCTION_TRACKS)
+wells = {}
+for name, placed, tracks in PAIRS:
+    y, wells[name] = lay_pair(name, placed, tracks, y)
 BOTTOM = y
 
-junction.extra = {net: riser_xs(net, -1) for net in
-                  ("bl0", "blb0", "bl1", "blb1")}
 for channel in [junction] + channels:
     lay_channel(channel)
 
 # The feet's n-well reaches up to the columns', whose strips tie it, and
 # the driver's, which has no room for a tie, reaches down between the
-# data-line lanes to the sense amplifier's.
+# data lines' risers to the sense amplifier's.
 for left, right in WELL_X:
-    rect(top, NWELL, left, wells[0].top, right, strip_y[0])
-rect(top, NWELL, X_AXIS - 0.35, wells[SENSE_PAIR].top, X_AXIS + 0.35,
-     wells[SENSE_PAIR - 1].bottom)
+    rect(top, NWELL, left, wells["feet"].top, right, strip_y[0])
+rect(top, NWELL, X_AXIS - 0.35, wells["sense"].top, X_AXIS + 0.35,
+     wells["driver"].bottom)
 
 
 # -----------------------------------------------------------------------------
 # Risers and supply lines
 # -----------------------------------------------------------------------------
 
-for net, x, first, last, ys in risers:
+for net, x, first, last in RISERS:
+    ys = [channel.track[net] for channel in [junction] + channels
+          if net in channel.track
+          and LEVELS.index(first) <= channel.level <= LEVELS.index(last)]
+    if len(ys) < 2:
+        raise RuntimeError(f"riser of {net} at {x} meets {len(ys)} track")
     stub(net, x, min(ys), max(ys))
 
 for net, x in LINES:
@@ -1033,7 +859,7 @@ for k, (net, x, y1, y2, half) in enumerate(m2_segments):
 def track_label(net):
     for channel in [junction] + channels:
         if net in channel.track:
-            left, right = channel.span(net, channel.extra.get(net, []))
+            left, right = channel.span(net)
             y = channel.track[net]
             label(top, METAL3, M3_PIN, net, left - 0.1, y - 0.1, left + 0.1,
                   y + 0.1)
