@@ -339,30 +339,39 @@ def entry_device(entry, x=0.0, y=0.0, cell=None):
 # -----------------------------------------------------------------------------
 # Column feet
 # -----------------------------------------------------------------------------
-# Precharge, equaliser and mux legs of column 0, and column 1 mirrored. The
-# data lines drop between the mux legs of each column, with the dl legs next
-# to the axis.
+# Column 0's precharge, equaliser and mux legs are mirrored about its own
+# centre, with the equaliser and a substrate tie on it, so that bl0 and blb0
+# see the same devices and routes. Column 1 is column 0 mirrored about the
+# axis. The bit lines come straight down from the array on metal 2 and
+# never run beside each other. A mux leg's p drain drops onto its n drain,
+# and the data lines join below the n row between vss tracks.
 
 FOOT = [
-    ("p", (P, 1.0, 0.13, 2, ["bl0", "vdd", "blb0"], "pre_b"), -0.02),
-    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), -0.02),
-    ("p", (P, 0.3, 0.13, 1, ["bl0", "blb0"], "pre_b"), 2.05),
-    ("p", (P, 0.4, 0.13, 1, ["blb0", (STRAP, "dlb")], ("csel0_b", -OFFSET)),
-     3.61),
-    ("n", (N, 1.2, 0.13, 1, ["blb0", (STRAP, "dlb")], ("csel0", -OFFSET)),
-     3.61),
-    ("p", (P, 0.4, 0.13, 1, ["bl0", (STRAP, "dl")], ("csel0_b", -OFFSET)),
-     5.17),
-    ("n", (N, 1.2, 0.13, 1, ["bl0", (STRAP, "dl")], ("csel0", -OFFSET)),
-     5.17),
+    ("p", (P, 0.5, 0.13, 1, ["vdd", "bl0"], ("pre_b", OFFSET)), -0.01),
+    ("p", (P, 0.4, 0.13, 1, ["bl0", (THROUGH, "dl")], ("csel0_b", -OFFSET)),
+     1.01),
+    ("n", (N, 1.2, 0.13, 1, ["bl0", "dl"], ("csel0", -OFFSET)), 1.01),
+    ("p", (P, 0.3, 0.13, 1, ["bl0", "blb0"], ("pre_b", 0.0)), 2.375),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 2.39),
+    ("p", (P, 0.4, 0.13, 1, [(THROUGH, "dlb"), "blb0"], ("csel0_b", OFFSET)),
+     3.74),
+    ("n", (N, 1.2, 0.13, 1, ["dlb", "blb0"], ("csel0", OFFSET)), 3.74),
+    ("p", (P, 0.5, 0.13, 1, ["blb0", "vdd"], ("pre_b", -OFFSET)), 4.76),
 ]
 FEET = FOOT + mirror(FOOT, {"bl0": "bl1", "blb0": "blb1", "csel0": "csel1",
                             "csel0_b": "csel1_b"})
+
+# dlb's track is drawn as long as dl's, and each has a vss track on its
+# other side, so that both lines see the same neighbours.
+DATA_SPAN = (1.67, mirrored(1.67))
 FEET_TRACKS = {
-    "upper":  [["bl0", "blb1"], ["blb0", "bl1"]],
-    "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"],
-               ["dl"], ["dlb"]],
-    "lower":  [["bl0", "blb1"], ["blb0", "bl1"]],
+    "upper":  [["bl0", "blb0", "blb1", "bl1"]],
+    "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"]],
+    "lower":  [["bl0", "blb0", "blb1", "bl1"],
+               [("vss",) + DATA_SPAN],
+               [("dl",) + DATA_SPAN],
+               [("dlb",) + DATA_SPAN],
+               [("vss",) + DATA_SPAN]],
 }
 
 
@@ -400,22 +409,23 @@ GATES_TRACKS = {
 # -----------------------------------------------------------------------------
 # Write driver and data-line precharge
 # -----------------------------------------------------------------------------
-# The hold and write-driver drains of each line lie on the riser that takes
-# it down to the sense amplifier, and the precharge devices close up
-# between them.
+# Mirrored about the axis, with the equaliser on it. The hold device of
+# each line sits over its write driver, and the data line's riser passes
+# through both drains on its way to the sense amplifier.
 
-DRIVER = [
-    ("p", (P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)), 3.06),
-    ("n", (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5)), 3.06),
-    ("p", (P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), 4.625),
-    ("p", (P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), 5.68),
-    ("p", (P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), 6.86),
-    ("p", (P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)), 7.98),
-    ("n", (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5)), 7.98),
+DRIVE_HALF = [
+    ("p", (P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -0.345)), 2.72),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)), 3.74),
+    ("n", (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5)), 3.74),
 ]
+DRIVER = (DRIVE_HALF
+          + [("p", (P, 0.2, 0.13, 1, ["dl", "dlb"], ("pre_b", 0.0)),
+              X_AXIS - 0.405)]
+          + mirror(DRIVE_HALF, {"dl": "dlb", "wh0_b": "wh1_b",
+                                "wd0": "wd1"}))
 DRIVER_TRACKS = {
-    "upper":  [["dl"], ["dlb"]],
-    "middle": [["pre_b", "wh1_b"], ["wh0_b", "wd1"], ["wd0"]],
+    "upper":  [["dl", "dlb"]],
+    "middle": [["pre_b"], ["wh0_b", "wh1_b"], ["wd0", "wd1"]],
     "lower":  [["dl", "dlb"]],
 }
 
@@ -471,18 +481,18 @@ SENSE_TRACKS = {
 # channel.
 
 OUTPUT = [
-    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
-     -0.02),
-    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5)),
-     -0.02),
-    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 2.05),
-    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 2.05),
-    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 3.61),
-    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 3.61),
-    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 5.68),
-    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 5.68),
-    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 7.43),
-    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 7.43),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", 0.5)),
+     -0.17),
+    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", 0.5)),
+     -0.17),
+    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 1.90),
+    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 1.90),
+    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 3.46),
+    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 3.46),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 5.53),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 5.53),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 7.28),
+    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 7.28),
 ]
 OUTPUT_TRACKS = {
     "upper":  [["qd", "qdb"]],
@@ -498,29 +508,30 @@ OUTPUT_TRACKS = {
 # their tracks above the feet. A riser is a net, its x and the channels of
 # its first and last track.
 
-PAIRS = [("feet", FEET, FEET_TRACKS), ("gates", GATES, GATES_TRACKS),
-         ("driver", DRIVER, DRIVER_TRACKS), ("sense", SENSE, SENSE_TRACKS),
-         ("output", OUTPUT, OUTPUT_TRACKS)]
-JUNCTION_TRACKS = [["vsrc"], ["bl0", "bl1"], ["blb0", "blb1"]]
+PAIRS = [("feet", FEET, FEET_TRACKS), ("driver", DRIVER, DRIVER_TRACKS),
+         ("sense", SENSE, SENSE_TRACKS), ("output", OUTPUT, OUTPUT_TRACKS),
+         ("gates", GATES, GATES_TRACKS)]
+JUNCTION_TRACKS = [["vsrc"]]
 
 RISERS = [
-    ("bl0",    3.25,          "junction",     "feet.lower"),
-    ("blb0",   2.71,          "junction",     "feet.lower"),
-    ("bl1",    9.125,         "junction",     "feet.lower"),
-    ("blb1",   10.685,        "junction",     "feet.lower"),
-    ("pre_b",  -0.60,         "feet.middle",  "driver.middle"),
-    ("dl",     X_AXIS - 0.35, "feet.middle",  "driver.upper"),
-    ("dlb",    X_AXIS + 1.91, "feet.middle",  "driver.upper"),
-    ("wh0_b",  4.245,         "gates.upper",  "driver.middle"),
-    ("wh1_b",  9.685,         "gates.upper",  "driver.middle"),
-    ("wd0",    2.35,          "gates.middle", "driver.middle"),
-    ("wd1",    11.55,         "gates.middle", "driver.middle"),
-    ("dl",     X_AXIS - 2.46, "driver.upper", "sense.middle"),
-    ("dlb",    X_AXIS + 2.46, "driver.upper", "sense.middle"),
+    ("bl0",    0.00,          "feet.upper",   "feet.lower"),
+    ("blb0",   X_AX_R,        "feet.upper",   "feet.lower"),
+    ("blb1",   mirrored(X_AX_R), "feet.upper", "feet.lower"),
+    ("bl1",    mirrored(0.0), "feet.upper",   "feet.lower"),
+    ("pre_b",  2.78,          "feet.middle",  "driver.middle"),
+    ("pre_b",  mirrored(2.78), "feet.middle", "driver.middle"),
+    ("dl",     4.40,          "feet.lower",   "driver.lower"),
+    ("dlb",    mirrored(4.40), "feet.lower",  "driver.lower"),
+    ("dl",     X_AXIS - 2.46, "driver.lower", "sense.middle"),
+    ("dlb",    X_AXIS + 2.46, "driver.lower", "sense.middle"),
+    ("wh0_b",  -0.02,         "driver.middle", "gates.lower"),
+    ("wd0",    -0.52,         "driver.middle", "gates.middle"),
+    ("wh1_b",  12.38,         "driver.middle", "gates.lower"),
+    ("wd1",    11.88,         "driver.middle", "gates.middle"),
     ("rst",    1.50,          "sense.middle", "output.middle"),
     ("set",    10.32,         "sense.middle", "output.middle"),
-    ("qd",     5.30,          "output.upper", "output.lower"),
-    ("qdb",    6.55,          "output.upper", "output.lower"),
+    ("qd",     5.15,          "output.upper", "output.lower"),
+    ("qdb",    6.40,          "output.upper", "output.lower"),
 ]
 
 
@@ -540,15 +551,31 @@ LEVELS = ["junction"] + [f"{name}.{side}" for name, devices, tracks in PAIRS
 
 
 class Channel:
-    """Metal 3 tracks between two rows, and the stubs that reach them."""
+    """Metal 3 tracks between two rows, and the stubs that reach them. A
+    track given as (net, left, right) reaches at least that far, and a
+    supply track ends on its edge line."""
 
     def __init__(self, name, tracks):
         self.name = name
         self.level = LEVELS.index(name)
-        self.tracks = tracks
-        self.index = {net: k for k, nets in enumerate(tracks) for net in nets}
+        self.index, self.reach = {}, {}
+        for k, nets in enumerate(tracks):
+            for net in nets:
+                if isinstance(net, tuple):
+                    net, left, right = net
+                    self.reach.setdefault(net, []).extend([left, right])
+                if net in SUPPLY:
+                    self.reach.setdefault(net, []).append(SUPPLY[net])
+                self.index.setdefault(net, []).append(k)
+        self.count = len(tracks)
         self.stubs = []       # net, x, y of the via the stub starts from
-        self.track = {}
+        self.track = {}       # net and the y of each of its tracks
+
+    def y(self, net):
+        """The one track that a net's stubs reach."""
+        if len(self.track.get(net, [])) != 1:
+            raise RuntimeError(f"{self.name}: {net} needs one track here")
+        return self.track[net][0]
 
     def nets(self):
         return list(self.index)
@@ -559,7 +586,8 @@ class Channel:
                 <= LEVELS.index(last)]
 
     def span(self, net):
-        xs = [x for name, x, y in self.stubs if name == net] + self.risers(net)
+        xs = ([x for name, x, y in self.stubs if name == net]
+              + self.risers(net) + self.reach.get(net, []))
         if not xs:
             raise RuntimeError(f"{self.name}: track of {net} joins nothing")
         return min(xs), max(xs)
@@ -583,6 +611,7 @@ def gate_pads(entry, device, row):
 
 
 vss_rails = []
+vdd_rails = {}
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
 bridged = set()      # net and x of metal 2 pieces joined on metal 2
@@ -602,8 +631,8 @@ def lay_pair(name, placed, tracks, top_y):
     """Place one row pair below top_y and return the bottom of its channels."""
     upper, middle, lower = (Channel(f"{name}.{side}", tracks[side])
                             for side in ("upper", "middle", "lower"))
-    counts = {"upper": len(upper.tracks), "middle": len(middle.tracks),
-              "lower": len(lower.tracks)}
+    counts = {"upper": upper.count, "middle": middle.count,
+              "lower": lower.count}
 
     # Vertical placement. The outer channels' nearest tracks lie on the
     # rows' edges, where a contact's via is still a minimum stub below.
@@ -627,9 +656,11 @@ def lay_pair(name, placed, tracks, top_y):
     rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
              "vss": [n_top - n_height - RAIL, [X_VSS]]}
     vss_rails.append(rails["vss"][0])
+    vdd_rails[name] = rails["vdd"][0]
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
-        channel.track = {net: ys[k] for net, k in channel.index.items()}
+        channel.track = {net: [ys[k] for k in index]
+                         for net, index in channel.index.items()}
 
     # devices, contacts and stubs
     straps = {}
@@ -765,16 +796,19 @@ def lay_pair(name, placed, tracks, top_y):
 
 def lay_channel(channel):
     for net, x, y in channel.stubs:
-        track = channel.track[net]
+        track = channel.y(net)
         if y is not None:
             stub(net, x, y, track)
         via2(top, x, track)
     for net in channel.nets():
-        y = channel.track[net]
         left, right = channel.span(net)
         short = max(0.0, M3_LENGTH - (right - left)) / 2
-        hline(top, METAL3, left - short, right + short, y)
+        for y in channel.track[net]:
+            hline(top, METAL3, left - short, right + short, y)
+            if net in SUPPLY:
+                via2(top, SUPPLY[net], y)
         for x in channel.risers(net):
+            y = channel.y(net)
             via2(top, x, y)
 
             # A riser that lands beside a stub of its own net is joined to
@@ -790,10 +824,10 @@ def lay_channel(channel):
 # junction: the columns' lines come down onto their tracks
 junction = Channel("junction", JUNCTION_TRACKS)
 for net, x in LINES:
-    if net != "vdd":
+    if net == "vsrc":
         junction.stubs.append((net, x, None))
-junction.track = {net: JUNCTION_TOP - PITCH * k
-                  for net, k in junction.index.items()}
+junction.track = {net: [JUNCTION_TOP - PITCH * k for k in index]
+                  for net, index in junction.index.items()}
 
 y = JUNCTION_TOP - PITCH * len(JUNCTION_TRACKS)
 wells = {}
@@ -812,21 +846,34 @@ for left, right in WELL_X:
 rect(top, NWELL, X_AXIS - 0.35, wells["sense"].top, X_AXIS + 0.35,
      wells["driver"].bottom)
 
+# The feet's vdd rail lies too close to the lowest strip's n-well ties to
+# stand apart, so it is joined to them.
+for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
+    rect(top, METAL1, left - PAD / 2, vdd_rails["feet"], right + PAD / 2,
+         strip_y[0])
+
 
 # -----------------------------------------------------------------------------
 # Risers and supply lines
 # -----------------------------------------------------------------------------
 
 for net, x, first, last in RISERS:
-    ys = [channel.track[net] for channel in [junction] + channels
+    ys = [channel.y(net) for channel in [junction] + channels
           if net in channel.track
           and LEVELS.index(first) <= channel.level <= LEVELS.index(last)]
     if len(ys) < 2:
         raise RuntimeError(f"riser of {net} at {x} meets {len(ys)} track")
     stub(net, x, min(ys), max(ys))
 
+# The bit lines go on down through the feet on their risers.
+feet_upper = channels[LEVELS.index("feet.upper") - 1]
 for net, x in LINES:
-    bottom = strip_y[0] if net == "vdd" else junction.track[net]
+    if net == "vdd":
+        bottom = strip_y[0]
+    elif net == "vsrc":
+        bottom = junction.y(net)
+    else:
+        bottom = feet_upper.y(net)
     vline(top, METAL2, x, bottom, ARRAY_TOP, LINE)
     m2_segments.append((net, x, bottom - PAD / 2, ARRAY_TOP, LINE / 2))
 vline(top, METAL2, X_VSS, BOTTOM, ARRAY_TOP, LINE)
@@ -860,7 +907,7 @@ def track_label(net):
     for channel in [junction] + channels:
         if net in channel.track:
             left, right = channel.span(net)
-            y = channel.track[net]
+            y = channel.track[net][0]
             label(top, METAL3, M3_PIN, net, left - 0.1, y - 0.1, left + 0.1,
                   y + 0.1)
             return
