@@ -571,11 +571,14 @@ class Channel:
         self.stubs = []       # net, x, y of the via the stub starts from
         self.track = {}       # net and the y of each of its tracks
 
-    def y(self, net):
-        """The one track that a net's stubs reach."""
-        if len(self.track.get(net, [])) != 1:
-            raise RuntimeError(f"{self.name}: {net} needs one track here")
-        return self.track[net][0]
+    def y(self, net, near=None):
+        """The track of a net that a stub from near reaches, the nearest
+        of its tracks."""
+        if net not in self.track:
+            raise RuntimeError(f"{self.name}: {net} has no track here")
+        if near is None:
+            return self.track[net][0]
+        return min(self.track[net], key=lambda y: abs(y - near))
 
     def nets(self):
         return list(self.index)
@@ -796,7 +799,7 @@ def lay_pair(name, placed, tracks, top_y):
 
 def lay_channel(channel):
     for net, x, y in channel.stubs:
-        track = channel.y(net)
+        track = channel.y(net, y)
         if y is not None:
             stub(net, x, y, track)
         via2(top, x, track)
@@ -809,7 +812,8 @@ def lay_channel(channel):
                 via2(top, SUPPLY[net], y)
         for x in channel.risers(net):
             y = channel.y(net)
-            via2(top, x, y)
+            for track in channel.track[net]:
+                via2(top, x, track)
 
             # A riser that lands beside a stub of its own net is joined to
             # it on metal 2 and 3, which leaves no notch between them.
@@ -858,9 +862,9 @@ for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
 # -----------------------------------------------------------------------------
 
 for net, x, first, last in RISERS:
-    ys = [channel.y(net) for channel in [junction] + channels
-          if net in channel.track
-          and LEVELS.index(first) <= channel.level <= LEVELS.index(last)]
+    ys = [y for channel in [junction] + channels if net in channel.track
+          and LEVELS.index(first) <= channel.level <= LEVELS.index(last)
+          for y in channel.track[net]]
     if len(ys) < 2:
         raise RuntimeError(f"riser of {net} at {x} meets {len(ys)} track")
     stub(net, x, min(ys), max(ys))
