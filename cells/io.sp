@@ -36,22 +36,43 @@ xwhp0 dl  wh0_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xwhp1 dlb wh1_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * latch-type sense amplifier
-* input pair W 2 um L 0.25 um: 7.5 mV of input-referred offset sigma alone;
-* the whole latch, with its short cross-coupled pairs, gives 36.1 mV (io bench,
-* 100 samples at typical)
-xsin0 x0  dl  tail vss sg13_lv_nmos w=2u l=0.25u
-xsin1 x1  dlb tail vss sg13_lv_nmos w=2u l=0.25u
-xstl  tail sae vss vss  sg13_lv_nmos w=2u l=0.13u
-xsn0  o0  o1  x0  vss   sg13_lv_nmos w=1u l=0.13u
-xsn1  o1  o0  x1  vss   sg13_lv_nmos w=1u l=0.13u
-xsp0  o0  o1  vdd vdd   sg13_lv_pmos w=0.5u l=0.13u
-xsp1  o1  o0  vdd vdd   sg13_lv_pmos w=0.5u l=0.13u
+* The data lines stay near VDD, so the input pair leaves saturation once x
+* has fallen by a threshold, and from then on the cross-coupled NMOS set the
+* currents. The gate capacitors on x hold x up while o falls, so the pair
+* keeps control for longer and the latch's own mismatch is divided by the
+* gain built on x (design notes, section 1.21).
+
+* input pair, 1 um2 a side for 5.5 mV sigma, each in two halves of two
+* 1 um fingers drawn A B B A between the end dummies
+xsin0 x0   dl   tail vss sg13_lv_nmos w=4u   l=0.25u ng=4
+xsin1 x1   dlb  tail vss sg13_lv_nmos w=4u   l=0.25u ng=4
+xsdm0 tail vss  tail vss sg13_lv_nmos w=1u   l=0.25u
+xsdm1 tail vss  tail vss sg13_lv_nmos w=1u   l=0.25u
+
+* tail, a quarter of the pair's width so that the pair runs at low overdrive
+xstl  tail sae  vss  vss sg13_lv_nmos w=1u   l=0.25u
+
+* cross-coupled NMOS, 1 um2 a side. At L 0.35 um the threshold is below the
+* pair's, so they conduct while the pair is still saturated.
+xsn0  o0   o1   x0   vss sg13_lv_nmos w=3u   l=0.35u
+xsn1  o1   o0   x1   vss sg13_lv_nmos w=3u   l=0.35u
+
+* cross-coupled PMOS, under 2 mV of the offset at every size tried
+xsp0  o0   o1   vdd  vdd sg13_lv_pmos w=1u   l=0.2u
+xsp1  o1   o0   vdd  vdd sg13_lv_pmos w=1u   l=0.2u
+
+* gate capacitors on x, about 15 fF each while x is above the threshold
+xscx0 vss  x0   vss  vss sg13_lv_nmos w=3u   l=0.5u
+xscx1 vss  x1   vss  vss sg13_lv_nmos w=3u   l=0.5u
 
 * latch reset while sae is low
-xrs0 o0 sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrs1 o1 sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrx0 x0 sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xrx1 x1 sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* x must be back at VDD within the io bench's 1 ns reset. The 0.3 um device
+* left 30 mV between x0 and x1 at slow and an offset of 3 mV from the last
+* decision.
+xrs0  o0   sae  vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
+xrs1  o1   sae  vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
+xrx0  x0   sae  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xrx1  x1   sae  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
 
 * output SR latch and Q driver
 * Equal inverters isolate the amplifier from the latch, because the NOR2
