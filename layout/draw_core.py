@@ -4,6 +4,7 @@
 # Run by klayout -zz -r layout/draw_core.py [-rd out=PATH], with KLAYOUT_PATH
 # on the PDK's klayout folder so that the SG13_dev PCell library is loaded.
 
+import math
 import os
 
 import pya
@@ -284,19 +285,20 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 # -----------------------------------------------------------------------------
 # Periphery
 # -----------------------------------------------------------------------------
-# Row pairs under the columns, each a p row above an n row. Sources and
-# drains of the p row climb on metal 2 to metal 3 tracks in the channel above
-# it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows. Supplies reach the rows on metal 1
-# rails beyond them, and a net in more than one channel turns on a metal 2
-# riser.
+# Row pairs under the columns, each a p row above an n row or, flipped, an
+# n row above a p row. Sources and drains of the upper row climb on metal 2
+# to metal 3 tracks in the channel above it, those of the lower row drop to
+# the channel below, and every gate meets its track in the channel between
+# the rows. Supplies reach the rows on metal 1 rails beyond them, and a net
+# in more than one channel turns on a metal 2 riser.
 #
 # A device is its row, then kind, W, L, fingers, the net of each contact
 # column and the gate, then the left edge of its active area. A column net
-# of None joins nothing else. (STRAP, net) joins a p and an n drain of one
-# place across the gate channel, (THROUGH, net) drops a p drain onto an n
-# drain below it. A gate is one net, one net a finger, or a net and its
-# contact's offset from the centre.
+# of None joins nothing else. (STRAP, net) takes the column to its net's
+# track in the channel between the rows, which joins a p and an n drain
+# across it, and (THROUGH, net) drops a p drain onto the n drain below it.
+# A gate is one net, one net a finger, or a net and its contact's offset
+# from the centre.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
@@ -315,10 +317,7 @@ def mirror(half, swap):
     out = []
     for row, entry, x in reversed(half):
         kind, w, l, ng, nets, gate = entry
-        if isinstance(gate, list) and isinstance(gate[0], tuple):
-            gate = [(rename(net), None if offset is None else -offset)
-                    for net, offset in reversed(gate)]
-        elif isinstance(gate, list):
+        if isinstance(gate, list):
             gate = [rename(net) for net in reversed(gate)]
         elif isinstance(gate, tuple):
             gate = (rename(gate[0]), -gate[1])
@@ -376,47 +375,20 @@ FEET_TRACKS = {
 
 
 # -----------------------------------------------------------------------------
-# Write gates
-# -----------------------------------------------------------------------------
-# Each NAND2 sits over the hold device that it drives and beside the
-# inverter that it feeds.
-
-GATES = [
-    ("p", (P, 1.12, 0.13, 1, [(STRAP, "dinb"), "vdd"], ("din", OFFSET)), 0.99),
-    ("n", (N, 0.74, 0.13, 1, [(STRAP, "dinb"), "vss"], ("din", OFFSET)), 0.99),
-    ("p", (P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]), 2.55),
-    ("n", (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"]), 2.55),
-    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
-     4.62),
-    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
-     4.62),
-    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 6.03),
-    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 6.03),
-    ("p", (P, 1.12, 0.13, 1, [(STRAP, "wd0"), "vdd"], ("wh1_b", OFFSET)), 8.50),
-    ("n", (N, 0.74, 0.13, 1, [(STRAP, "wd0"), "vss"], ("wh1_b", OFFSET)), 8.50),
-    ("p", (P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
-     10.06),
-    ("n", (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"]), 10.06),
-]
-GATES_TRACKS = {
-    "upper":  [["wh0_b", "wh1_b"]],
-    "middle": [["dinb"], ["din", "wden"], ["wd0"], ["wh0_b", "wh1_b"],
-               ["wd1"]],
-    "lower":  [["wh0_b", "wh1_b"]],
-}
-
-
-# -----------------------------------------------------------------------------
 # Write driver and data-line precharge
 # -----------------------------------------------------------------------------
 # Mirrored about the axis, with the equaliser on it. The hold device of
 # each line sits over its write driver, and the data line's riser passes
-# through both drains on its way to the sense amplifier.
+# through both drains on its way to the sense amplifier. The n-well ties
+# sit at the ends of the p row.
 
 DRIVE_HALF = [
-    ("p", (P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -0.345)), 2.72),
-    ("p", (P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)), 3.74),
-    ("n", (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5)), 3.74),
+    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), 1.20),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", (THROUGH, "dl")], ("wh0_b", -1.245)),
+     2.73),
+    ("n", (N, 3.0, 0.13, 2, ["vss", (THROUGH, "dl"), "vss"], ("wd0", -0.5)),
+     2.73),
+    ("p", (P, 0.35, 0.13, 1, ["dl", "vdd"], ("pre_b", OFFSET)), 3.75),
 ]
 DRIVER = (DRIVE_HALF
           + [("p", (P, 0.2, 0.13, 1, ["dl", "dlb"], ("pre_b", 0.0)),
@@ -426,77 +398,131 @@ DRIVER = (DRIVE_HALF
 DRIVER_TRACKS = {
     "upper":  [["dl", "dlb"]],
     "middle": [["pre_b"], ["wh0_b", "wh1_b"], ["wd0", "wd1"]],
-    "lower":  [["dl", "dlb"]],
+    "lower":  [],
 }
 
 
 # -----------------------------------------------------------------------------
-# Sense amplifier
+# Write gates
 # -----------------------------------------------------------------------------
-# The left half, placed about the axis with the cross-coupled pair at its
-# centre, and the right half mirrored. A latch node's p drains sit over its
-# n drain and are strapped across the gate channel, where the other half's
-# gates and the output inverter's gate join it. A reset device's drain drops
-# straight onto an input drain of its node beside the latch.
+# Under the write driver, each NAND2 at one edge beside the inverter that
+# it feeds and the din inverter at the left edge, clear of the data lines'
+# risers.
 
-SENSE_HALF = [
-    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -5.85),
-    ("n", (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", OFFSET)), -5.85),
-    ("p", (P, 1.12, 0.13, 2, ["vdd", (STRAP, "rst"), "vdd"], ("o1", 0.5)),
-     -4.80),
-    ("n", (N, 0.74, 0.13, 2, ["vss", (STRAP, "rst"), "vss"], ("o1", 0.5)),
-     -4.80),
-    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x1")], ("sae", -0.9)), -2.49),
-    ("p", (P, 1.0, 0.13, 2, ["vdd", (STRAP, "o0"), "vdd"],
-           [("o1", -0.5), ("sae", 0.5)]), -1.44),
-    ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
+GATES = [
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "dinb"), "vdd"], ("din", OFFSET)),
+     -0.80),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "dinb"), "vss"], ("din", OFFSET)),
+     -0.80),
+    ("p", (P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]), 0.22),
+    ("n", (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"]), 0.22),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.00),
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.00),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), X_AXIS - 0.50),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), X_AXIS - 0.39),
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "wd0"), "vdd"], ("wh1_b", OFFSET)),
+     7.55),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "wd0"), "vss"], ("wh1_b", OFFSET)),
+     7.55),
+    ("p", (P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     10.82),
+    ("n", (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"]),
+     10.82),
 ]
-SENSE_HALF = [(row, entry, X_AXIS + x) for row, entry, x in SENSE_HALF]
+GATES_TRACKS = {
+    "upper":  [["wh0_b", "wh1_b"]],
+    "middle": [["dinb"], ["din", "wden"], ["wh0_b", "wh1_b"], ["wd0"],
+               ["wd1"]],
+    "lower":  [["wh0_b", "wh1_b"]],
+}
 
-# Input pair interdigitated as 1 um fingers A B A B (A on dl, B on dlb) in
-# two diffusions beside the latch. The fingers next to a reset drain leave
-# its lane free: the left B finger's contact sits clear of it, and the right
-# A finger, with no contact, is joined to the left one in poly under the row.
-SENSE_INPUT = [
-    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", -0.63), ("dlb", 0.14)]), X_AXIS - 3.24),
-    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", None), ("dlb", 0.63)]), X_AXIS + 1.68),
-]
-SENSE = (SENSE_HALF
-         + mirror(SENSE_HALF, {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0",
-                               "set": "rst", "rst": "set"})
-         + SENSE_INPUT)
-SENSE_TRACKS = {
+
+# -----------------------------------------------------------------------------
+# Sense amplifier input pair
+# -----------------------------------------------------------------------------
+# Ten fingers of W 1 um in one diffusion on the axis, common-centroid
+# about it as dummy, A A, B B B B, A A, dummy (A on dl, B on dlb). Each input
+# device is two halves with its drain between their fingers, so x0 and x1
+# see the same diffusion. The dummies' gates are on vss and their
+# diffusions on tail. Every finger has its own gate contact, the tail device
+# is split into halves at the ends, and the pair has no p row.
+
+TAIL_HALF = [("n", (N, 0.5, 0.25, 1, ["tail", "vss"], ("sae", OFFSET)), 1.70)]
+INPUT = (TAIL_HALF
+         + [("n", (N, 10.0, 0.25, 10,
+                   ["tail", "tail", "x0", "tail", "x1", "tail", "x1", "tail",
+                    "x0", "tail", "tail"],
+                   ["vss", "dl", "dl", "dlb", "dlb", "dlb", "dlb", "dl",
+                    "dl", "vss"]), X_AXIS - 3.30)]
+         + mirror(TAIL_HALF, {}))
+
+# dl and dlb lie between vss tracks, x0 and x1 between tail tracks, and
+# the second line of each pair reaches as far as the mirror image of the
+# first, so that both lines of a pair see the same neighbours.
+INPUT_TRACKS = {
     "upper":  [],
-    "middle": [["sae"], ["rst", "dl", "o0"], ["o1", "set"], ["dlb"]],
-    "lower":  [["tail"], ["x0"], ["x1"]],
+    "middle": [["sae"], [("vss", 3.345, 9.015)], ["dl"],
+               [("dlb", 3.975, mirrored(3.39))], ["vss"]],
+    "lower":  [["tail"], ["x0"], [("x1", 4.29, 8.07)],
+               [("tail", 1.85, mirrored(1.85))]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Latch
+# -----------------------------------------------------------------------------
+# A flipped pair, its n row on top so that the cross-coupled sources meet
+# the input drains across one channel. The left half holds o0's devices
+# and the inverter of o1 (rst), the right half is its mirror image, so o0
+# and o1 run the same length. sae reaches both halves on mirrored risers,
+# and its two tracks lie either side of the o0 and o1 tracks.
+
+LATCH_HALF = [
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "rst")], ("o1", 0.755)), 0.845),
+    ("n", (N, 3.0, 0.5, 2, ["vss", "vss", "vss"], ("x0", 0.0)), 2.045),
+    ("n", (N, 3.0, 0.35, 2, ["x0", (STRAP, "o0"), "x0"], ("o1", 0.73)),
+     4.315),
+    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -0.07),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "rst")], ("o1", 0.755)), 0.845),
+    ("p", (P, 0.5, 0.13, 1, [(STRAP, "o0"), "vdd"], ("sae", OFFSET)), 2.745),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", (STRAP, "x0")], ("sae", -OFFSET)), 3.805),
+    ("p", (P, 1.0, 0.2, 1, [(STRAP, "o0"), "vdd"], ("o1", 0.44)), 5.045),
+]
+LATCH = LATCH_HALF + mirror(LATCH_HALF, {"o0": "o1", "o1": "o0", "x0": "x1",
+                                         "x1": "x0", "rst": "set"})
+LATCH_TRACKS = {
+    "upper":  [["x0", "x1"]],
+    "middle": [["x0", "x1"], ["rst", "set"], ["sae"], ["o0"], ["o1"],
+               ["sae"]],
+    "lower":  [],
 }
 
 
 # -----------------------------------------------------------------------------
 # Output latch
 # -----------------------------------------------------------------------------
-# Q driver and its inverter, then the SR latch, q strapped across the gate
-# channel.
+# The NOR2 of rst on the left and of set on the right, the Q driver and its
+# inverter between them, q strapped across the gate channel.
 
 OUTPUT = [
-    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", 0.5)),
-     -0.17),
-    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", 0.5)),
-     -0.17),
-    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 1.90),
-    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 1.90),
-    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 3.46),
-    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 3.46),
-    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 5.53),
-    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 5.53),
-    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 7.28),
-    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 7.28),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]), 2.30),
+    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"]), 2.30),
+    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 4.50),
+    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 4.50),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
+     5.55),
+    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5)),
+     5.55),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 7.25),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 7.36),
+    ("p", (P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]), 8.74),
+    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"]), 8.74),
 ]
 OUTPUT_TRACKS = {
     "upper":  [["qd", "qdb"]],
-    "middle": [["qn", "qdb", "set"], ["q", "rst"], ["qd"]],
+    "middle": [["rst", "q", "set"], ["qn"], ["qd"], ["qdb"]],
     "lower":  [["qd", "qdb"]],
 }
 
@@ -504,34 +530,41 @@ OUTPUT_TRACKS = {
 # -----------------------------------------------------------------------------
 # Route tables
 # -----------------------------------------------------------------------------
-# Pairs from the columns down. The junction takes the columns' lines onto
-# their tracks above the feet. A riser is a net, its x and the channels of
-# its first and last track.
+# Pairs from the columns down, the latch flipped. The junction takes the
+# array's vsrc lines onto one track above the feet. A riser is a net, its x
+# and the channels of its first and last track.
 
-PAIRS = [("feet", FEET, FEET_TRACKS), ("driver", DRIVER, DRIVER_TRACKS),
-         ("sense", SENSE, SENSE_TRACKS), ("output", OUTPUT, OUTPUT_TRACKS),
-         ("gates", GATES, GATES_TRACKS)]
+PAIRS = [("feet", FEET, FEET_TRACKS, False),
+         ("driver", DRIVER, DRIVER_TRACKS, False),
+         ("gates", GATES, GATES_TRACKS, False),
+         ("input", INPUT, INPUT_TRACKS, False),
+         ("latch", LATCH, LATCH_TRACKS, True),
+         ("output", OUTPUT, OUTPUT_TRACKS, False)]
 JUNCTION_TRACKS = [["vsrc"]]
 
 RISERS = [
-    ("bl0",    0.00,          "feet.upper",   "feet.lower"),
-    ("blb0",   X_AX_R,        "feet.upper",   "feet.lower"),
-    ("blb1",   mirrored(X_AX_R), "feet.upper", "feet.lower"),
-    ("bl1",    mirrored(0.0), "feet.upper",   "feet.lower"),
-    ("pre_b",  2.78,          "feet.middle",  "driver.middle"),
-    ("pre_b",  mirrored(2.78), "feet.middle", "driver.middle"),
-    ("dl",     4.40,          "feet.lower",   "driver.lower"),
-    ("dlb",    mirrored(4.40), "feet.lower",  "driver.lower"),
-    ("dl",     X_AXIS - 2.46, "driver.lower", "sense.middle"),
-    ("dlb",    X_AXIS + 2.46, "driver.lower", "sense.middle"),
-    ("wh0_b",  -0.02,         "driver.middle", "gates.lower"),
-    ("wd0",    -0.52,         "driver.middle", "gates.middle"),
-    ("wh1_b",  12.38,         "driver.middle", "gates.lower"),
-    ("wd1",    11.88,         "driver.middle", "gates.middle"),
-    ("rst",    1.50,          "sense.middle", "output.middle"),
-    ("set",    10.32,         "sense.middle", "output.middle"),
-    ("qd",     5.15,          "output.upper", "output.lower"),
-    ("qdb",    6.40,          "output.upper", "output.lower"),
+    ("bl0",   0.00,              "feet.upper",    "feet.lower"),
+    ("blb0",  X_AX_R,            "feet.upper",    "feet.lower"),
+    ("blb1",  mirrored(X_AX_R),  "feet.upper",    "feet.lower"),
+    ("bl1",   mirrored(0.0),     "feet.upper",    "feet.lower"),
+    ("pre_b", 2.78,              "feet.middle",   "driver.middle"),
+    ("pre_b", mirrored(2.78),    "feet.middle",   "driver.middle"),
+    ("dl",    3.39,              "feet.lower",    "input.middle"),
+    ("dlb",   mirrored(3.39),    "feet.lower",    "input.middle"),
+    ("tail",  1.85,              "input.lower",   "input.lower"),
+    ("tail",  mirrored(1.85),    "input.lower",   "input.lower"),
+    ("sae",   0.98,              "input.middle",  "latch.middle"),
+    ("sae",   mirrored(0.98),    "input.middle",  "latch.middle"),
+    ("x0",    4.465,             "input.lower",   "latch.middle"),
+    ("x1",    mirrored(4.465),   "input.lower",   "latch.middle"),
+    ("rst",   1.505,             "latch.middle",  "output.middle"),
+    ("set",   mirrored(1.505),   "latch.middle",  "output.middle"),
+    ("qd",    4.00,              "output.upper",  "output.lower"),
+    ("qdb",   8.36,              "output.upper",  "output.lower"),
+    ("wh0_b", 1.89,              "driver.middle", "gates.lower"),
+    ("wh1_b", mirrored(1.89),    "driver.middle", "gates.lower"),
+    ("wd0",   2.39,              "driver.middle", "gates.middle"),
+    ("wd1",   mirrored(2.39),    "driver.middle", "gates.middle"),
 ]
 
 
@@ -542,11 +575,12 @@ RISERS = [
 FINGER     = 0.63    # gate contacts of a split gate, centre to centre
 RISE       = 0.20    # gate contact to the nearest gate track
 RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
+VIA_PITCH  = 0.50    # two rails of one net, their edge vias in line
 GATE_DROP  = 0.40    # active edge to the centre of a gate contact
 RAIL       = 0.47    # row edge to the centre of its supply rail
 RAIL_WIDTH = 0.26
 SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
-LEVELS = ["junction"] + [f"{name}.{side}" for name, devices, tracks in PAIRS
+LEVELS = ["junction"] + [f"{pair[0]}.{side}" for pair in PAIRS
                          for side in ("upper", "middle", "lower")]
 
 
@@ -601,9 +635,6 @@ def gate_pads(entry, device, row):
     kind, w, l, ng, nets, gate = entry
     xs = [g.center().x for g in device.gates]
     centre = (xs[0] + xs[-1]) / 2
-    if isinstance(gate, list) and isinstance(gate[0], tuple):
-        return [(net, centre + offset) for net, offset in gate
-                if offset is not None]
     if isinstance(gate, list):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
@@ -613,7 +644,7 @@ def gate_pads(entry, device, row):
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
-vss_rails = []
+bottom_rails = []
 vdd_rails = {}
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
@@ -630,44 +661,59 @@ def stub(net, x, y1, y2, width=PAD):
                         width / 2))
 
 
-def lay_pair(name, placed, tracks, top_y):
-    """Place one row pair below top_y and return the bottom of its channels."""
+def lay_pair(name, placed, tracks, top_y, flipped=False):
+    """Place one row pair below top_y and return the bottom of its channels.
+    A pair is a p row over an n row, or flipped, an n row over a p row, and
+    either row may be empty. Each row's contacts climb or drop to the
+    channel beyond it, its straps and gates reach the channel between."""
     upper, middle, lower = (Channel(f"{name}.{side}", tracks[side])
                             for side in ("upper", "middle", "lower"))
-    counts = {"upper": upper.count, "middle": middle.count,
-              "lower": lower.count}
+    top_row, bottom_row = ("n", "p") if flipped else ("p", "n")
+    height = {row: max([entry_device(e).active.height()
+                        for r, e, x in placed if r == row], default=0.0)
+              for row in "pn"}
 
     # Vertical placement. The outer channels' nearest tracks lie on the
     # rows' edges, where a contact's via is still a minimum stub below.
-    p_height = max(entry_device(e).active.height()
-                   for row, e, x in placed if row == "p")
-    n_height = max(entry_device(e).active.height()
-                   for row, e, x in placed if row == "n")
-    upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
-    p_base = upper_y[-1] - p_height
+    upper_y = [top_y - PITCH * k for k in range(max(1, upper.count))]
+    top_base = upper_y[-1] - height[top_row]
 
-    # With few tracks between the pairs the p row drops to keep its vdd rail
-    # clear of the vss rail of the pair above.
-    if vss_rails:
-        p_base -= max(0.0, p_base + p_height + RAIL + RAIL_PITCH
-                      - vss_rails[-1])
-    middle_top = p_base - GATE_DROP - RISE
-    middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
-    n_top = middle_y[-1] - RISE - GATE_DROP
-    lower_top = n_top - n_height
-    lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
-    rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
-             "vss": [n_top - n_height - RAIL, [X_VSS]]}
-    vss_rails.append(rails["vss"][0])
-    vdd_rails[name] = rails["vdd"][0]
+    # With few tracks between the pairs the top row drops to keep its rail
+    # clear of the bottom rail of the pair above. A rail of the same net
+    # below the one above is shared with it, or kept a via's pitch away.
+    rail_net = {"p": "vdd", "n": "vss"}
+    if bottom_rails and height[top_row]:
+        above_net, above_y = bottom_rails[-1]
+        rail_y = top_base + height[top_row] + RAIL
+        if rail_net[top_row] != above_net:
+            top_base -= max(0.0, rail_y + RAIL_PITCH - above_y)
+        elif rail_y > above_y:
+            top_base -= rail_y - above_y
+        else:
+            top_base -= max(0.0, rail_y + VIA_PITCH - above_y)
+    middle_top = top_base - GATE_DROP - RISE
+    if not height[top_row]:
+        middle_top = top_y - PITCH * upper.count
+    middle_y = [middle_top - PITCH * k for k in range(middle.count)]
+    bottom_top = middle_y[-1] - RISE - GATE_DROP
+    lower_top = bottom_top - height[bottom_row]
+    lower_y = [lower_top - PITCH * k for k in range(max(1, lower.count))]
+    rails = {}
+    if height[top_row]:
+        rails[rail_net[top_row]] = [top_base + height[top_row] + RAIL,
+                                    [SUPPLY[rail_net[top_row]]]]
+    if height[bottom_row]:
+        rails[rail_net[bottom_row]] = [lower_top - RAIL,
+                                       [SUPPLY[rail_net[bottom_row]]]]
+    bottom_rails.append((rail_net[bottom_row], lower_top - RAIL))
+    if "vdd" in rails:
+        vdd_rails[name] = rails["vdd"][0]
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
         channel.track = {net: [ys[k] for k in index]
                          for net, index in channel.index.items()}
 
     # devices, contacts and stubs
-    straps = {}
-    under = {}
     drains = {}
     through = []
     p_box = pya.DBox()
@@ -675,16 +721,16 @@ def lay_pair(name, placed, tracks, top_y):
     for row, entry, x in placed:
         kind, w, l, ng, nets, gate = entry
         probe = entry_device(entry)
+        up = row == top_row
+        y = top_base if up else bottom_top - probe.active.height()
+        device = entry_device(entry, x, y, top)
         if row == "p":
-            device = entry_device(entry, x, p_base, top)
             p_box += device.active
-        else:
-            device = entry_device(entry, x, n_top - probe.active.height(), top)
         if kind == P:
             implants[-1] += device.active
         elif kind == NTAP and not implants[-1].empty():
             implants.append(pya.DBox())
-        side = upper if row == "p" else lower
+        side = upper if up else lower
 
         if kind in (PTAP, NTAP):
             centre_point = device.active.center()
@@ -704,56 +750,47 @@ def lay_pair(name, placed, tracks, top_y):
                      rail_y)
                 xs.append(cx)
                 continue
-            # A strap takes its vias at the contacts' inner ends, so that it
+
+            # A strap takes its via at the contact's inner end, so that it
             # spans only the gate channel.
             inner = isinstance(net, tuple) and net[0] == STRAP
-            if row == "p" and inner:
-                cy = column.bottom + PAD / 2
-                rect(top, METAL1, cx - 0.105, column.bottom - 0.08,
-                     cx + 0.105, max(column.top, cy + PAD / 2))
-            elif row == "p":
+            if up != inner:
                 cy = column.top - PAD / 2
-                rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
-                     column.top + 0.16)
-            elif inner:
-                cy = column.top - PAD / 2
-                rect(top, METAL1, cx - 0.105, min(column.bottom, cy - PAD / 2),
-                     cx + 0.105, column.top + 0.08)
+                rect(top, METAL1, cx - 0.105,
+                     min(column.bottom, cy - PAD / 2) if inner
+                     else cy - PAD / 2,
+                     cx + 0.105, column.top + (0.08 if inner else 0.16))
             else:
                 cy = column.bottom + PAD / 2
-                rect(top, METAL1, cx - 0.105, column.bottom - 0.16,
-                     cx + 0.105, cy + PAD / 2)
+                rect(top, METAL1, cx - 0.105,
+                     column.bottom - (0.08 if inner else 0.16),
+                     cx + 0.105,
+                     max(column.top, cy + PAD / 2) if inner
+                     else cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            mark, name = net if isinstance(net, tuple) else (None, net)
             if row == "n":
-                drains[net, round(cx, 3)] = cy
-            if isinstance(net, tuple) and net[0] == THROUGH:
-                through.append((net[1], cx, cy))
-                continue
-            if isinstance(net, tuple):
-                straps.setdefault(round(cx, 3), []).append(cy)
-                if len(straps[round(cx, 3)]) == 2:
-                    stub(net[1], cx, *straps[round(cx, 3)])
-                    middle.stubs.append((net[1], cx, None))
-                continue
-            side.stubs.append((net, cx, cy))
+                drains[name, round(cx, 3)] = cy
+            if mark == THROUGH:
+                if row == "p":
+                    through.append((name, cx, cy))
+            elif inner:
+                middle.stubs.append((name, cx, cy))
+            else:
+                side.stubs.append((name, cx, cy))
 
         # A shared gate is joined beyond the active area at one contact, a
         # split gate gets a contact a finger.
-        pad_y = (device.active.bottom - GATE_DROP if row == "p"
+        pad_y = (device.active.bottom - GATE_DROP if up
                  else device.active.top + GATE_DROP)
         pads = gate_pads(entry, device, row)
         fingers = ([[g] for g in device.gates] if len(pads) > 1
                    else [device.gates])
-        if isinstance(gate, list) and isinstance(gate[0], tuple):
-            fingers = [[g] for g, (net, offset) in zip(device.gates, gate)
-                       if offset is not None]
-            for g, (net, offset) in zip(device.gates, gate):
-                under.setdefault(net, []).append((offset is None, g))
         for (net, pad_x), gates in zip(pads, fingers):
             for g in gates:
                 rect(top, GATPOLY, g.left, pad_y, g.right,
-                     g.bottom if row == "p" else g.top)
+                     g.bottom if up else g.top)
             rect(top, GATPOLY, min(gates[0].left, pad_x - HALF),
                  pad_y - HALF, max(gates[-1].right, pad_x + HALF),
                  pad_y + HALF)
@@ -761,22 +798,9 @@ def lay_pair(name, placed, tracks, top_y):
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
 
-    # A reset drain drops at the array lines' width, so that an input
-    # finger's gate contact fits beside it.
+    # A p drain drops onto the n drain below it at the array lines' width.
     for net, x, y in through:
         stub(net, x, y, drains[net, round(x, 3)], LINE)
-
-    # Fingers without a contact of their own join their net's other
-    # fingers in poly under the n row, clear of the other gates' ends.
-    for net, fingers_ in under.items():
-        if not any(alone for alone, g in fingers_):
-            continue
-        gates = [g for alone, g in fingers_]
-        low = min(g.bottom for g in gates) - 0.18
-        for g in gates:
-            rect(top, GATPOLY, g.left, low, g.right, g.bottom)
-        rect(top, GATPOLY, min(g.left for g in gates), low - 0.16,
-             max(g.right for g in gates), low)
 
     # supply rails on metal 1 beyond the rows, out to the edge lines
     for net, (rail_y, xs) in rails.items():
@@ -786,43 +810,51 @@ def lay_pair(name, placed, tracks, top_y):
     # One n-well over the p row, and one implant between n-well ties,
     # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
     # between neighbours.
-    rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
-         p_box.right + WELL, p_box.top + WELL)
+    if not p_box.empty():
+        rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
+             p_box.right + WELL, p_box.top + WELL)
     for box in implants:
         if not box.empty():
             rect(top, PSD, box.left - 0.18, box.bottom - 0.30,
                  box.right + 0.18, box.top + 0.30)
 
     channels.extend([upper, middle, lower])
-    return lower_y[-1] - PITCH, p_box
+    bottom = lower_y[-1] - PITCH if lower.count else lower_top
+    return bottom, p_box
 
 
 def lay_channel(channel):
+    vias = {}
+
+    # Two vias of one net closer than a via's pitch become one, joined to
+    # the other place on metal 2 and 3, which leaves no notch between them.
+    def via(net, x, y):
+        for other in vias.setdefault((net, y), []):
+            if abs(other - x) < 0.5:
+                if abs(other - x) > 1e-6:
+                    hline(top, METAL2, x, other, y, PAD)
+                    hline(top, METAL3, x, other, y, PAD)
+                    bridged.add((net, round(min(x, other), 3),
+                                 round(max(x, other), 3)))
+                return
+        vias[net, y].append(x)
+        via2(top, x, y)
+
     for net, x, y in channel.stubs:
         track = channel.y(net, y)
         if y is not None:
             stub(net, x, y, track)
-        via2(top, x, track)
+        via(net, x, track)
     for net in channel.nets():
         left, right = channel.span(net)
-        short = max(0.0, M3_LENGTH - (right - left)) / 2
+        short = math.ceil(max(0.0, M3_LENGTH - (right - left)) * 100) / 200
         for y in channel.track[net]:
             hline(top, METAL3, left - short, right + short, y)
             if net in SUPPLY:
-                via2(top, SUPPLY[net], y)
+                via(net, SUPPLY[net], y)
         for x in channel.risers(net):
-            y = channel.y(net)
-            for track in channel.track[net]:
-                via2(top, x, track)
-
-            # A riser that lands beside a stub of its own net is joined to
-            # it on metal 2 and 3, which leaves no notch between them.
-            for name, stub_x, stub_y in channel.stubs:
-                if name == net and 1e-6 < abs(stub_x - x) < 0.5:
-                    hline(top, METAL2, x, stub_x, y, PAD)
-                    hline(top, METAL3, x, stub_x, y, PAD)
-                    bridged.add((net, round(min(x, stub_x), 3),
-                                 round(max(x, stub_x), 3)))
+            for y in channel.track[net]:
+                via(net, x, y)
 
 
 # junction: the columns' lines come down onto their tracks
@@ -835,20 +867,22 @@ junction.track = {net: [JUNCTION_TOP - PITCH * k for k in index]
 
 y = JUNCTION_TOP - PITCH * len(JUNCTION_TRACKS)
 wells = {}
-for name, placed, tracks in PAIRS:
-    y, wells[name] = lay_pair(name, placed, tracks, y)
+for name, placed, tracks, flipped in PAIRS:
+    y, wells[name] = lay_pair(name, placed, tracks, y, flipped)
 BOTTOM = y
 
 for channel in [junction] + channels:
     lay_channel(channel)
 
 # The feet's n-well reaches up to the columns', whose strips tie it, and
-# the driver's, which has no room for a tie, reaches down between the
-# data lines' risers to the sense amplifier's.
+# two wells closer than their spacing are joined.
 for left, right in WELL_X:
     rect(top, NWELL, left, wells["feet"].top, right, strip_y[0])
-rect(top, NWELL, X_AXIS - 0.35, wells["sense"].top, X_AXIS + 0.35,
-     wells["driver"].bottom)
+boxes = [box.enlarged(WELL, WELL) for box in wells.values() if not box.empty()]
+for upper_box, lower_box in zip(boxes, boxes[1:]):
+    if upper_box.bottom - lower_box.top < 0.62:
+        rect(top, NWELL, max(upper_box.left, lower_box.left), lower_box.top,
+             min(upper_box.right, lower_box.right), upper_box.bottom)
 
 # The feet's vdd rail lies too close to the lowest strip's n-well ties to
 # stand apart, so it is joined to them.
