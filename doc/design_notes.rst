@@ -961,6 +961,126 @@ whole-macro decks keep the operating point's start, because with a larger
 step the start alone did not keep them running (section 1.17) and at
 0.05 ns none of them stopped.
 
+1.22 Slice drawn from route tables
+----------------------------------
+
+The bit slice is drawn by ``layout/draw_core.py`` as before, but its
+periphery is now written out rather than routed by the script. The cell and
+the column pair are unchanged. Below them the io is six row pairs, from the
+columns down: the column feet, the write driver with the data-line
+precharge, the write gates, the input pair of the sense amplifier, the latch
+and the output latch. Each pair is a list of devices, each with its nets and
+the left edge of its active area, and beside it a table of the nets on each
+metal 3 track of its three channels (above the upper row, between the rows
+and below the lower row). One more table gives every metal 2 riser as a net,
+its x and the channels of its first and last track. A track reaches from the
+first to the last stub or riser that lands on it, or as far as its table
+entry says, and a metal 2 piece that comes within 0.21 um of another net's
+stops the script. Nothing is packed or searched. The script is 966 lines,
+against 1,055 at commit b3d8749.
+
+Four changes of the floor plan came with the tables.
+
+1. The bit lines come straight down from the array on metal 2 into the
+   feet. Each column's precharge, equaliser and mux legs are mirrored about
+   the column's centre, with the equaliser and a substrate tie on it, so bl
+   and blb never run side by side outside the array, where vsrc and vdd lie
+   between them. The data lines join the two columns below the feet on
+   tracks of equal length, each between the other line and a vss track.
+2. The write driver and data-line precharge are mirrored about the slice's
+   axis, and the write gates sit under them, clear of the data lines'
+   risers, which go on down to the input pair.
+3. The input pair is one diffusion of ten 1 um fingers on the axis: a dummy,
+   A A, B B B B, A A and a dummy (A on dl, B on dlb). Each input device is
+   two halves with its drain between their fingers, so x0 and x1 see the
+   same diffusion, and both centroids lie on the axis. The dummies' gates
+   are on vss and their diffusions on tail. The tail device is split into
+   halves at the ends.
+4. The latch is a pair with its n row on top, drawn as one half and its
+   mirror image. sae and x0 and x1 reach the halves on mirrored risers, and
+   o0 and o1 run on adjacent tracks between two sae tracks. The inverters of
+   o0 and o1 sit in the latch's outer ends.
+
+The figures are given in the following table. They come from the
+extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
+(DRC clean, LVS match, the planted fault caught) after ``make gds``, read
+with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
+commit 6c15824 with the latch of section 1.21 (commit 0854bff). ``make
+rules`` gave 0 violations at both. A capacitance is the sum of a net's
+C lines in fF, and a pair of figures is the first net, then the second.
+
+========================= ================ ============ ============ ==========
+Figure                    Goal             b3d8749      6c15824      Met
+========================= ================ ============ ============ ==========
+Width                     14.6 um          14.59 um     14.59 um     yes
+Height                                     49.31 um     54.61 um
+Area                      700 um^2         719 um^2     796 um^2     no
+bl0, blb0                 within 5 %       10.70, 9.99  7.43, 7.65   yes, 2.9 %
+bl1, blb1                 within 5 %       10.05, 9.07  7.55, 7.65   yes, 1.3 %
+bl0 to blb0               0.5 fF           3.11         0.26         yes
+bl1 to blb1               0.5 fF           2.26         0.26         yes
+csel0 to bl0, blb0        equal            0.39, 0.06   0.10, 0.10   yes
+csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
+csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
+csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
+dl, dlb                   6 fF, equal      9.63, 9.78   13.42, 13.14 no, 2.1 %
+o0, o1                    3 fF, within 5 % 5.41, 5.48   7.97, 7.96   no, 0.2 %
+x0, x1                    3 fF, within 5 % 4.35, 4.37   5.86, 5.81   no, 0.8 %
+tail                                       3.41         5.66
+sae to o0, o1             equal            1.10, 0.47   1.53, 1.56   2.3 % off
+sae to x0, x1             equal            0.03, 0.03   0.32, 0.32   yes
+sae to dl, dlb            equal            0.37, 0.18   0.15, 0.15   yes
+tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
+tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
+wh0_b, wh1_b                               5.62, 4.28   6.37, 6.16
+wd0, wd1                                   5.16, 4.21   5.31, 5.17
+Total wire                                 198.7        211.7
+========================= ================ ============ ============ ==========
+
+Every coupling that the review found one-sided is now within 5 % between
+the two lines of its pair, and in the wire report's list of couplings that
+differ most from their mirror images no latch node and no data line appears
+among the first twenty, which are the output latch, the write gates and the
+array's edge lines. The bit lines meet their coupling and balance goals. The width goal is met. The data lines, the latch nodes and
+the area are not. The new latch's devices are larger than the old ones
+(cross-coupled NMOS W 3 um at L 0.35 um, gate capacitors of W 3 um at
+L 0.5 um) and o0 and o1 must each reach the other half's gates, so about
+3 fF of each latch node is the coupling to its partner across the
+interleaved gates and adjacent tracks. The data lines carry a 9 um join
+under the feet and two vss tracks beside it, and the latch needs a pair
+more than before, which costs the area.
+
+The following failures were met on the way.
+
+1. With the bit lines off the junction channel the feet moved up by two
+   tracks, and their vdd rail came 0.20 um from the n-well ties of the
+   lowest tap strip (M1.e, 0.22 um). It is now joined to them on metal 1,
+   since both are vdd.
+2. The planted layout fault no longer made LU.b fail, because the feet's
+   new substrate ties lie within 20 um of every cell. The fault now leaves
+   out the ties of the tap strips and of the feet, the same slip, and LU.b
+   reports the upper rows at 38 to 39 um.
+3. Two vias of one net closer than a via's pitch (V2.b) came where a riser
+   landed beside a stub and where the two straps of a latch node met one
+   track. The script now keeps one via and joins the other place on metal
+   2 and 3.
+4. The latch's bottom vdd rail and the output latch's top vdd rail lay
+   0.44 um apart with their edge vias in line (M1.b, M2.b), and their
+   n-wells 0.5 um apart (NW.b). Two rails of one net are now shared or
+   kept 0.50 um apart, and wells closer than 0.62 um are joined.
+5. A tap placed 0.18 um from the Q driver (Act.b) left part of its
+   diffusion under the p implant, which LVS read as a pnp device and a
+   missing PMOS finger. The tap was moved clear.
+6. Short tracks grown to the minimum area ended off the 5 nm grid. Their
+   growth is now rounded up to the grid.
+7. With the write gates at the bottom of the io their outputs climbed
+   beside the whole sense amplifier and carried 13 to 16 fF each, which
+   switches in every write. The gates now sit under the driver, where the
+   same nets carry 5 to 6 fF.
+8. With one sae track, under o0 and o1, sae coupled 0.56 fF to o0 and
+   0.74 fF to o1. A second sae track on the other side of the pair brought
+   both to about 1.5 fF.
+
 2 Crossing cases
 ================
 
