@@ -368,8 +368,8 @@ FEET_TRACKS = {
     "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"]],
     "lower":  [["bl0", "blb0", "blb1", "bl1"],
                [("vss",) + DATA_SPAN],
-               [("dl",) + DATA_SPAN],
                [("dlb",) + DATA_SPAN],
+               [("dl",) + DATA_SPAN],
                [("vss",) + DATA_SPAN]],
 }
 
@@ -830,7 +830,7 @@ def lay_channel(channel):
     # the other place on metal 2 and 3, which leaves no notch between them.
     def via(net, x, y):
         for other in vias.setdefault((net, y), []):
-            if abs(other - x) < 0.5:
+            if abs(other - x) < 0.5 - 1e-6:
                 if abs(other - x) > 1e-6:
                     hline(top, METAL2, x, other, y, PAD)
                     hline(top, METAL3, x, other, y, PAD)
