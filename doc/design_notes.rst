@@ -1005,12 +1005,12 @@ The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit 6c15824 with the latch of section 1.21 (commit 0854bff). ``make
+commit cd1a195 with the latch of section 1.21 (commit 0854bff). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      6c15824      Met
+Figure                    Goal             b3d8749      cd1a195      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
 Height                                     49.31 um     54.61 um
@@ -1023,7 +1023,7 @@ csel0 to bl0, blb0        equal            0.39, 0.06   0.10, 0.10   yes
 csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
 csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
 csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
-dl, dlb                   6 fF, equal      9.63, 9.78   13.42, 13.14 no, 2.1 %
+dl, dlb                   6 fF, equal      9.63, 9.78   13.27, 12.99 no, 2.1 %
 o0, o1                    3 fF, within 5 % 5.41, 5.48   7.97, 7.96   no, 0.2 %
 x0, x1                    3 fF, within 5 % 4.35, 4.37   5.86, 5.81   no, 0.8 %
 tail                                       3.41         5.66
@@ -1032,9 +1032,9 @@ sae to x0, x1             equal            0.03, 0.03   0.32, 0.32   yes
 sae to dl, dlb            equal            0.37, 0.18   0.15, 0.15   yes
 tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
 tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
-wh0_b, wh1_b                               5.62, 4.28   6.37, 6.16
-wd0, wd1                                   5.16, 4.21   5.31, 5.17
-Total wire                                 198.7        211.7
+wh0_b, wh1_b                               5.62, 4.28   6.34, 6.16
+wd0, wd1                                   5.16, 4.21   5.29, 5.17
+Total wire                                 198.7        211.6
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
@@ -1079,7 +1079,16 @@ The following failures were met on the way.
    same nets carry 5 to 6 fF.
 8. With one sae track, under o0 and o1, sae coupled 0.56 fF to o0 and
    0.74 fF to o1. A second sae track on the other side of the pair brought
-   both to about 1.5 fF.
+   both to about 1.5 fF. A trial that also gave the reset devices' sae
+   contacts a via on the upper sae track made it 1.88 and 1.74 fF, because
+   o0's straps from the p row are longer than o1's, and was taken back.
+9. Two vias of one net exactly 0.50 um apart were joined on the left half
+   and not on the right, since the distances came out a rounding error
+   either side of 0.50 um, which left x0, wd0 and wh0_b with metal that
+   their mirror images lacked. Only vias closer than 0.50 um are now joined.
+10. pre_b coupled 1.18 fF to dl and 1.10 fF to dlb, because dl's track
+    under the feet lay above dlb's, so dl's riser ran 0.5 um further beside
+    pre_b's. With dlb's track above dl's, both couple 1.16 fF.
 
 2 Crossing cases
 ================
