@@ -360,15 +360,18 @@ FOOT = [
 FEET = FOOT + mirror(FOOT, {"bl0": "bl1", "blb0": "blb1", "csel0": "csel1",
                             "csel0_b": "csel1_b"})
 
-# dlb's track is drawn as long as dl's, and each has a vss track on its
-# other side, so that both lines see the same neighbours.
+# Each data line has a vss track on its other side. dlb's pair of tracks
+# reaches 0.6 um further at both ends than dl's, to make up for dl's outer
+# input fingers beside the dummies' gates, so that both lines carry the
+# same wire and the latch's kick divides equally on them.
 DATA_SPAN = (1.67, mirrored(1.67))
+DLB_SPAN = (1.07, mirrored(1.07))
 FEET_TRACKS = {
     "upper":  [["bl0", "blb0", "blb1", "bl1"]],
     "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"]],
     "lower":  [["bl0", "blb0", "blb1", "bl1"],
-               [("vss",) + DATA_SPAN],
-               [("dlb",) + DATA_SPAN],
+               [("vss",) + DLB_SPAN],
+               [("dlb",) + DLB_SPAN],
                [("dl",) + DATA_SPAN],
                [("vss",) + DATA_SPAN]],
 }
