@@ -986,7 +986,7 @@ Four changes of the floor plan came with the tables.
    the column's centre, with the equaliser and a substrate tie on it, so bl
    and blb never run side by side outside the array, where vsrc and vdd lie
    between them. The data lines join the two columns below the feet on
-   tracks of equal length, each between the other line and a vss track.
+   tracks, each between the other line and a vss track.
 2. The write driver and data-line precharge are mirrored about the slice's
    axis, and the write gates sit under them, clear of the data lines'
    risers, which go on down to the input pair.
@@ -1005,25 +1005,25 @@ The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit cd1a195 with the latch of section 1.21 (commit 0854bff). ``make
+commit 1a3e821 with the latch of section 1.21 (commit 0854bff). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      cd1a195      Met
+Figure                    Goal             b3d8749      1a3e821      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
 Height                                     49.31 um     54.61 um
 Area                      700 um^2         719 um^2     796 um^2     no
 bl0, blb0                 within 5 %       10.70, 9.99  7.43, 7.65   yes, 2.9 %
-bl1, blb1                 within 5 %       10.05, 9.07  7.55, 7.65   yes, 1.3 %
+bl1, blb1                 within 5 %       10.05, 9.07  7.60, 7.65   yes, 0.6 %
 bl0 to blb0               0.5 fF           3.11         0.26         yes
 bl1 to blb1               0.5 fF           2.26         0.26         yes
 csel0 to bl0, blb0        equal            0.39, 0.06   0.10, 0.10   yes
 csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
 csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
 csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
-dl, dlb                   6 fF, equal      9.63, 9.78   13.27, 12.99 no, 2.1 %
+dl, dlb                   6 fF, equal      9.63, 9.78   13.30, 13.26 no, 0.3 %
 o0, o1                    3 fF, within 5 % 5.41, 5.48   7.97, 7.96   no, 0.2 %
 x0, x1                    3 fF, within 5 % 4.35, 4.37   5.86, 5.81   no, 0.8 %
 tail                                       3.41         5.66
@@ -1034,7 +1034,7 @@ tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
 tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
 wh0_b, wh1_b                               5.62, 4.28   6.34, 6.16
 wd0, wd1                                   5.16, 4.21   5.29, 5.17
-Total wire                                 198.7        211.6
+Total wire                                 198.7        211.9
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
@@ -1089,6 +1089,12 @@ The following failures were met on the way.
 10. pre_b coupled 1.18 fF to dl and 1.10 fF to dlb, because dl's track
     under the feet lay above dlb's, so dl's riser ran 0.5 um further beside
     pre_b's. With dlb's track above dl's, both couple 1.16 fF.
+11. dl then carried 13.27 fF of wire against dlb's 12.99 fF. The input
+    pair's outer fingers are dl's and lie beside the dummies, whose gates
+    are on vss, so dl couples more to vss there. The latch's kick through
+    the input pair divides by each line's whole capacitance, so dlb's track
+    and its vss track under the feet now reach 0.6 um further at both ends,
+    which brings the two lines to 13.30 and 13.26 fF.
 
 2 Crossing cases
 ================
