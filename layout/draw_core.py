@@ -380,16 +380,16 @@ FEET_TRACKS = {
 # -----------------------------------------------------------------------------
 # Write driver and data-line precharge
 # -----------------------------------------------------------------------------
-# Mirrored about the axis, with the equaliser on it. The hold device of
-# each line sits over its write driver, and the data line's riser passes
-# through both drains on its way to the sense amplifier. The n-well ties
-# sit at the ends of the p row.
+# A flipped pair mirrored about the axis, with the equaliser on it, so that
+# it shares its vss rail with the feet and its vdd rail with the write
+# gates, whose well ties its own. Each hold device sits under its write
+# driver, and the data line's riser passes through both drains on its way
+# to the sense amplifier.
 
 DRIVE_HALF = [
-    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), 1.20),
     ("p", (P, 1.0, 0.13, 1, ["vdd", (THROUGH, "dl")], ("wh0_b", -1.245)),
      2.73),
-    ("n", (N, 3.0, 0.13, 2, ["vss", (THROUGH, "dl"), "vss"], ("wd0", -0.5)),
+    ("n", (N, 3.0, 0.13, 2, ["vss", (THROUGH, "dl"), "vss"], ("wd0", 0.5)),
      2.73),
     ("p", (P, 0.35, 0.13, 1, ["dl", "vdd"], ("pre_b", OFFSET)), 3.75),
 ]
@@ -399,9 +399,9 @@ DRIVER = (DRIVE_HALF
           + mirror(DRIVE_HALF, {"dl": "dlb", "wh0_b": "wh1_b",
                                 "wd0": "wd1"}))
 DRIVER_TRACKS = {
-    "upper":  [["dl", "dlb"]],
+    "upper":  [],
     "middle": [["pre_b"], ["wh0_b", "wh1_b"], ["wd0", "wd1"]],
-    "lower":  [],
+    "lower":  [["dl", "dlb"]],
 }
 
 
@@ -538,7 +538,7 @@ OUTPUT_TRACKS = {
 # and the channels of its first and last track.
 
 PAIRS = [("feet", FEET, FEET_TRACKS, False),
-         ("driver", DRIVER, DRIVER_TRACKS, False),
+         ("driver", DRIVER, DRIVER_TRACKS, True),
          ("gates", GATES, GATES_TRACKS, False),
          ("input", INPUT, INPUT_TRACKS, False),
          ("latch", LATCH, LATCH_TRACKS, True),
