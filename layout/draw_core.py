@@ -558,6 +558,10 @@ RISERS = [
     ("tail",  mirrored(1.85),    "input.lower",   "input.lower"),
     ("sae",   0.98,              "input.middle",  "latch.middle"),
     ("sae",   mirrored(0.98),    "input.middle",  "latch.middle"),
+    # The reset devices' sae contacts land under o1. A riser from each drain
+    # reset's contact to the upper sae track evens the vias beside o0.
+    ("sae",   3.96,              "latch.middle",  "latch.middle"),
+    ("sae",   mirrored(3.96),    "latch.middle",  "latch.middle"),
     ("x0",    4.465,             "input.lower",   "latch.middle"),
     ("x1",    mirrored(4.465),   "input.lower",   "latch.middle"),
     ("rst",   1.505,             "latch.middle",  "output.middle"),
