@@ -976,10 +976,10 @@ and below the lower row). One more table gives every metal 2 riser as a net,
 its x and the channels of its first and last track. A track reaches from the
 first to the last stub or riser that lands on it, or as far as its table
 entry says, and a metal 2 piece that comes within 0.21 um of another net's
-stops the script. Nothing is packed or searched. The script is 966 lines,
+stops the script. Nothing is packed or searched. The script is 973 lines,
 against 1,055 at commit b3d8749.
 
-Four changes of the floor plan came with the tables.
+Five changes of the floor plan came with the tables.
 
 1. The bit lines come straight down from the array on metal 2 into the
    feet. Each column's precharge, equaliser and mux legs are mirrored about
@@ -988,8 +988,9 @@ Four changes of the floor plan came with the tables.
    between them. The data lines join the two columns below the feet on
    tracks, each between the other line and a vss track.
 2. The write driver and data-line precharge are mirrored about the slice's
-   axis, and the write gates sit under them, clear of the data lines'
-   risers, which go on down to the input pair.
+   axis, with the n row on top, so that the pair shares its vss rail with
+   the feet and its vdd rail with the write gates under it. The gates leave
+   lanes for the data lines' risers, which go on down to the input pair.
 3. The input pair is one diffusion of ten 1 um fingers on the axis: a dummy,
    A A, B B B B, A A and a dummy (A on dl, B on dlb). Each input device is
    two halves with its drain between their fingers, so x0 and x1 see the
@@ -1000,55 +1001,77 @@ Four changes of the floor plan came with the tables.
    mirror image. sae and x0 and x1 reach the halves on mirrored risers, and
    o0 and o1 run on adjacent tracks between two sae tracks. The inverters of
    o0 and o1 sit in the latch's outer ends.
+5. The rails of neighbouring pairs are shared wherever they carry the same
+   supply.
 
 The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit 1a3e821 with the latch of section 1.21 (commit 0854bff). ``make
+commit 956552c with the latch of section 1.21 (commit 0854bff). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      1a3e821      Met
+Figure                    Goal             b3d8749      956552c      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
-Height                                     49.31 um     54.61 um
-Area                      700 um^2         719 um^2     796 um^2     no
+Height                                     49.31 um     54.17 um
+Area                      700 um^2         719 um^2     790 um^2     no
 bl0, blb0                 within 5 %       10.70, 9.99  7.43, 7.65   yes, 2.9 %
-bl1, blb1                 within 5 %       10.05, 9.07  7.60, 7.65   yes, 0.6 %
+bl1, blb1                 within 5 %       10.05, 9.07  7.60, 7.65   yes, 0.7 %
 bl0 to blb0               0.5 fF           3.11         0.26         yes
 bl1 to blb1               0.5 fF           2.26         0.26         yes
 csel0 to bl0, blb0        equal            0.39, 0.06   0.10, 0.10   yes
 csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
 csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
 csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
-dl, dlb                   6 fF, equal      9.63, 9.78   13.30, 13.26 no, 0.3 %
-o0, o1                    3 fF, within 5 % 5.41, 5.48   7.97, 7.96   no, 0.2 %
-x0, x1                    3 fF, within 5 % 4.35, 4.37   5.86, 5.81   no, 0.8 %
+dl, dlb                   6 fF, equal      9.63, 9.78   13.12, 13.11 no, 0.1 %
+o0, o1                    3 fF, within 5 % 5.41, 5.48   8.03, 7.98   no, 0.5 %
+x0, x1                    3 fF, within 5 % 4.35, 4.37   6.12, 6.08   no, 0.7 %
 tail                                       3.41         5.66
-sae to o0, o1             equal            1.10, 0.47   1.53, 1.56   2.3 % off
-sae to x0, x1             equal            0.03, 0.03   0.32, 0.32   yes
-sae to dl, dlb            equal            0.37, 0.18   0.15, 0.15   yes
+sae to o0, o1             equal            1.10, 0.47   1.66, 1.63   1.5 % off
+sae to x0, x1             equal            0.03, 0.03   0.65, 0.65   yes
+sae to dl, dlb            equal            0.37, 0.18   0.16, 0.15   5 % off
 tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
 tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
-wh0_b, wh1_b                               5.62, 4.28   6.34, 6.16
-wd0, wd1                                   5.16, 4.21   5.29, 5.17
-Total wire                                 198.7        211.9
+wh0_b, wh1_b                               5.62, 4.28   5.93, 5.76
+wd0, wd1                                   5.16, 4.21   5.70, 5.59
+Total wire                                 198.7        209.4
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
-the two lines of its pair, and in the wire report's list of couplings that
-differ most from their mirror images no latch node and no data line appears
-among the first twenty, which are the output latch, the write gates and the
-array's edge lines. The bit lines meet their coupling and balance goals. The width goal is met. The data lines, the latch nodes and
-the area are not. The new latch's devices are larger than the old ones
-(cross-coupled NMOS W 3 um at L 0.35 um, gate capacitors of W 3 um at
-L 0.5 um) and o0 and o1 must each reach the other half's gates, so about
-3 fF of each latch node is the coupling to its partner across the
-interleaved gates and adjacent tracks. The data lines carry a 9 um join
-under the feet and two vss tracks beside it, and the latch needs a pair
-more than before, which costs the area.
+the two lines of its pair, the 0.008 fF between sae's couplings to dl and
+dlb aside, and in the wire report's list of couplings that differ most from
+their mirror images no latch node and no data line appears among the first
+twenty, which are the output latch, the write gates and the array's edge
+lines. The bit lines meet their coupling and balance goals. The width goal
+is met. The data lines, the latch nodes and the area are not. The new
+latch's devices are larger than the old ones (cross-coupled NMOS W 3 um at
+L 0.35 um, gate capacitors of W 3 um at L 0.5 um) and o0 and o1 must each
+reach the other half's gates, so about 3 fF of each latch node is the
+coupling to its partner across the interleaved gates and adjacent tracks.
+The data lines carry a 9 um join under the feet and two vss tracks beside
+it, and the sense amplifier needs a pair more than before, which costs the
+area.
+
+The trip bench of section 1.23 (``signoff sim signoff/core.toml trip
+--corner CORNER``) ran on copies of commits 43f6e23 and 956552c with the
+bench of commit b5ff580 merged, on the extracted slice, and gave the
+figures in the following table. The row holds the trip point within
++-3 mV.
+
+================ ============ ============ ============ ============
+Corner           43f6e23      956552c      kick_diff    dl_over
+================ ============ ============ ============ ============
+typical          -2.29 mV     +0.88 mV     +0.21 mV     117.1 mV
+slow             -1.56 mV     +0.59 mV     -0.36 mV     109.9 mV
+fast             -3.06 mV     +1.32 mV     +2.35 mV     123.1 mV
+================ ============ ============ ============ ============
+
+The kick difference and the overshoot in the table are those of 956552c.
+The trip point is now met at every corner, against +58 to +76 mV at
+commit b3d8749 (section 1.23).
 
 The following failures were met on the way.
 
@@ -1095,6 +1118,17 @@ The following failures were met on the way.
     the input pair divides by each line's whole capacitance, so dlb's track
     and its vss track under the feet now reach 0.6 um further at both ends,
     which brings the two lines to 13.30 and 13.26 fF.
+12. At commit 43f6e23 the trip point was -2.29, -1.56 and -3.06 mV at
+    typical, slow and fast, missed at fast. sae coupled 1.53 fF to o0 and
+    1.56 fF to o1, because the reset devices' sae contacts land on the
+    lower sae track under o1 and nothing like them lies by o0. A riser from
+    each drain reset's sae contact to the upper sae track made it 1.66 and
+    1.63 fF and moved the trip point by +3.2 mV at typical. The same riser
+    at the o resets' contacts, nearer o0's straps, gave 1.84 and 1.72 fF
+    and was not kept.
+13. With the driver flipped, DRC's NBL.a reported the two n-well ties of
+    its p row. They were taken out, since its well now joins the write
+    gates' well, which has a tie, and LVS still matched.
 
 2 Crossing cases
 ================

@@ -533,9 +533,9 @@ OUTPUT_TRACKS = {
 # -----------------------------------------------------------------------------
 # Route tables
 # -----------------------------------------------------------------------------
-# Pairs from the columns down, the latch flipped. The junction takes the
-# array's vsrc lines onto one track above the feet. A riser is a net, its x
-# and the channels of its first and last track.
+# Pairs from the columns down, the driver and the latch flipped. The
+# junction takes the array's vsrc lines onto one track above the feet. A
+# riser is a net, its x and the channels of its first and last track.
 
 PAIRS = [("feet", FEET, FEET_TRACKS, False),
          ("driver", DRIVER, DRIVER_TRACKS, True),
@@ -864,7 +864,7 @@ def lay_channel(channel):
                 via(net, x, y)
 
 
-# junction: the columns' lines come down onto their tracks
+# junction: the columns' vsrc lines come down onto their track
 junction = Channel("junction", JUNCTION_TRACKS)
 for net, x in LINES:
     if net == "vsrc":
