@@ -1053,7 +1053,9 @@ reach the other half's gates, so about 3 fF of each latch node is the
 coupling to its partner across the interleaved gates and adjacent tracks.
 The data lines carry a 9 um join under the feet and two vss tracks beside
 it, and the sense amplifier needs a pair more than before, which costs the
-area.
+area. Without the two vss tracks the data lines carried 11.9 and 11.8 fF,
+but pre_b then coupled 1.26 fF to dl and 1.18 fF to dlb, so the tracks were
+kept.
 
 The trip bench of section 1.23 (``signoff sim signoff/core.toml trip
 --corner CORNER``) ran on copies of commits 43f6e23 and 956552c with the
