@@ -477,27 +477,28 @@ INPUT_TRACKS = {
 # Latch
 # -----------------------------------------------------------------------------
 # A flipped pair, its n row on top so that the cross-coupled sources meet
-# the input drains across one channel. The left half holds o0's devices
-# and the inverter of o1 (rst), the right half is its mirror image, so o0
-# and o1 run the same length. sae reaches both halves on mirrored risers,
-# and its two tracks lie either side of the o0 and o1 tracks.
+# the input drains across one channel. The left half holds o0's devices and
+# its inverter (set), the right half is its mirror image, so o0 and o1 run
+# the same length and overlap only where they cross to each other's gates.
+# sae reaches both halves on mirrored risers, and its two tracks lie either
+# side of the o0 and o1 tracks.
 
 LATCH_HALF = [
-    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "rst")], ("o1", 0.755)), 0.845),
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "set")], ("o0", 0.755)), 0.845),
     ("n", (N, 3.0, 0.5, 2, ["vss", "vss", "vss"], ("x0", 0.0)), 2.045),
     ("n", (N, 3.0, 0.35, 2, ["x0", (STRAP, "o0"), "x0"], ("o1", 0.73)),
      4.315),
     ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -0.07),
-    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "rst")], ("o1", 0.755)), 0.845),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "set")], ("o0", 0.755)), 0.845),
     ("p", (P, 0.5, 0.13, 1, [(STRAP, "o0"), "vdd"], ("sae", OFFSET)), 2.745),
     ("p", (P, 1.0, 0.13, 1, ["vdd", (STRAP, "x0")], ("sae", -OFFSET)), 3.805),
     ("p", (P, 1.0, 0.2, 1, [(STRAP, "o0"), "vdd"], ("o1", 0.44)), 5.045),
 ]
 LATCH = LATCH_HALF + mirror(LATCH_HALF, {"o0": "o1", "o1": "o0", "x0": "x1",
-                                         "x1": "x0", "rst": "set"})
+                                         "x1": "x0", "set": "rst"})
 LATCH_TRACKS = {
     "upper":  [["x0", "x1"]],
-    "middle": [["x0", "x1"], ["rst", "set"], ["sae"], ["o0"], ["o1"],
+    "middle": [["x0", "x1"], ["set", "rst"], ["sae"], ["o0"], ["o1"],
                ["sae"]],
     "lower":  [],
 }
@@ -506,12 +507,12 @@ LATCH_TRACKS = {
 # -----------------------------------------------------------------------------
 # Output latch
 # -----------------------------------------------------------------------------
-# The NOR2 of rst on the left and of set on the right, the Q driver and its
+# The NOR2 of set on the left and of rst on the right, the Q driver and its
 # inverter between them, q strapped across the gate channel.
 
 OUTPUT = [
-    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]), 2.30),
-    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"]), 2.30),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 2.30),
+    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 2.30),
     ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 4.50),
     ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 4.50),
     ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
@@ -520,13 +521,13 @@ OUTPUT = [
      5.55),
     ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 7.25),
     ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 7.36),
-    ("p", (P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]), 8.74),
-    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"]), 8.74),
+    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 8.74),
+    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 8.74),
 ]
 OUTPUT_TRACKS = {
-    "upper":  [["qd", "qdb"]],
-    "middle": [["rst", "q", "set"], ["qn"], ["qd"], ["qdb"]],
-    "lower":  [["qd", "qdb"]],
+    "upper":  [["qdb", "qd"]],
+    "middle": [["set", "q", "rst"], ["qn"], ["qd"], ["qdb"]],
+    "lower":  [["qdb", "qd"]],
 }
 
 
@@ -564,10 +565,10 @@ RISERS = [
     ("sae",   mirrored(3.96),    "latch.middle",  "latch.middle"),
     ("x0",    4.465,             "input.lower",   "latch.middle"),
     ("x1",    mirrored(4.465),   "input.lower",   "latch.middle"),
-    ("rst",   1.505,             "latch.middle",  "output.middle"),
-    ("set",   mirrored(1.505),   "latch.middle",  "output.middle"),
-    ("qd",    4.00,              "output.upper",  "output.lower"),
-    ("qdb",   8.36,              "output.upper",  "output.lower"),
+    ("set",   1.505,             "latch.middle",  "output.middle"),
+    ("rst",   mirrored(1.505),   "latch.middle",  "output.middle"),
+    ("qdb",   4.00,              "output.upper",  "output.lower"),
+    ("qd",    8.36,              "output.upper",  "output.lower"),
     ("wh0_b", 1.89,              "driver.middle", "gates.lower"),
     ("wh1_b", mirrored(1.89),    "driver.middle", "gates.lower"),
     ("wd0",   2.39,              "driver.middle", "gates.middle"),
