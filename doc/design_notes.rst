@@ -976,7 +976,7 @@ and below the lower row). One more table gives every metal 2 riser as a net,
 its x and the channels of its first and last track. A track reaches from the
 first to the last stub or riser that lands on it, or as far as its table
 entry says, and a metal 2 piece that comes within 0.21 um of another net's
-stops the script. Nothing is packed or searched. The script is 973 lines,
+stops the script. Nothing is packed or searched. The script is 974 lines,
 against 1,055 at commit b3d8749.
 
 Five changes of the floor plan came with the tables.
@@ -999,8 +999,9 @@ Five changes of the floor plan came with the tables.
    halves at the ends.
 4. The latch is a pair with its n row on top, drawn as one half and its
    mirror image. sae and x0 and x1 reach the halves on mirrored risers, and
-   o0 and o1 run on adjacent tracks between two sae tracks. The inverters of
-   o0 and o1 sit in the latch's outer ends.
+   o0 and o1 run on adjacent tracks between two sae tracks. Each latch
+   node's inverter sits at the outer end of its own half, so o0 and o1
+   overlap only where they cross to each other's gates.
 5. The rails of neighbouring pairs are shared wherever they carry the same
    supply.
 
@@ -1008,12 +1009,12 @@ The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit 956552c with the latch of section 1.21 (commit 0854bff). ``make
+commit 46915cf with the latch of section 1.21 (commit 0854bff). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      956552c      Met
+Figure                    Goal             b3d8749      46915cf      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
 Height                                     49.31 um     54.17 um
@@ -1027,17 +1028,17 @@ csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
 csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
 csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
 dl, dlb                   6 fF, equal      9.63, 9.78   13.12, 13.11 no, 0.1 %
-o0, o1                    3 fF, within 5 % 5.41, 5.48   8.03, 7.98   no, 0.5 %
+o0, o1                    3 fF, within 5 % 5.41, 5.48   6.54, 6.52   no, 0.3 %
 x0, x1                    3 fF, within 5 % 4.35, 4.37   6.12, 6.08   no, 0.7 %
 tail                                       3.41         5.66
-sae to o0, o1             equal            1.10, 0.47   1.66, 1.63   1.5 % off
+sae to o0, o1             equal            1.10, 0.47   1.34, 1.33   0.8 % off
 sae to x0, x1             equal            0.03, 0.03   0.65, 0.65   yes
 sae to dl, dlb            equal            0.37, 0.18   0.16, 0.15   5 % off
 tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
 tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
 wh0_b, wh1_b                               5.62, 4.28   5.93, 5.76
 wd0, wd1                                   5.16, 4.21   5.70, 5.59
-Total wire                                 198.7        209.4
+Total wire                                 198.7        207.6
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
@@ -1049,8 +1050,8 @@ lines. The bit lines meet their coupling and balance goals. The width goal
 is met. The data lines, the latch nodes and the area are not. The new
 latch's devices are larger than the old ones (cross-coupled NMOS W 3 um at
 L 0.35 um, gate capacitors of W 3 um at L 0.5 um) and o0 and o1 must each
-reach the other half's gates, so about 3 fF of each latch node is the
-coupling to its partner across the interleaved gates and adjacent tracks.
+reach the other half's gates, so 1.8 fF of each latch node is the coupling
+to its partner where they cross.
 The data lines carry a 9 um join under the feet and two vss tracks beside
 it, and the sense amplifier needs a pair more than before, which costs the
 area. Without the two vss tracks the data lines carried 11.9 and 11.8 fF,
@@ -1058,22 +1059,24 @@ but pre_b then coupled 1.26 fF to dl and 1.18 fF to dlb, so the tracks were
 kept.
 
 The trip bench of section 1.23 (``signoff sim signoff/core.toml trip
---corner CORNER``) ran on copies of commits 43f6e23 and 956552c with the
-bench of commit b5ff580 merged, on the extracted slice, and gave the
-figures in the following table. The row holds the trip point within
-+-3 mV.
+--corner CORNER``) ran on copies of commits 43f6e23, 956552c and 46915cf
+with the bench of commit b5ff580 merged, on the extracted slice, and gave
+the trip points in the following table, beside the kick difference and the
+overshoot at 46915cf. The row holds the trip point within +-3 mV.
 
-================ ============ ============ ============ ============
-Corner           43f6e23      956552c      kick_diff    dl_over
-================ ============ ============ ============ ============
-typical          -2.29 mV     +0.88 mV     +0.21 mV     117.1 mV
-slow             -1.56 mV     +0.59 mV     -0.36 mV     109.9 mV
-fast             -3.06 mV     +1.32 mV     +2.35 mV     123.1 mV
-================ ============ ============ ============ ============
+========== ========== ========== ========== ========== ==========
+Corner     43f6e23    956552c    46915cf    kick_diff  dl_over
+========== ========== ========== ========== ========== ==========
+typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.24 mV   117.1 mV
+slow       -1.56 mV   +0.59 mV   +0.18 mV   -0.39 mV   109.9 mV
+fast       -3.06 mV   +1.32 mV   +0.42 mV   +2.59 mV   123.1 mV
+========== ========== ========== ========== ========== ==========
 
-The kick difference and the overshoot in the table are those of 956552c.
-The trip point is now met at every corner, against +58 to +76 mV at
-commit b3d8749 (section 1.23).
+The trip point is met at every corner, against +58 to +76 mV at commit
+b3d8749 (section 1.23). On the same copies the access bench
+(``signoff sim signoff/core.toml access --corner slow``) gave 3.665 and
+3.977 ns at -40 and 85 C at 956552c and 3.633 and 3.939 ns at 46915cf,
+against the 4.0 ns of read_access_extracted.
 
 The following failures were met on the way.
 
@@ -1131,6 +1134,12 @@ The following failures were met on the way.
 13. With the driver flipped, DRC's NBL.a reported the two n-well ties of
     its p row. They were taken out, since its well now joins the write
     gates' well, which has a tie, and LVS still matched.
+14. With each inverter on the half opposite the node that it reads, o0 and
+    o1 ran side by side across the whole latch and carried 8.0 fF each,
+    3.0 fF of it between them, and the access bench gave 3.977 ns at slow,
+    85 C. Each inverter now sits on its own node's half, with the output
+    NOR2s swapped to match, which brought o0 and o1 to 6.5 fF and the
+    access to 3.939 ns.
 
 2 Crossing cases
 ================
