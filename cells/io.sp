@@ -49,8 +49,9 @@ xsin1 x1   dlb  tail vss sg13_lv_nmos w=4u   l=0.25u ng=4
 xsdm0 tail vss  tail vss sg13_lv_nmos w=1u   l=0.25u
 xsdm1 tail vss  tail vss sg13_lv_nmos w=1u   l=0.25u
 
-* tail, a quarter of the pair's width so that the pair runs at low overdrive
-xstl  tail sae  vss  vss sg13_lv_nmos w=1u   l=0.25u
+* tail, half the pair's width so that the pair runs at low overdrive. At
+* W 1 um the offset was 10 % lower and the read 140 ps slower at slow.
+xstl  tail sae  vss  vss sg13_lv_nmos w=2u   l=0.25u
 
 * cross-coupled NMOS, 1 um2 a side. At L 0.35 um the threshold is below the
 * pair's, so they conduct while the pair is still saturated.
