@@ -452,7 +452,7 @@ GATES_TRACKS = {
 # diffusions on tail. Every finger has its own gate contact, the tail device
 # is split into halves at the ends, and the pair has no p row.
 
-TAIL_HALF = [("n", (N, 0.5, 0.25, 1, ["tail", "vss"], ("sae", OFFSET)), 1.70)]
+TAIL_HALF = [("n", (N, 1.0, 0.25, 1, ["tail", "vss"], ("sae", OFFSET)), 1.70)]
 INPUT = (TAIL_HALF
          + [("n", (N, 10.0, 0.25, 10,
                    ["tail", "tail", "x0", "tail", "x1", "tail", "x1", "tail",
