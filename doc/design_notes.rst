@@ -1009,12 +1009,13 @@ The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit 46915cf with the latch of section 1.21 (commit 0854bff). ``make
+commit 5ded4b1 with the second cut of the latch of section 1.21 (tail
+W 2 um, taken in commit 2e9cae2). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      46915cf      Met
+Figure                    Goal             b3d8749      5ded4b1      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
 Height                                     49.31 um     54.17 um
@@ -1030,19 +1031,19 @@ csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
 dl, dlb                   6 fF, equal      9.63, 9.78   13.12, 13.11 no, 0.1 %
 o0, o1                    3 fF, within 5 % 5.41, 5.48   6.54, 6.52   no, 0.3 %
 x0, x1                    3 fF, within 5 % 4.35, 4.37   6.12, 6.08   no, 0.7 %
-tail                                       3.41         5.66
+tail                                       3.41         5.73
 sae to o0, o1             equal            1.10, 0.47   1.34, 1.33   0.8 % off
 sae to x0, x1             equal            0.03, 0.03   0.65, 0.65   yes
 sae to dl, dlb            equal            0.37, 0.18   0.16, 0.15   5 % off
-tail to x0, x1            equal            1.16, 0.44   1.66, 1.59   3.7 % off
-tail to dl, dlb           equal            0.05, 0.25   0.09, 0.09   yes
+tail to x0, x1            equal            1.16, 0.44   1.65, 1.59   3.7 % off
+tail to dl, dlb           equal            0.05, 0.25   0.08, 0.08   yes
 wh0_b, wh1_b                               5.62, 4.28   5.93, 5.76
 wd0, wd1                                   5.16, 4.21   5.70, 5.59
-Total wire                                 198.7        207.6
+Total wire                                 198.7        207.7
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
-the two lines of its pair, the 0.008 fF between sae's couplings to dl and
+the two lines of its pair, the 0.009 fF between sae's couplings to dl and
 dlb aside, and in the wire report's list of couplings that differ most from
 their mirror images no latch node and no data line appears among the first
 twenty, which are the output latch, the write gates and the array's edge
@@ -1059,24 +1060,27 @@ but pre_b then coupled 1.26 fF to dl and 1.18 fF to dlb, so the tracks were
 kept.
 
 The trip bench of section 1.23 (``signoff sim signoff/core.toml trip
---corner CORNER``) ran on copies of commits 43f6e23, 956552c and 46915cf
-with the bench of commit b5ff580 merged, on the extracted slice, and gave
-the trip points in the following table, beside the kick difference and the
-overshoot at 46915cf. The row holds the trip point within +-3 mV.
+--corner CORNER``) ran on copies of commits 43f6e23, 956552c, 46915cf and
+5ded4b1 with the bench of commit b5ff580 merged, on the extracted slice,
+and gave the trip points in the following table, beside the kick
+difference and the overshoot at 5ded4b1. The first three carry the first
+cut of the latch and the last its second cut. The row holds the trip point
+within +-3 mV.
 
-========== ========== ========== ========== ========== ==========
-Corner     43f6e23    956552c    46915cf    kick_diff  dl_over
-========== ========== ========== ========== ========== ==========
-typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.24 mV   117.1 mV
-slow       -1.56 mV   +0.59 mV   +0.18 mV   -0.39 mV   109.9 mV
-fast       -3.06 mV   +1.32 mV   +0.42 mV   +2.59 mV   123.1 mV
-========== ========== ========== ========== ========== ==========
+========== ========== ========== ========== ========== ========== ==========
+Corner     43f6e23    956552c    46915cf    5ded4b1    kick_diff  dl_over
+========== ========== ========== ========== ========== ========== ==========
+typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.36 mV   +2.46 mV   116.9 mV
+slow       -1.56 mV   +0.59 mV   +0.18 mV   +0.19 mV   -0.31 mV   109.7 mV
+fast       -3.06 mV   +1.32 mV   +0.42 mV   +0.55 mV   +3.68 mV   122.9 mV
+========== ========== ========== ========== ========== ========== ==========
 
 The trip point is met at every corner, against +58 to +76 mV at commit
 b3d8749 (section 1.23). On the same copies the access bench
-(``signoff sim signoff/core.toml access --corner slow``) gave 3.665 and
-3.977 ns at -40 and 85 C at 956552c and 3.633 and 3.939 ns at 46915cf,
-against the 4.0 ns of read_access_extracted.
+(``signoff sim signoff/core.toml access --corner slow``) gave the read
+access at -40 and 85 C as 3.665 and 3.977 ns at 956552c, 3.633 and
+3.939 ns at 46915cf and 3.518 and 3.809 ns at 5ded4b1, against the 4.0 ns
+of read_access_extracted.
 
 The following failures were met on the way.
 
