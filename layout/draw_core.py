@@ -498,7 +498,7 @@ LATCH = LATCH_HALF + mirror(LATCH_HALF, {"o0": "o1", "o1": "o0", "x0": "x1",
                                          "x1": "x0", "set": "rst"})
 LATCH_TRACKS = {
     "upper":  [["x0", "x1"]],
-    "middle": [["x0", "x1"], ["set", "rst"], ["sae"], ["o0"], ["o1"],
+    "middle": [["set", "x0", "x1", "rst"], ["sae"], ["o0"], ["o1"],
                ["sae"]],
     "lower":  [],
 }
