@@ -1009,17 +1009,17 @@ The figures are given in the following table. They come from the
 extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
 (DRC clean, LVS match, the planted fault caught) after ``make gds``, read
 with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
-commit 5ded4b1 with the second cut of the latch of section 1.21 (tail
+commit e505694 with the second cut of the latch of section 1.21 (tail
 W 2 um, taken in commit 2e9cae2). ``make
 rules`` gave 0 violations at both. A capacitance is the sum of a net's
 C lines in fF, and a pair of figures is the first net, then the second.
 
 ========================= ================ ============ ============ ==========
-Figure                    Goal             b3d8749      5ded4b1      Met
+Figure                    Goal             b3d8749      e505694      Met
 ========================= ================ ============ ============ ==========
 Width                     14.6 um          14.59 um     14.59 um     yes
-Height                                     49.31 um     54.17 um
-Area                      700 um^2         719 um^2     790 um^2     no
+Height                                     49.31 um     53.67 um
+Area                      700 um^2         719 um^2     783 um^2     no
 bl0, blb0                 within 5 %       10.70, 9.99  7.43, 7.65   yes, 2.9 %
 bl1, blb1                 within 5 %       10.05, 9.07  7.60, 7.65   yes, 0.7 %
 bl0 to blb0               0.5 fF           3.11         0.26         yes
@@ -1029,17 +1029,17 @@ csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
 csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
 csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
 dl, dlb                   6 fF, equal      9.63, 9.78   13.12, 13.11 no, 0.1 %
-o0, o1                    3 fF, within 5 % 5.41, 5.48   6.54, 6.52   no, 0.3 %
-x0, x1                    3 fF, within 5 % 4.35, 4.37   6.12, 6.08   no, 0.7 %
+o0, o1                    3 fF, within 5 % 5.41, 5.48   6.13, 6.10   no, 0.3 %
+x0, x1                    3 fF, within 5 % 4.35, 4.37   6.23, 6.19   no, 0.7 %
 tail                                       3.41         5.73
 sae to o0, o1             equal            1.10, 0.47   1.34, 1.33   0.8 % off
-sae to x0, x1             equal            0.03, 0.03   0.65, 0.65   yes
+sae to x0, x1             equal            0.03, 0.03   0.84, 0.84   yes
 sae to dl, dlb            equal            0.37, 0.18   0.16, 0.15   5 % off
 tail to x0, x1            equal            1.16, 0.44   1.65, 1.59   3.7 % off
 tail to dl, dlb           equal            0.05, 0.25   0.08, 0.08   yes
 wh0_b, wh1_b                               5.62, 4.28   5.93, 5.76
 wd0, wd1                                   5.16, 4.21   5.70, 5.59
-Total wire                                 198.7        207.7
+Total wire                                 198.7        207.1
 ========================= ================ ============ ============ ==========
 
 Every coupling that the review found one-sided is now within 5 % between
@@ -1051,7 +1051,7 @@ lines. The bit lines meet their coupling and balance goals. The width goal
 is met. The data lines, the latch nodes and the area are not. The new
 latch's devices are larger than the old ones (cross-coupled NMOS W 3 um at
 L 0.35 um, gate capacitors of W 3 um at L 0.5 um) and o0 and o1 must each
-reach the other half's gates, so 1.8 fF of each latch node is the coupling
+reach the other half's gates, so 1.6 fF of each latch node is the coupling
 to its partner where they cross.
 The data lines carry a 9 um join under the feet and two vss tracks beside
 it, and the sense amplifier needs a pair more than before, which costs the
@@ -1061,26 +1061,28 @@ kept.
 
 The trip bench of section 1.23 (``signoff sim signoff/core.toml trip
 --corner CORNER``) ran on copies of commits 43f6e23, 956552c, 46915cf and
-5ded4b1 with the bench of commit b5ff580 merged, on the extracted slice,
+e505694 with the bench of commit b5ff580 merged, on the extracted slice,
 and gave the trip points in the following table, beside the kick
-difference and the overshoot at 5ded4b1. The first three carry the first
+difference and the overshoot at e505694. The first three carry the first
 cut of the latch and the last its second cut. The row holds the trip point
 within +-3 mV.
 
 ========== ========== ========== ========== ========== ========== ==========
-Corner     43f6e23    956552c    46915cf    5ded4b1    kick_diff  dl_over
+Corner     43f6e23    956552c    46915cf    e505694    kick_diff  dl_over
 ========== ========== ========== ========== ========== ========== ==========
-typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.36 mV   +2.46 mV   116.9 mV
-slow       -1.56 mV   +0.59 mV   +0.18 mV   +0.19 mV   -0.31 mV   109.7 mV
-fast       -3.06 mV   +1.32 mV   +0.42 mV   +0.55 mV   +3.68 mV   122.9 mV
+typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.31 mV   +2.67 mV   116.9 mV
+slow       -1.56 mV   +0.59 mV   +0.18 mV   +0.14 mV   -0.31 mV   109.7 mV
+fast       -3.06 mV   +1.32 mV   +0.42 mV   +0.44 mV   +3.38 mV   122.9 mV
 ========== ========== ========== ========== ========== ========== ==========
 
 The trip point is met at every corner, against +58 to +76 mV at commit
 b3d8749 (section 1.23). On the same copies the access bench
 (``signoff sim signoff/core.toml access --corner slow``) gave the read
 access at -40 and 85 C as 3.665 and 3.977 ns at 956552c, 3.633 and
-3.939 ns at 46915cf and 3.518 and 3.809 ns at 5ded4b1, against the 4.0 ns
-of read_access_extracted.
+3.939 ns at 46915cf and 3.518 and 3.807 ns at e505694, against the 4.0 ns
+of read_access_extracted. At commit 5ded4b1, the second cut with the
+latch channel's set and rst on their own track, the trip points were
++0.36, +0.19 and +0.55 mV and the access 3.518 and 3.809 ns.
 
 The following failures were met on the way.
 
