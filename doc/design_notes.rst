@@ -1151,6 +1151,192 @@ weak tail made the x nodes fall slowly. The tail is now W 2 um (commit
 slow (805 ps to 655 ps at 75 mV), and the offset sigma rose to 7.60 to
 10.08 mV.
 
+1.25 Slice drawn from route tables
+----------------------------------
+
+The bit slice is drawn by ``layout/draw_core.py`` as before, but its
+periphery is now written out rather than routed by the script. The cell and
+the column pair are unchanged. Below them the io is six row pairs, from the
+columns down: the column feet, the write driver with the data-line
+precharge, the write gates, the input pair of the sense amplifier, the latch
+and the output latch. Each pair is a list of devices, each with its nets and
+the left edge of its active area, and beside it a table of the nets on each
+metal 3 track of its three channels (above the upper row, between the rows
+and below the lower row). One more table gives every metal 2 riser as a net,
+its x and the channels of its first and last track. A track reaches from the
+first to the last stub or riser that lands on it, or as far as its table
+entry says, and a metal 2 piece that comes within 0.21 um of another net's
+stops the script. Nothing is packed or searched. The script is 974 lines,
+against 1,055 at commit b3d8749.
+
+Five changes of the floor plan came with the tables.
+
+1. The bit lines come straight down from the array on metal 2 into the
+   feet. Each column's precharge, equaliser and mux legs are mirrored about
+   the column's centre, with the equaliser and a substrate tie on it, so bl
+   and blb never run side by side outside the array, where vsrc and vdd lie
+   between them. The data lines join the two columns below the feet on
+   tracks, each between the other line and a vss track.
+2. The write driver and data-line precharge are mirrored about the slice's
+   axis, with the n row on top, so that the pair shares its vss rail with
+   the feet and its vdd rail with the write gates under it. The gates leave
+   lanes for the data lines' risers, which go on down to the input pair.
+3. The input pair is one diffusion of ten 1 um fingers on the axis: a dummy,
+   A A, B B B B, A A and a dummy (A on dl, B on dlb). Each input device is
+   two halves with its drain between their fingers, so x0 and x1 see the
+   same diffusion, and both centroids lie on the axis. The dummies' gates
+   are on vss and their diffusions on tail. The tail device is split into
+   halves at the ends.
+4. The latch is a pair with its n row on top, drawn as one half and its
+   mirror image. sae and x0 and x1 reach the halves on mirrored risers, and
+   o0 and o1 run on adjacent tracks between two sae tracks. Each latch
+   node's inverter sits at the outer end of its own half, so o0 and o1
+   overlap only where they cross to each other's gates.
+5. The rails of neighbouring pairs are shared wherever they carry the same
+   supply.
+
+The figures are given in the following table. They come from the
+extraction of ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
+(DRC clean, LVS match, the planted fault caught) after ``make gds``, read
+with the wire report of ``scripts/wires.py``, at commit b3d8749 and at
+commit e505694 with the second cut of the latch of section 1.21 (tail
+W 2 um, taken in commit 2e9cae2). ``make
+rules`` gave 0 violations at both. A capacitance is the sum of a net's
+C lines in fF, and a pair of figures is the first net, then the second.
+
+========================= ================ ============ ============ ==========
+Figure                    Goal             b3d8749      e505694      Met
+========================= ================ ============ ============ ==========
+Width                     14.6 um          14.59 um     14.59 um     yes
+Height                                     49.31 um     53.67 um
+Area                      700 um^2         719 um^2     783 um^2     no
+bl0, blb0                 within 5 %       10.70, 9.99  7.43, 7.65   yes, 2.9 %
+bl1, blb1                 within 5 %       10.05, 9.07  7.60, 7.65   yes, 0.7 %
+bl0 to blb0               0.5 fF           3.11         0.26         yes
+bl1 to blb1               0.5 fF           2.26         0.26         yes
+csel0 to bl0, blb0        equal            0.39, 0.06   0.10, 0.10   yes
+csel0_b to bl0, blb0      equal            0.29, 0.08   0.10, 0.10   yes
+csel1 to bl1, blb1        equal            0.36, 0.07   0.10, 0.10   yes
+csel1_b to bl1, blb1      equal            0.28, 0.08   0.10, 0.10   yes
+dl, dlb                   6 fF, equal      9.63, 9.78   13.12, 13.11 no, 0.1 %
+o0, o1                    3 fF, within 5 % 5.41, 5.48   6.13, 6.10   no, 0.3 %
+x0, x1                    3 fF, within 5 % 4.35, 4.37   6.23, 6.19   no, 0.7 %
+tail                                       3.41         5.73
+sae to o0, o1             equal            1.10, 0.47   1.34, 1.33   0.8 % off
+sae to x0, x1             equal            0.03, 0.03   0.84, 0.84   yes
+sae to dl, dlb            equal            0.37, 0.18   0.16, 0.15   5 % off
+tail to x0, x1            equal            1.16, 0.44   1.65, 1.59   3.7 % off
+tail to dl, dlb           equal            0.05, 0.25   0.08, 0.08   yes
+wh0_b, wh1_b                               5.62, 4.28   5.93, 5.76
+wd0, wd1                                   5.16, 4.21   5.70, 5.59
+Total wire                                 198.7        207.1
+========================= ================ ============ ============ ==========
+
+Every coupling that the review found one-sided is now within 5 % between
+the two lines of its pair, the 0.009 fF between sae's couplings to dl and
+dlb aside, and in the wire report's list of couplings that differ most from
+their mirror images no latch node and no data line appears among the first
+twenty, which are the output latch, the write gates and the array's edge
+lines. The bit lines meet their coupling and balance goals. The width goal
+is met. The data lines, the latch nodes and the area are not. The new
+latch's devices are larger than the old ones (cross-coupled NMOS W 3 um at
+L 0.35 um, gate capacitors of W 3 um at L 0.5 um) and o0 and o1 must each
+reach the other half's gates, so 1.6 fF of each latch node is the coupling
+to its partner where they cross.
+The data lines carry a 9 um join under the feet and two vss tracks beside
+it, and the sense amplifier needs a pair more than before, which costs the
+area. Without the two vss tracks the data lines carried 11.9 and 11.8 fF,
+but pre_b then coupled 1.26 fF to dl and 1.18 fF to dlb, so the tracks were
+kept.
+
+The trip bench of section 1.26 (``signoff sim signoff/core.toml trip
+--corner CORNER``) ran on copies of commits 43f6e23, 956552c, 46915cf and
+e505694 with the bench of commit b5ff580 merged, on the extracted slice,
+and gave the trip points in the following table, beside the kick
+difference and the overshoot at e505694. The first three carry the first
+cut of the latch and the last its second cut. The row holds the trip point
+within +-3 mV.
+
+========== ========== ========== ========== ========== ========== ==========
+Corner     43f6e23    956552c    46915cf    e505694    kick_diff  dl_over
+========== ========== ========== ========== ========== ========== ==========
+typical    -2.29 mV   +0.88 mV   +0.29 mV   +0.31 mV   +2.67 mV   116.9 mV
+slow       -1.56 mV   +0.59 mV   +0.18 mV   +0.14 mV   -0.31 mV   109.7 mV
+fast       -3.06 mV   +1.32 mV   +0.42 mV   +0.44 mV   +3.38 mV   122.9 mV
+========== ========== ========== ========== ========== ========== ==========
+
+The trip point is met at every corner, against +58 to +76 mV at commit
+b3d8749 (section 1.26). On the same copies the access bench
+(``signoff sim signoff/core.toml access --corner slow``) gave the read
+access at -40 and 85 C as 3.665 and 3.977 ns at 956552c, 3.633 and
+3.939 ns at 46915cf and 3.518 and 3.807 ns at e505694, against the 4.0 ns
+of read_access_extracted. At commit 5ded4b1, the second cut with the
+latch channel's set and rst on their own track, the trip points were
++0.36, +0.19 and +0.55 mV and the access 3.518 and 3.809 ns.
+
+The following failures were met on the way.
+
+1. With the bit lines off the junction channel the feet moved up by two
+   tracks, and their vdd rail came 0.20 um from the n-well ties of the
+   lowest tap strip (M1.e, 0.22 um). It is now joined to them on metal 1,
+   since both are vdd.
+2. The planted layout fault no longer made LU.b fail, because the feet's
+   new substrate ties lie within 20 um of every cell. The fault now leaves
+   out the ties of the tap strips and of the feet, the same slip, and LU.b
+   reports the upper rows at 38 to 39 um.
+3. Two vias of one net closer than a via's pitch (V2.b) came where a riser
+   landed beside a stub and where the two straps of a latch node met one
+   track. The script now keeps one via and joins the other place on metal
+   2 and 3.
+4. The latch's bottom vdd rail and the output latch's top vdd rail lay
+   0.44 um apart with their edge vias in line (M1.b, M2.b), and their
+   n-wells 0.5 um apart (NW.b). Two rails of one net are now shared or
+   kept 0.50 um apart, and wells closer than 0.62 um are joined.
+5. A tap placed 0.18 um from the Q driver (Act.b) left part of its
+   diffusion under the p implant, which LVS read as a pnp device and a
+   missing PMOS finger. The tap was moved clear.
+6. Short tracks grown to the minimum area ended off the 5 nm grid. Their
+   growth is now rounded up to the grid.
+7. With the write gates at the bottom of the io their outputs climbed
+   beside the whole sense amplifier and carried 13 to 16 fF each, which
+   switches in every write. The gates now sit under the driver, where the
+   same nets carry 5 to 6 fF.
+8. With one sae track, under o0 and o1, sae coupled 0.56 fF to o0 and
+   0.74 fF to o1. A second sae track on the other side of the pair brought
+   both to about 1.5 fF. A trial that also gave the reset devices' sae
+   contacts a via on the upper sae track made it 1.88 and 1.74 fF, because
+   o0's straps from the p row are longer than o1's, and was taken back.
+9. Two vias of one net exactly 0.50 um apart were joined on the left half
+   and not on the right, since the distances came out a rounding error
+   either side of 0.50 um, which left x0, wd0 and wh0_b with metal that
+   their mirror images lacked. Only vias closer than 0.50 um are now joined.
+10. pre_b coupled 1.18 fF to dl and 1.10 fF to dlb, because dl's track
+    under the feet lay above dlb's, so dl's riser ran 0.5 um further beside
+    pre_b's. With dlb's track above dl's, both couple 1.16 fF.
+11. dl then carried 13.27 fF of wire against dlb's 12.99 fF. The input
+    pair's outer fingers are dl's and lie beside the dummies, whose gates
+    are on vss, so dl couples more to vss there. The latch's kick through
+    the input pair divides by each line's whole capacitance, so dlb's track
+    and its vss track under the feet now reach 0.6 um further at both ends,
+    which brings the two lines to 13.30 and 13.26 fF.
+12. At commit 43f6e23 the trip point was -2.29, -1.56 and -3.06 mV at
+    typical, slow and fast, missed at fast. sae coupled 1.53 fF to o0 and
+    1.56 fF to o1, because the reset devices' sae contacts land on the
+    lower sae track under o1 and nothing like them lies by o0. A riser from
+    each drain reset's sae contact to the upper sae track made it 1.66 and
+    1.63 fF and moved the trip point by +3.2 mV at typical. The same riser
+    at the o resets' contacts, nearer o0's straps, gave 1.84 and 1.72 fF
+    and was not kept.
+13. With the driver flipped, DRC's NBL.a reported the two n-well ties of
+    its p row. They were taken out, since its well now joins the write
+    gates' well, which has a tie, and LVS still matched.
+14. With each inverter on the half opposite the node that it reads, o0 and
+    o1 ran side by side across the whole latch and carried 8.0 fF each,
+    3.0 fF of it between them, and the access bench gave 3.977 ns at slow,
+    85 C. Each inverter now sits on its own node's half, with the output
+    NOR2s swapped to match, which brought o0 and o1 to 6.5 fF and the
+    access to 3.939 ns.
+
 2 Crossing cases
 ================
 

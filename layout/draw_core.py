@@ -4,6 +4,7 @@
 # Run by klayout -zz -r layout/draw_core.py [-rd out=PATH], with KLAYOUT_PATH
 # on the PDK's klayout folder so that the SG13_dev PCell library is loaded.
 
+import math
 import os
 
 import pya
@@ -284,277 +285,49 @@ LINES = ([(net + "0" if net[0] == "b" else net, x) for net, x in COLUMN_LINES]
 # -----------------------------------------------------------------------------
 # Periphery
 # -----------------------------------------------------------------------------
-# Row pairs under the columns, each a p row above an n row. Sources and
-# drains of the p row climb on metal 2 to metal 3 tracks in the channel above
-# it, those of the n row drop to the channel below, and every gate meets its
-# track in the channel between the rows, where a p and an n drain of one
-# slot on the same net are strapped. Supplies reach the rows on metal 1 rails
-# beyond them. A net in more than one channel turns on a metal 2 riser that
-# passes no other net's via, and dl and dlb keep fixed lanes from the mux
-# legs down to the sense amplifier's gates.
+# Row pairs under the columns, each a p row above an n row or, flipped, an
+# n row above a p row. Sources and drains of the upper row climb on metal 2
+# to metal 3 tracks in the channel above it, those of the lower row drop to
+# the channel below, and every gate meets its track in the channel between
+# the rows. Supplies reach the rows on metal 1 rails beyond them, and a net
+# in more than one channel turns on a metal 2 riser.
 #
-# An entry is kind, W, L, fingers, the net of each contact column (None for
-# a diffusion that joins nothing else) and the gate net, one gate net a
-# finger, or a gate net and its contact's offset. A number between slots is
-# the gap after the slot before it.
+# A device is its row, then kind, W, L, fingers, the net of each contact
+# column and the gate, then the left edge of its active area. A column net
+# of None joins nothing else. (STRAP, net) takes the column to its net's
+# track in the channel between the rows, which joins a p and an n drain
+# across it, and (THROUGH, net) drops a p drain onto the n drain below it.
+# A gate is one net, one net a finger, or a net and its contact's offset
+# from the centre.
 
 N, P = "nmos", "pmos"
 PTAP, NTAP = "ptap1", "ntap1"
-STRAP = "strap"
-TIGHT = 0.40
-LANE_GAP = 0.75
+STRAP, THROUGH = "strap", "through"
 OFFSET = 0.25      # gate contact beside the gate, left in p rows
 
 
-def inv(p_nets, n_nets, gate, p_w=1.12, n_w=0.74):
-    return ((P, p_w, 0.13, 1, p_nets, gate), (N, n_w, 0.13, 1, n_nets, gate))
-
-
-def column_foot(c):
-    bl, blb = f"bl{c}", f"blb{c}"
-    return [
-        ((P, 1.0, 0.13, 2, [bl, "vdd", blb], "pre_b"),
-         (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-        ((P, 0.3, 0.13, 1, [bl, blb], "pre_b"), None),
-        ((P, 0.4, 0.13, 1, [blb, "dlb"], f"csel{c}_b"),
-         (N, 1.2, 0.13, 1, [blb, "dlb"], f"csel{c}")),
-        ((P, 0.4, 0.13, 1, [bl, "dl"], f"csel{c}_b"),
-         (N, 1.2, 0.13, 1, [bl, "dl"], f"csel{c}")),
-    ]
-
-
-def mirror_gate(gate):
-    if isinstance(gate, list):
-        return list(reversed(gate))
-    if isinstance(gate, tuple):
-        return (gate[0], -gate[1])
-    return gate
-
-
-def flip(slots):
-    """Mirror a slot list: slots and nets right to left."""
-    out = []
-    for item in reversed(slots):
-        if isinstance(item, float):
-            out.append(item)
-            continue
-        out.append(tuple(None if e is None else
-                         e[:4] + (list(reversed(e[4])), mirror_gate(e[5]))
-                         for e in item))
-    return out
-
-
-# Column feet. The data lines drop between the mux legs of each column, with
-# the dl legs next to the axis.
-FEET = column_foot(0) + [TIGHT] + flip(column_foot(1))
-
-# Write gates and driver inverters, each NAND2 over the hold device that
-# it drives and beside the inverter that it feeds. The data lines' lanes
-# from the feet cross the pair between the slots, the tie's among them.
-GATES = [
-    inv(["dinb", "vdd"], ["dinb", "vss"], "din"),
-    ((P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]),
-     (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"])),
-    inv(["vdd", "wd1"], ["vss", "wd1"], "wh0_b"),
-    0.60,
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    1.47,
-    inv(["wd0", "vdd"], ["wd0", "vss"], "wh1_b"),
-    ((P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
-     (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"])),
-]
-
-# High-side hold and write driver, data-line precharge and equaliser. The
-# hold and write-driver drains of each line lie on the lane that takes it
-# down to the sense amplifier, the equaliser's dl contact on dl's lane from
-# the feet, and the precharge devices close up between them, so a data
-# line's track in the channel above is short.
-DRIVER = [
-    ((P, 1.0, 0.13, 1, ["vdd", "dl"], ("wh0_b", -OFFSET)),
-     (N, 3.0, 0.13, 2, ["vss", "dl", "vss"], ("wd0", -0.5))),
-    0.245,
-    ((P, 0.35, 0.13, 1, ["vdd", "dl"], ("pre_b", -OFFSET)), None),
-    0.245,
-    ((P, 0.2, 0.13, 1, ["dl", "dlb"], "pre_b"), None),
-    0.31,
-    ((P, 0.35, 0.13, 1, ["dlb", "vdd"], ("pre_b", OFFSET)), None),
-    0.31,
-    ((P, 1.0, 0.13, 1, ["vdd", "dlb"], ("wh1_b", -OFFSET)),
-     (N, 3.0, 0.13, 2, ["vss", "dlb", "vss"], ("wd1", 0.5))),
-]
-
-# Sense amplifier and output inverters, placed by hand about the axis with
-# the cross-coupled pair at its centre. A latch node's p drains sit over its
-# n drain and are strapped across the gate channel, where the other half's
-# gates and the output inverter's gate join it, so o0, o1, set and rst stay
-# in the pair. A reset device's drain drops straight onto an input drain of
-# its node beside the latch.
-SENSE = "sense"
-THROUGH = "through"
-SENSE_HALF = [
-    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -5.85),
-    ("n", (N, 1.0, 0.13, 1, ["vss", "tail"], ("sae", OFFSET)), -5.85),
-    ("p", (P, 1.12, 0.13, 2, ["vdd", (STRAP, "rst"), "vdd"], ("o1", 0.5)),
-     -4.80),
-    ("n", (N, 0.74, 0.13, 2, ["vss", (STRAP, "rst"), "vss"], ("o1", 0.5)),
-     -4.80),
-    ("p", (P, 0.3, 0.13, 1, ["vdd", (THROUGH, "x1")], ("sae", -0.9)), -2.49),
-    ("p", (P, 1.0, 0.13, 2, ["vdd", (STRAP, "o0"), "vdd"],
-           [("o1", -0.5), ("sae", 0.5)]), -1.44),
-    ("n", (N, 1.0, 0.13, 1, ["x0", (STRAP, "o0")], ("o1", -0.245)), -1.44),
-]
-SENSE_LANE = 2.46
-
-# Input pair interdigitated as 1 um fingers A B A B (A on dl, B on dlb) in
-# two diffusions beside the latch. The fingers next to a reset drain leave
-# its lane free: the left B finger's contact sits clear of it, and the right
-# A finger, with no contact, is joined to the left one in poly under the row.
-SENSE_INPUT = [
-    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", -0.63), ("dlb", 0.14)]), -3.24),
-    ("n", (N, 2.0, 0.25, 2, ["x0", "tail", "x1"],
-           [("dl", None), ("dlb", 0.63)]), 1.68),
-]
-OTHER_SIDE = {"o0": "o1", "o1": "o0", "x0": "x1", "x1": "x0", "set": "rst",
-              "rst": "set", "dl": "dlb", "dlb": "dl"}
-
-
-def other_side(entry):
-    """The right half's copy of a left-half entry."""
-    kind, w, l, ng, nets, gate = entry
-
-    def swap(net):
+def mirror(half, swap):
+    """The right half's copy of a left half, mirrored about X_AXIS, with
+    its nets renamed by swap."""
+    def rename(net):
         if isinstance(net, tuple):
-            return (net[0], OTHER_SIDE.get(net[1], net[1]))
-        return OTHER_SIDE.get(net, net)
+            return (net[0], swap.get(net[1], net[1]))
+        return swap.get(net, net)
 
-    if isinstance(gate, list):
-        gate = [(swap(net), -offset) for net, offset in reversed(gate)]
-    elif isinstance(gate, tuple):
-        gate = (swap(gate[0]), -gate[1])
-    else:
-        gate = swap(gate)
-    return (kind, w, l, ng, [swap(net) for net in reversed(nets)], gate)
-
-
-def sense_places():
-    placed = [(row, entry, X_AXIS + left) for row, entry, left in SENSE_HALF]
-    for row, entry, left in reversed(SENSE_HALF):
+    out = []
+    for row, entry, x in reversed(half):
+        kind, w, l, ng, nets, gate = entry
+        if isinstance(gate, list):
+            gate = [rename(net) for net in reversed(gate)]
+        elif isinstance(gate, tuple):
+            gate = (rename(gate[0]), -gate[1])
+        elif gate is not None:
+            gate = rename(gate)
         width = entry_device(entry).active.width()
-        placed.append((row, other_side(entry), X_AXIS - left - width))
-    placed += [(row, entry, X_AXIS + left) for row, entry, left in SENSE_INPUT]
-    return placed
-
-
-# SR latch
-OUTPUT = [
-    ((P, 2.24, 0.13, 2, ["qdb", None, "vdd"], ["qd", "set"]),
-     (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["qd", "set"])),
-    ((NTAP, 1.0, 1.0, 1, ["vdd"], None),
-     (PTAP, 0.78, 0.78, 1, ["vss"], None)),
-    ((P, 2.24, 0.13, 2, ["vdd", None, "qd"], ["rst", "qdb"]),
-     (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["rst", "qdb"])),
-]
-
-# Q driver beside the SR latch, q strapped across the gate channel
-Q_DRIVER = [
-    ((P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
-     (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5))),
-    inv(["qn", "vdd"], ["qn", "vss"], "qd", 1.0, 0.64),
-]
-
-# Each pair with the item centred on x, or centred as a whole. A data line
-# drops from the feet on the strap of one of its mux legs.
-X_DL, X_DLB = X_AXIS - 0.35, X_AXIS + 1.91
-PAIRS = [(FEET, 4, X_AXIS), (GATES, 1, X_AXIS - 2.97),
-         (DRIVER, 0, X_AXIS - SENSE_LANE), SENSE,
-         (Q_DRIVER + flip(OUTPUT), 3, X_AXIS)]
-SENSE_PAIR = 3
-
-# slot geometry
-FINGER    = 0.63     # gate contacts of a split gate, centre to centre
-RISE      = 0.20     # gate contact to the nearest gate track
-RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
-GATE_DROP = 0.40     # active edge to the centre of a gate contact
-RAIL      = 0.47     # row edge to the centre of its supply rail
-RAIL_WIDTH = 0.26
-FIXED = {"dl": X_DL, "dlb": X_DLB, "pre_b": -0.60}
-SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
-
-# Track order of two nets in a channel, where their tracks overlap or
-# always. The short dl goes between dlb and the select lines in the feet,
-# and bl0 and blb1 go above blb0 and bl1 in the feet's lower channel, away
-# from dl in the driver's upper channel.
-OVER = [("dl", "dlb", True), ("bl0", "blb0", True), ("blb1", "bl1", True)]
-
-# The data lines leave the feet's lanes in the driver's upper channel for
-# the lanes of the write driver and the input devices.
-SENSE_LANES = {"dl": X_AXIS - SENSE_LANE, "dlb": X_AXIS + SENSE_LANE}
-
-
-class Channel:
-    """Metal 3 tracks between two rows. A stub comes down to its track from
-    the row above or up from the row below, and where two nets' stubs pass
-    within a lane of each other the one from above gets the higher track."""
-
-    def __init__(self, name):
-        self.name = name
-        self.stubs = []       # net, x, y of the via the stub starts from
-        self.down = set()     # net and x of the stubs from the row above
-        self.track = {}
-        self.extra = {}
-
-    def nets(self):
-        return list(dict.fromkeys(net for net, x, y in self.stubs))
-
-    def span(self, net, extra):
-        xs = [x for name, x, y in self.stubs if name == net] + extra
-        return min(xs), max(xs)
-
-    def pack(self, extras):
-        """Track index of each net, top first, left edge first."""
-        nets = self.nets()
-        spans = {net: self.span(net, extras.get(net, [])) for net in nets}
-        downs = [(net, x) for net, x, y in self.stubs
-                 if (net, x) in self.down]
-        ups = [(net, x) for net, x, y in self.stubs
-               if (net, x) not in self.down]
-        for net, x, first, last, ys in risers:
-            if net in nets and first == self.level:
-                ups.append((net, x))
-            elif net in nets and last == self.level:
-                downs.append((net, x))
-        above = {net: set() for net in nets}
-        for upper, x in downs:
-            for lower, x2 in ups:
-                if upper != lower and abs(x - x2) < 0.5:
-                    above[lower].add(upper)
-        for upper, lower, overlapping in OVER:
-            if (upper in spans and lower in spans
-                    and (not overlapping
-                         or (spans[upper][1] > spans[lower][0]
-                             and spans[lower][1] > spans[upper][0]))):
-                above[lower].add(upper)
-
-        index = {}
-        left = sorted(nets, key=lambda net: spans[net])
-        while left:
-            track = len(set(index.values()))
-            done = set(index)
-            end = None
-            for net in list(left):
-                if not above[net] <= done:
-                    continue
-                if end is None or spans[net][0] - end >= 0.60:
-                    index[net] = track
-                    end = spans[net][1]
-                    left.remove(net)
-            if end is None:
-                raise RuntimeError(f"{self.name} channel {self.level}: "
-                                   f"stubs cross among {left}")
-        self.index = index
-        return len(set(index.values()))
+        out.append((row, (kind, w, l, ng, [rename(net) for net in
+                                           reversed(nets)], gate),
+                    2 * X_AXIS - x - width))
+    return out
 
 
 def entry_device(entry, x=0.0, y=0.0, cell=None):
@@ -562,14 +335,314 @@ def entry_device(entry, x=0.0, y=0.0, cell=None):
     return Device(cell, kind, w, l, x, y, ng=ng)
 
 
+# -----------------------------------------------------------------------------
+# Column feet
+# -----------------------------------------------------------------------------
+# Column 0's precharge, equaliser and mux legs are mirrored about its own
+# centre, with the equaliser and a substrate tie on it, so that bl0 and blb0
+# see the same devices and routes. Column 1 is column 0 mirrored about the
+# axis. The bit lines come straight down from the array on metal 2 and
+# never run beside each other. A mux leg's p drain drops onto its n drain,
+# and the data lines join below the n row between vss tracks.
+
+FOOT = [
+    ("p", (P, 0.5, 0.13, 1, ["vdd", "bl0"], ("pre_b", OFFSET)), -0.01),
+    ("p", (P, 0.4, 0.13, 1, ["bl0", (THROUGH, "dl")], ("csel0_b", -OFFSET)),
+     1.01),
+    ("n", (N, 1.2, 0.13, 1, ["bl0", "dl"], ("csel0", -OFFSET)), 1.01),
+    ("p", (P, 0.3, 0.13, 1, ["bl0", "blb0"], ("pre_b", 0.0)), 2.375),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 2.39),
+    ("p", (P, 0.4, 0.13, 1, [(THROUGH, "dlb"), "blb0"], ("csel0_b", OFFSET)),
+     3.74),
+    ("n", (N, 1.2, 0.13, 1, ["dlb", "blb0"], ("csel0", OFFSET)), 3.74),
+    ("p", (P, 0.5, 0.13, 1, ["blb0", "vdd"], ("pre_b", -OFFSET)), 4.76),
+]
+FEET = FOOT + mirror(FOOT, {"bl0": "bl1", "blb0": "blb1", "csel0": "csel1",
+                            "csel0_b": "csel1_b"})
+
+# Each data line has a vss track on its other side. dlb's pair of tracks
+# reaches 0.6 um further at both ends than dl's, to make up for dl's outer
+# input fingers beside the dummies' gates, so that both lines carry the
+# same wire and the latch's kick divides equally on them.
+DATA_SPAN = (1.67, mirrored(1.67))
+DLB_SPAN = (1.07, mirrored(1.07))
+FEET_TRACKS = {
+    "upper":  [["bl0", "blb0", "blb1", "bl1"]],
+    "middle": [["pre_b"], ["csel0_b", "csel1_b"], ["csel0", "csel1"]],
+    "lower":  [["bl0", "blb0", "blb1", "bl1"],
+               [("vss",) + DLB_SPAN],
+               [("dlb",) + DLB_SPAN],
+               [("dl",) + DATA_SPAN],
+               [("vss",) + DATA_SPAN]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Write driver and data-line precharge
+# -----------------------------------------------------------------------------
+# A flipped pair mirrored about the axis, with the equaliser on it, so that
+# it shares its vss rail with the feet and its vdd rail with the write
+# gates, whose well ties its own. Each hold device sits under its write
+# driver, and the data line's riser passes through both drains on its way
+# to the sense amplifier.
+
+DRIVE_HALF = [
+    ("p", (P, 1.0, 0.13, 1, ["vdd", (THROUGH, "dl")], ("wh0_b", -1.245)),
+     2.73),
+    ("n", (N, 3.0, 0.13, 2, ["vss", (THROUGH, "dl"), "vss"], ("wd0", 0.5)),
+     2.73),
+    ("p", (P, 0.35, 0.13, 1, ["dl", "vdd"], ("pre_b", OFFSET)), 3.75),
+]
+DRIVER = (DRIVE_HALF
+          + [("p", (P, 0.2, 0.13, 1, ["dl", "dlb"], ("pre_b", 0.0)),
+              X_AXIS - 0.405)]
+          + mirror(DRIVE_HALF, {"dl": "dlb", "wh0_b": "wh1_b",
+                                "wd0": "wd1"}))
+DRIVER_TRACKS = {
+    "upper":  [],
+    "middle": [["pre_b"], ["wh0_b", "wh1_b"], ["wd0", "wd1"]],
+    "lower":  [["dl", "dlb"]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Write gates
+# -----------------------------------------------------------------------------
+# Under the write driver, each NAND2 at one edge beside the inverter that
+# it feeds and the din inverter at the left edge, clear of the data lines'
+# risers.
+
+GATES = [
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "dinb"), "vdd"], ("din", OFFSET)),
+     -0.80),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "dinb"), "vss"], ("din", OFFSET)),
+     -0.80),
+    ("p", (P, 2.24, 0.13, 2, ["wh0_b", "vdd", "wh0_b"], ["din", "wden"]), 0.22),
+    ("n", (N, 1.48, 0.13, 2, ["vss", None, "wh0_b"], ["din", "wden"]), 0.22),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.00),
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "wd1")], ("wh0_b", -OFFSET)),
+     4.00),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), X_AXIS - 0.50),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), X_AXIS - 0.39),
+    ("p", (P, 1.12, 0.13, 1, [(STRAP, "wd0"), "vdd"], ("wh1_b", OFFSET)),
+     7.55),
+    ("n", (N, 0.74, 0.13, 1, [(STRAP, "wd0"), "vss"], ("wh1_b", OFFSET)),
+     7.55),
+    ("p", (P, 2.24, 0.13, 2, ["wh1_b", "vdd", "wh1_b"], ["wden", "dinb"]),
+     10.82),
+    ("n", (N, 1.48, 0.13, 2, ["wh1_b", None, "vss"], ["wden", "dinb"]),
+     10.82),
+]
+GATES_TRACKS = {
+    "upper":  [["wh0_b", "wh1_b"]],
+    "middle": [["dinb"], ["din", "wden"], ["wh0_b", "wh1_b"], ["wd0"],
+               ["wd1"]],
+    "lower":  [["wh0_b", "wh1_b"]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Sense amplifier input pair
+# -----------------------------------------------------------------------------
+# Ten fingers of W 1 um in one diffusion on the axis, common-centroid
+# about it as dummy, A A, B B B B, A A, dummy (A on dl, B on dlb). Each input
+# device is two halves with its drain between their fingers, so x0 and x1
+# see the same diffusion. The dummies' gates are on vss and their
+# diffusions on tail. Every finger has its own gate contact, the tail device
+# is split into halves at the ends, and the pair has no p row.
+
+TAIL_HALF = [("n", (N, 1.0, 0.25, 1, ["tail", "vss"], ("sae", OFFSET)), 1.70)]
+INPUT = (TAIL_HALF
+         + [("n", (N, 10.0, 0.25, 10,
+                   ["tail", "tail", "x0", "tail", "x1", "tail", "x1", "tail",
+                    "x0", "tail", "tail"],
+                   ["vss", "dl", "dl", "dlb", "dlb", "dlb", "dlb", "dl",
+                    "dl", "vss"]), X_AXIS - 3.30)]
+         + mirror(TAIL_HALF, {}))
+
+# dl and dlb lie between vss tracks, x0 and x1 between tail tracks, and
+# the second line of each pair reaches as far as the mirror image of the
+# first, so that both lines of a pair see the same neighbours.
+INPUT_TRACKS = {
+    "upper":  [],
+    "middle": [["sae"], [("vss", 3.345, 9.015)], ["dl"],
+               [("dlb", 3.975, mirrored(3.39))], ["vss"]],
+    "lower":  [["tail"], ["x0"], [("x1", 4.29, 8.07)],
+               [("tail", 1.85, mirrored(1.85))]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Latch
+# -----------------------------------------------------------------------------
+# A flipped pair, its n row on top so that the cross-coupled sources meet
+# the input drains across one channel. The left half holds o0's devices and
+# its inverter (set), the right half is its mirror image, so o0 and o1 run
+# the same length and overlap only where they cross to each other's gates.
+# sae reaches both halves on mirrored risers, and its two tracks lie either
+# side of the o0 and o1 tracks.
+
+LATCH_HALF = [
+    ("n", (N, 0.74, 0.13, 1, ["vss", (STRAP, "set")], ("o0", 0.755)), 0.845),
+    ("n", (N, 3.0, 0.5, 2, ["vss", "vss", "vss"], ("x0", 0.0)), 2.045),
+    ("n", (N, 3.0, 0.35, 2, ["x0", (STRAP, "o0"), "x0"], ("o1", 0.73)),
+     4.315),
+    ("p", (NTAP, 0.6, 0.6, 1, ["vdd"], None), -0.07),
+    ("p", (P, 1.12, 0.13, 1, ["vdd", (STRAP, "set")], ("o0", 0.755)), 0.845),
+    ("p", (P, 0.5, 0.13, 1, [(STRAP, "o0"), "vdd"], ("sae", OFFSET)), 2.745),
+    ("p", (P, 1.0, 0.13, 1, ["vdd", (STRAP, "x0")], ("sae", -OFFSET)), 3.805),
+    ("p", (P, 1.0, 0.2, 1, [(STRAP, "o0"), "vdd"], ("o1", 0.44)), 5.045),
+]
+LATCH = LATCH_HALF + mirror(LATCH_HALF, {"o0": "o1", "o1": "o0", "x0": "x1",
+                                         "x1": "x0", "set": "rst"})
+LATCH_TRACKS = {
+    "upper":  [["x0", "x1"]],
+    "middle": [["set", "x0", "x1", "rst"], ["sae"], ["o0"], ["o1"],
+               ["sae"]],
+    "lower":  [],
+}
+
+
+# -----------------------------------------------------------------------------
+# Output latch
+# -----------------------------------------------------------------------------
+# The NOR2 of set on the left and of rst on the right, the Q driver and its
+# inverter between them, q strapped across the gate channel.
+
+OUTPUT = [
+    ("p", (P, 2.24, 0.13, 2, ["vdd", None, "qdb"], ["set", "qd"]), 2.30),
+    ("n", (N, 1.48, 0.13, 2, ["qdb", "vss", "qdb"], ["set", "qd"]), 2.30),
+    ("p", (P, 1.0, 0.13, 1, [(STRAP, "qn"), "vdd"], ("qd", OFFSET)), 4.50),
+    ("n", (N, 0.64, 0.13, 1, [(STRAP, "qn"), "vss"], ("qd", OFFSET)), 4.50),
+    ("p", (P, 2.24, 0.13, 2, ["vdd", (STRAP, "q"), "vdd"], ("qn", -0.5)),
+     5.55),
+    ("n", (N, 1.48, 0.13, 2, ["vss", (STRAP, "q"), "vss"], ("qn", -0.5)),
+     5.55),
+    ("p", (NTAP, 1.0, 1.0, 1, ["vdd"], None), 7.25),
+    ("n", (PTAP, 0.78, 0.78, 1, ["vss"], None), 7.36),
+    ("p", (P, 2.24, 0.13, 2, ["qd", None, "vdd"], ["qdb", "rst"]), 8.74),
+    ("n", (N, 1.48, 0.13, 2, ["qd", "vss", "qd"], ["qdb", "rst"]), 8.74),
+]
+OUTPUT_TRACKS = {
+    "upper":  [["qdb", "qd"]],
+    "middle": [["set", "q", "rst"], ["qn"], ["qd"], ["qdb"]],
+    "lower":  [["qdb", "qd"]],
+}
+
+
+# -----------------------------------------------------------------------------
+# Route tables
+# -----------------------------------------------------------------------------
+# Pairs from the columns down, the driver and the latch flipped. The
+# junction takes the array's vsrc lines onto one track above the feet. A
+# riser is a net, its x and the channels of its first and last track.
+
+PAIRS = [("feet", FEET, FEET_TRACKS, False),
+         ("driver", DRIVER, DRIVER_TRACKS, True),
+         ("gates", GATES, GATES_TRACKS, False),
+         ("input", INPUT, INPUT_TRACKS, False),
+         ("latch", LATCH, LATCH_TRACKS, True),
+         ("output", OUTPUT, OUTPUT_TRACKS, False)]
+JUNCTION_TRACKS = [["vsrc"]]
+
+RISERS = [
+    ("bl0",   0.00,              "feet.upper",    "feet.lower"),
+    ("blb0",  X_AX_R,            "feet.upper",    "feet.lower"),
+    ("blb1",  mirrored(X_AX_R),  "feet.upper",    "feet.lower"),
+    ("bl1",   mirrored(0.0),     "feet.upper",    "feet.lower"),
+    ("pre_b", 2.78,              "feet.middle",   "driver.middle"),
+    ("pre_b", mirrored(2.78),    "feet.middle",   "driver.middle"),
+    ("dl",    3.39,              "feet.lower",    "input.middle"),
+    ("dlb",   mirrored(3.39),    "feet.lower",    "input.middle"),
+    ("tail",  1.85,              "input.lower",   "input.lower"),
+    ("tail",  mirrored(1.85),    "input.lower",   "input.lower"),
+    ("sae",   0.98,              "input.middle",  "latch.middle"),
+    ("sae",   mirrored(0.98),    "input.middle",  "latch.middle"),
+    # The reset devices' sae contacts land under o1. A riser from each drain
+    # reset's contact to the upper sae track evens the vias beside o0.
+    ("sae",   3.96,              "latch.middle",  "latch.middle"),
+    ("sae",   mirrored(3.96),    "latch.middle",  "latch.middle"),
+    ("x0",    4.465,             "input.lower",   "latch.middle"),
+    ("x1",    mirrored(4.465),   "input.lower",   "latch.middle"),
+    ("set",   1.505,             "latch.middle",  "output.middle"),
+    ("rst",   mirrored(1.505),   "latch.middle",  "output.middle"),
+    ("qdb",   4.00,              "output.upper",  "output.lower"),
+    ("qd",    8.36,              "output.upper",  "output.lower"),
+    ("wh0_b", 1.89,              "driver.middle", "gates.lower"),
+    ("wh1_b", mirrored(1.89),    "driver.middle", "gates.lower"),
+    ("wd0",   2.39,              "driver.middle", "gates.middle"),
+    ("wd1",   mirrored(2.39),    "driver.middle", "gates.middle"),
+]
+
+
+# -----------------------------------------------------------------------------
+# Drawing the pairs
+# -----------------------------------------------------------------------------
+
+FINGER     = 0.63    # gate contacts of a split gate, centre to centre
+RISE       = 0.20    # gate contact to the nearest gate track
+RAIL_PITCH = 0.44    # vss rail of a pair to the vdd rail of the next
+VIA_PITCH  = 0.50    # two rails of one net, their edge vias in line
+GATE_DROP  = 0.40    # active edge to the centre of a gate contact
+RAIL       = 0.47    # row edge to the centre of its supply rail
+RAIL_WIDTH = 0.26
+SUPPLY = {"vdd": X_VDD, "vss": X_VSS}
+LEVELS = ["junction"] + [f"{pair[0]}.{side}" for pair in PAIRS
+                         for side in ("upper", "middle", "lower")]
+
+
+class Channel:
+    """Metal 3 tracks between two rows, and the stubs that reach them. A
+    track given as (net, left, right) reaches at least that far, and a
+    supply track ends on its edge line."""
+
+    def __init__(self, name, tracks):
+        self.name = name
+        self.level = LEVELS.index(name)
+        self.index, self.reach = {}, {}
+        for k, nets in enumerate(tracks):
+            for net in nets:
+                if isinstance(net, tuple):
+                    net, left, right = net
+                    self.reach.setdefault(net, []).extend([left, right])
+                if net in SUPPLY:
+                    self.reach.setdefault(net, []).append(SUPPLY[net])
+                self.index.setdefault(net, []).append(k)
+        self.count = len(tracks)
+        self.stubs = []       # net, x, y of the via the stub starts from
+        self.track = {}       # net and the y of each of its tracks
+
+    def y(self, net, near=None):
+        """The track of a net that a stub from near reaches, the nearest
+        of its tracks."""
+        if net not in self.track:
+            raise RuntimeError(f"{self.name}: {net} has no track here")
+        if near is None:
+            return self.track[net][0]
+        return min(self.track[net], key=lambda y: abs(y - near))
+
+    def nets(self):
+        return list(self.index)
+
+    def risers(self, net):
+        return [x for name, x, first, last in RISERS
+                if name == net and LEVELS.index(first) <= self.level
+                <= LEVELS.index(last)]
+
+    def span(self, net):
+        xs = ([x for name, x, y in self.stubs if name == net]
+              + self.risers(net) + self.reach.get(net, []))
+        if not xs:
+            raise RuntimeError(f"{self.name}: track of {net} joins nothing")
+        return min(xs), max(xs)
+
+
 def gate_pads(entry, device, row):
     """Net and x of each gate contact of a device."""
     kind, w, l, ng, nets, gate = entry
     xs = [g.center().x for g in device.gates]
     centre = (xs[0] + xs[-1]) / 2
-    if isinstance(gate, list) and isinstance(gate[0], tuple):
-        return [(net, centre + offset) for net, offset in gate
-                if offset is not None]
     if isinstance(gate, list):
         step = max(FINGER, xs[1] - xs[0])
         return [(net, centre + (k - (len(xs) - 1) / 2) * step)
@@ -579,73 +652,8 @@ def gate_pads(entry, device, row):
     return [(gate, centre - OFFSET if row == "p" else centre + OFFSET)]
 
 
-def strapped(placed):
-    """A p and an n device of one slot that share a drain net are joined by
-    a metal 2 strap across the gate channel, with both gate contacts on the
-    other side, the data lines first. The strapped column's net becomes
-    (STRAP, net) in both entries."""
-    out = list(placed)
-    for k, (row, p_entry, x) in enumerate(placed):
-        for j, (row2, n_entry, x2) in enumerate(placed):
-            if (row, row2) != ("p", "n") or abs(x - x2) > 1e-6:
-                continue
-            if (p_entry[3] != 1 or n_entry[3] != 1 or p_entry[2] != n_entry[2]
-                    or not isinstance(p_entry[5], str)
-                    or not isinstance(n_entry[5], str)):
-                continue
-            sides = [side for side, (p_net, n_net)
-                     in enumerate(zip(p_entry[4], n_entry[4]))
-                     if p_net == n_net and p_net not in SUPPLY]
-            if not sides:
-                continue
-            side = max(sides, key=lambda side: p_entry[4][side] in FIXED)
-            for index, row_, entry, x_ in ((k, "p", p_entry, x),
-                                           (j, "n", n_entry, x2)):
-                nets = list(entry[4])
-                nets[side] = (STRAP, nets[side])
-                gate = (entry[5], OFFSET if side == 0 else -OFFSET)
-                out[index] = (row_, entry[:4] + (nets, gate), x_)
-    return out
-
-
-def pair_places(pair):
-    """Devices and lanes of a pair given as slots of a p and an n device,
-    or of the hand-placed sense amplifier."""
-    if pair == SENSE:
-        return sense_places(), []
-    placed, lanes = slot_places(*pair)
-    return strapped(placed), lanes
-
-
-def slot_places(slots, centre, anchor):
-    """Row, entry and left edge of every device and the lanes between
-    slots, with the item at index centre on x = anchor."""
-    x = 0.0
-    placed, lanes, spans = [], [], []
-    for item in slots:
-        if isinstance(item, float):
-            x += item - LANE_GAP
-            spans.append((x - item, x))
-            if lanes:
-                lanes[-1] = x - item / 2 if item >= LANE_GAP else None
-            continue
-        width = max(entry_device(e).active.width() for e in item if e)
-        placed += [(row, entry, x) for row, entry in zip("pn", item) if entry]
-        spans.append((x, x + width))
-        x += width + LANE_GAP
-        lanes.append(x - LANE_GAP / 2)
-    if centre is None:
-        shift = anchor - (x - LANE_GAP) / 2
-    else:
-        left, right = spans[centre]
-        shift = anchor - (left + right) / 2
-    placed = [(row, entry, x + shift) for row, entry, x in placed]
-    lanes = [lane + shift for lane in lanes[:-1] if lane is not None]
-    return placed, lanes
-
-
-risers = []          # net, x, first and last channel, track y's
-vss_rails = []
+bottom_rails = []
+vdd_rails = {}
 channels = []
 m2_segments = []     # net, x, y1, y2, half width, for the clash check
 bridged = set()      # net and x of metal 2 pieces joined on metal 2
@@ -661,150 +669,59 @@ def stub(net, x, y1, y2, width=PAD):
                         width / 2))
 
 
-def trial(pair):
-    """Channels of a pair with stubs at trial heights."""
-    placed, lanes = pair_places(pair)
-    upper, middle, lower = (Channel(name)
-                            for name in ("upper", "middle", "lower"))
-    for row, entry, x in placed:
-        device = entry_device(entry, x)
-        kind, w, l, ng, nets, gate = entry
-        side = upper if row == "p" else lower
-        if kind in (PTAP, NTAP):
-            continue
-        for column, net in zip(device.columns, nets):
-            if isinstance(net, tuple):
-                if row == "p" and net[0] == STRAP:
-                    middle.stubs.append((net[1], column.center().x, 0.0))
-            elif net is not None and net not in SUPPLY:
-                side.stubs.append((net, column.center().x, 0.0))
-                if row == "n":
-                    side.down.add((net, column.center().x))
-        for net, x in gate_pads(entry, device, row):
-            middle.stubs.append((net, x, 0.0))
-            if row == "p":
-                middle.down.add((net, x))
-    return placed, lanes, (upper, middle, lower)
-
-
-# Nets in more than one channel of the periphery get a riser lane, one
-# that no stub of another net comes near in any pair that the riser crosses.
-LEVEL = {"upper": 0, "middle": 1, "lower": 2}
-trials = [trial(pair) for pair in PAIRS]
-seen = {}
-for number, (placed, lanes, channels_) in enumerate(trials):
-    for channel in channels_:
-        for net in channel.nets():
-            seen.setdefault(net, set()).add(3 * number + LEVEL[channel.name])
-for net in ("bl0", "blb0", "bl1", "blb1"):
-    seen[net].add(-1)
-
-
-def free_x(net, first, last, candidates):
-    """Nearest place to the net's stubs for a riser from channel first to
-    channel last that keeps clear of every other net there."""
-    stubs = [(name, x) for k, (p, l, chans) in enumerate(trials)
-             for channel in chans
-             if first <= 3 * k + LEVEL[channel.name] <= last
-             for name, x, y in channel.stubs]
-    stubs += [(other, x) for other, x, lo, hi, ys in risers
-              if lo <= last and first <= hi]
-    mine = [x for name, x in stubs if name == net]
-    options = [x for x in candidates + mine + GRID
-               if all(abs(x - other_x) >= 0.5
-                      or (name == net and abs(x - other_x) < 1e-6)
-                      for name, other_x in stubs)]
-    if not options:
-        return None
-    mean = sum(mine) / len(mine)
-    return min(options, key=lambda x: abs(x - mean))
-
-
-# The free place nearest the net's own contacts, among the lanes between
-# slots and a 0.05 um grid. A net that finds no place from its first channel
-# to its last turns on one of its tracks between.
-GRID = [round(0.05 * k, 2) for k in range(-6, 250)]
-risers = [[net, x, min(seen[net]), max(seen[net]), []]
-          for net, x in FIXED.items()]
-for riser in list(risers):
-    if riser[0] in SENSE_LANES:
-        riser[3] = 3 * (SENSE_PAIR - 1) + LEVEL["upper"]
-        risers.append([riser[0], SENSE_LANES[riser[0]], riser[3],
-                       max(seen[riser[0]]), []])
-for number, (placed, lanes, channels_) in enumerate(trials):
-    for net in dict.fromkeys(net for channel in channels_
-                             for net in channel.nets()):
-        if (net in SUPPLY or len(seen[net]) < 2
-                or any(r[0] == net for r in risers)):
-            continue
-        levels = sorted(seen[net])
-        first = levels[0]
-        while first < levels[-1]:
-            for last in reversed([l for l in levels if l > first]):
-                candidates = [lane for k in range(first // 3, last // 3 + 1)
-                              for lane in trials[k][1]]
-                x = free_x(net, first, last, candidates)
-                if x is not None:
-                    break
-            else:
-                raise RuntimeError(f"no riser lane for {net}")
-            risers.append([net, x, first, last, []])
-            first = last
-
-
-def riser_xs(net, level):
-    return [x for name, x, lo, hi, ys in risers
-            if name == net and lo <= level <= hi]
-
-
-def lay_pair(pair, top_y):
-    """Place one row pair below top_y and return the bottom of its channels."""
-    placed, lanes, (upper, middle, lower) = trial(pair)
-    number = len(channels) // 3
-    for channel in (upper, middle, lower):
-        channel.level = 3 * number + LEVEL[channel.name]
-
-    def extras(channel):
-        extra = {}
-        for net in channel.nets():
-            if riser_xs(net, channel.level):
-                extra[net] = riser_xs(net, channel.level)
-        return extra
-
-    counts = {channel.name: channel.pack(extras(channel))
-              for channel in (upper, middle, lower)}
+def lay_pair(name, placed, tracks, top_y, flipped=False):
+    """Place one row pair below top_y and return the bottom of its channels.
+    A pair is a p row over an n row, or flipped, an n row over a p row, and
+    either row may be empty. Each row's contacts climb or drop to the
+    channel beyond it, its straps and gates reach the channel between."""
+    upper, middle, lower = (Channel(f"{name}.{side}", tracks[side])
+                            for side in ("upper", "middle", "lower"))
+    top_row, bottom_row = ("n", "p") if flipped else ("p", "n")
+    height = {row: max([entry_device(e).active.height()
+                        for r, e, x in placed if r == row], default=0.0)
+              for row in "pn"}
 
     # Vertical placement. The outer channels' nearest tracks lie on the
     # rows' edges, where a contact's via is still a minimum stub below.
-    p_height = max(entry_device(e).active.height()
-                   for row, e, x in placed if row == "p")
-    n_height = max(entry_device(e).active.height()
-                   for row, e, x in placed if row == "n")
-    upper_y = [top_y - PITCH * k for k in range(max(1, counts["upper"]))]
-    p_base = upper_y[-1] - p_height
+    upper_y = [top_y - PITCH * k for k in range(max(1, upper.count))]
+    top_base = upper_y[-1] - height[top_row]
 
-    # With few tracks between the pairs the p row drops to keep its vdd rail
-    # clear of the vss rail of the pair above.
-    if vss_rails:
-        p_base -= max(0.0, p_base + p_height + RAIL + RAIL_PITCH
-                      - vss_rails[-1])
-    middle_top = p_base - GATE_DROP - RISE
-    middle_y = [middle_top - PITCH * k for k in range(counts["middle"])]
-    n_top = middle_y[-1] - RISE - GATE_DROP
-    lower_top = n_top - n_height
-    lower_y = [lower_top - PITCH * k for k in range(max(1, counts["lower"]))]
-    rails = {"vdd": [p_base + p_height + RAIL, [X_VDD]],
-             "vss": [n_top - n_height - RAIL, [X_VSS]]}
-    vss_rails.append(rails["vss"][0])
+    # With few tracks between the pairs the top row drops to keep its rail
+    # clear of the bottom rail of the pair above. A rail of the same net
+    # below the one above is shared with it, or kept a via's pitch away.
+    rail_net = {"p": "vdd", "n": "vss"}
+    if bottom_rails and height[top_row]:
+        above_net, above_y = bottom_rails[-1]
+        rail_y = top_base + height[top_row] + RAIL
+        if rail_net[top_row] != above_net:
+            top_base -= max(0.0, rail_y + RAIL_PITCH - above_y)
+        elif rail_y > above_y:
+            top_base -= rail_y - above_y
+        else:
+            top_base -= max(0.0, rail_y + VIA_PITCH - above_y)
+    middle_top = top_base - GATE_DROP - RISE
+    if not height[top_row]:
+        middle_top = top_y - PITCH * upper.count
+    middle_y = [middle_top - PITCH * k for k in range(middle.count)]
+    bottom_top = middle_y[-1] - RISE - GATE_DROP
+    lower_top = bottom_top - height[bottom_row]
+    lower_y = [lower_top - PITCH * k for k in range(max(1, lower.count))]
+    rails = {}
+    if height[top_row]:
+        rails[rail_net[top_row]] = [top_base + height[top_row] + RAIL,
+                                    [SUPPLY[rail_net[top_row]]]]
+    if height[bottom_row]:
+        rails[rail_net[bottom_row]] = [lower_top - RAIL,
+                                       [SUPPLY[rail_net[bottom_row]]]]
+    bottom_rails.append((rail_net[bottom_row], lower_top - RAIL))
+    if "vdd" in rails:
+        vdd_rails[name] = rails["vdd"][0]
     for channel, ys in ((upper, upper_y), (middle, middle_y),
                         (lower, lower_y)):
-        channel.track = {net: ys[k] for net, k in channel.index.items()}
-        channel.extra = extras(channel)
-        channel.stubs = []
+        channel.track = {net: [ys[k] for k in index]
+                         for net, index in channel.index.items()}
 
     # devices, contacts and stubs
-    straps = {}
-    under = {}
     drains = {}
     through = []
     p_box = pya.DBox()
@@ -812,16 +729,16 @@ def lay_pair(pair, top_y):
     for row, entry, x in placed:
         kind, w, l, ng, nets, gate = entry
         probe = entry_device(entry)
+        up = row == top_row
+        y = top_base if up else bottom_top - probe.active.height()
+        device = entry_device(entry, x, y, top)
         if row == "p":
-            device = entry_device(entry, x, p_base, top)
             p_box += device.active
-        else:
-            device = entry_device(entry, x, n_top - probe.active.height(), top)
         if kind == P:
             implants[-1] += device.active
         elif kind == NTAP and not implants[-1].empty():
             implants.append(pya.DBox())
-        side = upper if row == "p" else lower
+        side = upper if up else lower
 
         if kind in (PTAP, NTAP):
             centre_point = device.active.center()
@@ -841,56 +758,47 @@ def lay_pair(pair, top_y):
                      rail_y)
                 xs.append(cx)
                 continue
-            # A strap takes its vias at the contacts' inner ends, so that it
+
+            # A strap takes its via at the contact's inner end, so that it
             # spans only the gate channel.
             inner = isinstance(net, tuple) and net[0] == STRAP
-            if row == "p" and inner:
-                cy = column.bottom + PAD / 2
-                rect(top, METAL1, cx - 0.105, column.bottom - 0.08,
-                     cx + 0.105, max(column.top, cy + PAD / 2))
-            elif row == "p":
+            if up != inner:
                 cy = column.top - PAD / 2
-                rect(top, METAL1, cx - 0.105, cy - PAD / 2, cx + 0.105,
-                     column.top + 0.16)
-            elif inner:
-                cy = column.top - PAD / 2
-                rect(top, METAL1, cx - 0.105, min(column.bottom, cy - PAD / 2),
-                     cx + 0.105, column.top + 0.08)
+                rect(top, METAL1, cx - 0.105,
+                     min(column.bottom, cy - PAD / 2) if inner
+                     else cy - PAD / 2,
+                     cx + 0.105, column.top + (0.08 if inner else 0.16))
             else:
                 cy = column.bottom + PAD / 2
-                rect(top, METAL1, cx - 0.105, column.bottom - 0.16,
-                     cx + 0.105, cy + PAD / 2)
+                rect(top, METAL1, cx - 0.105,
+                     column.bottom - (0.08 if inner else 0.16),
+                     cx + 0.105,
+                     max(column.top, cy + PAD / 2) if inner
+                     else cy + PAD / 2)
             square(top, VIA1, cx, cy, VIA)
             square(top, METAL2, cx, cy, PAD)
+            mark, name = net if isinstance(net, tuple) else (None, net)
             if row == "n":
-                drains[net, round(cx, 3)] = cy
-            if isinstance(net, tuple) and net[0] == THROUGH:
-                through.append((net[1], cx, cy))
-                continue
-            if isinstance(net, tuple):
-                straps.setdefault(round(cx, 3), []).append(cy)
-                if len(straps[round(cx, 3)]) == 2:
-                    stub(net[1], cx, *straps[round(cx, 3)])
-                    middle.stubs.append((net[1], cx, None))
-                continue
-            side.stubs.append((net, cx, cy))
+                drains[name, round(cx, 3)] = cy
+            if mark == THROUGH:
+                if row == "p":
+                    through.append((name, cx, cy))
+            elif inner:
+                middle.stubs.append((name, cx, cy))
+            else:
+                side.stubs.append((name, cx, cy))
 
         # A shared gate is joined beyond the active area at one contact, a
         # split gate gets a contact a finger.
-        pad_y = (device.active.bottom - GATE_DROP if row == "p"
+        pad_y = (device.active.bottom - GATE_DROP if up
                  else device.active.top + GATE_DROP)
         pads = gate_pads(entry, device, row)
         fingers = ([[g] for g in device.gates] if len(pads) > 1
                    else [device.gates])
-        if isinstance(gate, list) and isinstance(gate[0], tuple):
-            fingers = [[g] for g, (net, offset) in zip(device.gates, gate)
-                       if offset is not None]
-            for g, (net, offset) in zip(device.gates, gate):
-                under.setdefault(net, []).append((offset is None, g))
         for (net, pad_x), gates in zip(pads, fingers):
             for g in gates:
                 rect(top, GATPOLY, g.left, pad_y, g.right,
-                     g.bottom if row == "p" else g.top)
+                     g.bottom if up else g.top)
             rect(top, GATPOLY, min(gates[0].left, pad_x - HALF),
                  pad_y - HALF, max(gates[-1].right, pad_x + HALF),
                  pad_y + HALF)
@@ -898,22 +806,9 @@ def lay_pair(pair, top_y):
             via1(top, pad_x, pad_y)
             middle.stubs.append((net, pad_x, pad_y))
 
-    # A reset drain drops at the array lines' width, so that an input
-    # finger's gate contact fits beside it.
+    # A p drain drops onto the n drain below it at the array lines' width.
     for net, x, y in through:
         stub(net, x, y, drains[net, round(x, 3)], LINE)
-
-    # Fingers without a contact of their own join their net's other
-    # fingers in poly under the n row, clear of the other gates' ends.
-    for net, fingers_ in under.items():
-        if not any(alone for alone, g in fingers_):
-            continue
-        gates = [g for alone, g in fingers_]
-        low = min(g.bottom for g in gates) - 0.18
-        for g in gates:
-            rect(top, GATPOLY, g.left, low, g.right, g.bottom)
-        rect(top, GATPOLY, min(g.left for g in gates), low - 0.16,
-             max(g.right for g in gates), low)
 
     # supply rails on metal 1 beyond the rows, out to the edge lines
     for net, (rail_y, xs) in rails.items():
@@ -923,84 +818,108 @@ def lay_pair(pair, top_y):
     # One n-well over the p row, and one implant between n-well ties,
     # because the PCells' own pSD leaves gaps under the 0.31 um pSD spacing
     # between neighbours.
-    rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
-         p_box.right + WELL, p_box.top + WELL)
+    if not p_box.empty():
+        rect(top, NWELL, p_box.left - WELL, p_box.bottom - WELL,
+             p_box.right + WELL, p_box.top + WELL)
     for box in implants:
         if not box.empty():
             rect(top, PSD, box.left - 0.18, box.bottom - 0.30,
                  box.right + 0.18, box.top + 0.30)
 
     channels.extend([upper, middle, lower])
-    return lower_y[-1] - PITCH, p_box
+    bottom = lower_y[-1] - PITCH if lower.count else lower_top
+    return bottom, p_box
 
 
 def lay_channel(channel):
+    vias = {}
+
+    # Two vias of one net closer than a via's pitch become one, joined to
+    # the other place on metal 2 and 3, which leaves no notch between them.
+    def via(net, x, y):
+        for other in vias.setdefault((net, y), []):
+            if abs(other - x) < 0.5 - 1e-6:
+                if abs(other - x) > 1e-6:
+                    hline(top, METAL2, x, other, y, PAD)
+                    hline(top, METAL3, x, other, y, PAD)
+                    bridged.add((net, round(min(x, other), 3),
+                                 round(max(x, other), 3)))
+                return
+        vias[net, y].append(x)
+        via2(top, x, y)
+
     for net, x, y in channel.stubs:
-        track = channel.track[net]
+        track = channel.y(net, y)
         if y is not None:
             stub(net, x, y, track)
-        via2(top, x, track)
+        via(net, x, track)
     for net in channel.nets():
-        extra = channel.extra.get(net, [])
-        left, right = channel.span(net, extra)
-        short = max(0.0, M3_LENGTH - (right - left)) / 2
-        hline(top, METAL3, left - short, right + short, channel.track[net])
-        for x in extra:
-            via2(top, x, channel.track[net])
-
-            # A riser that lands beside a stub of its own net is joined to
-            # it on metal 2 and 3, which leaves no notch between them.
-            for name, stub_x, y in channel.stubs:
-                if name == net and 1e-6 < abs(stub_x - x) < 0.5:
-                    hline(top, METAL2, x, stub_x, channel.track[net], PAD)
-                    hline(top, METAL3, x, stub_x, channel.track[net], PAD)
-                    bridged.add((net, round(min(x, stub_x), 3),
-                                 round(max(x, stub_x), 3)))
-        for name, x, lo, hi, ys in risers:
-            if name == net and lo <= channel.level <= hi:
-                ys.append(channel.track[net])
+        left, right = channel.span(net)
+        short = math.ceil(max(0.0, M3_LENGTH - (right - left)) * 100) / 200
+        for y in channel.track[net]:
+            hline(top, METAL3, left - short, right + short, y)
+            if net in SUPPLY:
+                via(net, SUPPLY[net], y)
+        for x in channel.risers(net):
+            for y in channel.track[net]:
+                via(net, x, y)
 
 
-# junction: the columns' lines come down onto their tracks
-junction = Channel("junction")
-junction.level = -1
+# junction: the columns' vsrc lines come down onto their track
+junction = Channel("junction", JUNCTION_TRACKS)
 for net, x in LINES:
-    if net != "vdd":
+    if net == "vsrc":
         junction.stubs.append((net, x, None))
-JUNCTION_TRACKS = {"vsrc": 0, "bl0": 1, "bl1": 1, "blb0": 2, "blb1": 2}
-junction.track = {net: JUNCTION_TOP - PITCH * k
-                  for net, k in JUNCTION_TRACKS.items()}
+junction.track = {net: [JUNCTION_TOP - PITCH * k for k in index]
+                  for net, index in junction.index.items()}
 
-y = JUNCTION_TOP - PITCH * 3
-wells = []
-for pair in PAIRS:
-    y, p_box = lay_pair(pair, y)
-    wells.append(p_box)
+y = JUNCTION_TOP - PITCH * len(JUNCTION_TRACKS)
+wells = {}
+for name, placed, tracks, flipped in PAIRS:
+    y, wells[name] = lay_pair(name, placed, tracks, y, flipped)
 BOTTOM = y
 
-junction.extra = {net: riser_xs(net, -1) for net in
-                  ("bl0", "blb0", "bl1", "blb1")}
 for channel in [junction] + channels:
     lay_channel(channel)
 
 # The feet's n-well reaches up to the columns', whose strips tie it, and
-# the driver's, which has no room for a tie, reaches down between the
-# data-line lanes to the sense amplifier's.
+# two wells closer than their spacing are joined.
 for left, right in WELL_X:
-    rect(top, NWELL, left, wells[0].top, right, strip_y[0])
-rect(top, NWELL, X_AXIS - 0.35, wells[SENSE_PAIR].top, X_AXIS + 0.35,
-     wells[SENSE_PAIR - 1].bottom)
+    rect(top, NWELL, left, wells["feet"].top, right, strip_y[0])
+boxes = [box.enlarged(WELL, WELL) for box in wells.values() if not box.empty()]
+for upper_box, lower_box in zip(boxes, boxes[1:]):
+    if upper_box.bottom - lower_box.top < 0.62:
+        rect(top, NWELL, max(upper_box.left, lower_box.left), lower_box.top,
+             min(upper_box.right, lower_box.right), upper_box.bottom)
+
+# The feet's vdd rail lies too close to the lowest strip's n-well ties to
+# stand apart, so it is joined to them.
+for left, right in ((X_PU_L, X_PU_R), (mirrored(X_PU_R), mirrored(X_PU_L))):
+    rect(top, METAL1, left - PAD / 2, vdd_rails["feet"], right + PAD / 2,
+         strip_y[0])
 
 
 # -----------------------------------------------------------------------------
 # Risers and supply lines
 # -----------------------------------------------------------------------------
 
-for net, x, first, last, ys in risers:
+for net, x, first, last in RISERS:
+    ys = [y for channel in [junction] + channels if net in channel.track
+          and LEVELS.index(first) <= channel.level <= LEVELS.index(last)
+          for y in channel.track[net]]
+    if len(ys) < 2:
+        raise RuntimeError(f"riser of {net} at {x} meets {len(ys)} track")
     stub(net, x, min(ys), max(ys))
 
+# The bit lines go on down through the feet on their risers.
+feet_upper = channels[LEVELS.index("feet.upper") - 1]
 for net, x in LINES:
-    bottom = strip_y[0] if net == "vdd" else junction.track[net]
+    if net == "vdd":
+        bottom = strip_y[0]
+    elif net == "vsrc":
+        bottom = junction.y(net)
+    else:
+        bottom = feet_upper.y(net)
     vline(top, METAL2, x, bottom, ARRAY_TOP, LINE)
     m2_segments.append((net, x, bottom - PAD / 2, ARRAY_TOP, LINE / 2))
 vline(top, METAL2, X_VSS, BOTTOM, ARRAY_TOP, LINE)
@@ -1033,8 +952,8 @@ for k, (net, x, y1, y2, half) in enumerate(m2_segments):
 def track_label(net):
     for channel in [junction] + channels:
         if net in channel.track:
-            left, right = channel.span(net, channel.extra.get(net, []))
-            y = channel.track[net]
+            left, right = channel.span(net)
+            y = channel.track[net][0]
             label(top, METAL3, M3_PIN, net, left - 0.1, y - 0.1, left + 0.1,
                   y + 0.1)
             return
