@@ -8,7 +8,7 @@ CONFIG  := signoff/raglan.toml
 CORNER  ?= typical
 JOBS    ?= 8
 
-.PHONY: setup test benches levels sim signoff logic reset check-generated crossings rules gds plot-layout plots flow clean
+.PHONY: setup test benches levels sim signoff logic reset check-generated crossings rules wires gds plot-layout plots flow clean
 
 # -----------------------------------------------------------------------------
 # Set-up and tests
@@ -85,6 +85,17 @@ crossings: setup
 # LU.b and wide-metal spacing, beside the PDK's own DRC
 rules: $(GDS)
 	$(PYTHON) layout/layout_rules.py $(GDS)
+
+# -----------------------------------------------------------------------------
+# Wire report
+# -----------------------------------------------------------------------------
+
+# Wire capacitance and coupling of the slice's extraction, which every bench
+# of signoff/core.toml writes: make wires WIRE_NETLIST=build/signoff/...
+WIRE_NETLIST ?= build/signoff/core.sim.trip/netlists/core.spice
+
+wires:
+	$(PYTHON) scripts/wires.py $(WIRE_NETLIST)
 
 # -----------------------------------------------------------------------------
 # Layout
