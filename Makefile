@@ -92,9 +92,16 @@ rules: $(GDS)
 
 # Wire capacitance and coupling of the slice's extraction, which every bench
 # of signoff/core.toml writes: make wires WIRE_NETLIST=build/signoff/...
-WIRE_NETLIST ?= build/signoff/core.sim.trip/netlists/core.spice
+# The default runs the trip bench, the shortest of them, at typical. Its
+# verdict is ignored here, because signoff extracts before the bench runs and
+# empties the folder first, so the netlist is missing when extraction fails.
+TRIP_NETLIST := build/signoff/core.sim.trip/netlists/core.spice
+WIRE_NETLIST ?= $(TRIP_NETLIST)
 
-wires:
+$(TRIP_NETLIST): $(GDS)
+	-$(SIGNOFF) sim signoff/core.toml trip --corner typical
+
+wires: $(WIRE_NETLIST)
 	$(PYTHON) scripts/wires.py $(WIRE_NETLIST)
 
 # -----------------------------------------------------------------------------

@@ -162,7 +162,10 @@ output latch) is drawn at the pitch of two cells by `make gds`, which writes
 extraction, and `signoff/core.toml` judges its DRC, LVS and the access bench
 on it. `make rules` measures the specification's own layout rules (LU.b and
 the wide-metal spacings) with `layout/layout_rules.py`, and `make
-plot-layout` draws `doc/core_layout.png`. `make crossings` runs the crossing
+plot-layout` draws `doc/core_layout.png`. `make wires` prints each net's wire
+capacitance in the extraction and the coupling of the latch, mux and
+bit-line pairs, and the trip bench of `signoff/core.toml` finds the split at
+which the drawn latch turns. `make crossings` runs the crossing
 cases outside CI, one bench at a time, and writes
 `build/crossings/summary.txt`.
 
@@ -193,6 +196,7 @@ The sources are laid out as follows.
 | `layout/layout_rules.py`    | LU.b and wide-metal spacing rules of the specification       |
 | `layout/plot_layout.py`     | PNG view of the layout                                       |
 | `scripts/crossings.py`      | Crossing cases outside CI (`make crossings`)                 |
+| `scripts/wires.py`          | Wire capacitance and coupling of the slice's extraction (`make wires`) |
 | `scripts/supply_split.py`   | Supply current of each block group, schematic supply bench   |
 | `rtl/march_sequencer.sv`    | March C- screening sequencer, SystemVerilog                  |
 | `model/`                    | Margin and access-time model, behavioural array model        |
