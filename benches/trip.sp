@@ -148,8 +148,15 @@ foreach start 0 1
     alter @ipdlb[pulse] = [ 0 $&pull_dlb $t_pull 50e-12 50e-12 $w_pull 1 ]
     tran 5p $t_stop 0 10p
 
-    * split at the 50 % point of SAE and the decision
+    * An .ic on a node that is not there is ignored with a warning, so the
+    * start of the output latch is checked on q.
     let half = $supply / 2
+    if abs(v(q)[0] - $start * $supply) gt 0.1 * $supply
+      echo "trip search failed: the output latch did not start at $start"
+      quit 1
+    end
+
+    * split at the 50 % point of SAE and the decision
     let t_half = -1
     let dl_at = -9
     let dlb_at = -9
