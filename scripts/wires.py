@@ -3,10 +3,12 @@
 # wires.py  Wire capacitance and coupling of the extracted slice
 # =============================================================================
 """Usage: python3 scripts/wires.py NETLIST [--cell core] [--group AGGRESSOR:A,B | =A,B] ...
+                                  [--swap A,B] ... [--mirror N]
 
 A group AGGRESSOR:A,B compares the coupling of AGGRESSOR to A and to B, and
 =A,B the wire capacitance of A and of B. Balance is 100 (first - second) /
-the larger, in per cent.
+the larger, in per cent. The mirror list gives the N couplings that differ
+most from their images with the two halves of the slice swapped.
 """
 
 import argparse
@@ -34,6 +36,11 @@ GROUPS = [
     "=xio_o0,xio_o1",
     "=xio_x0,xio_x1",
 ]
+
+
+# Halves of the slice that no naming rule below pairs
+SWAPS = [("bl0", "blb0"), ("bl1", "blb1"), ("xio_set", "xio_rst"), ("din", "xio_dinb")]
+SWAPPED_DIGITS = {"0": "1", "1": "0"}
 
 
 class WireError(Exception):
@@ -142,10 +149,53 @@ def measure(group, coupling, sums, nets):
 
 
 # -----------------------------------------------------------------------------
+# Mirror image
+# -----------------------------------------------------------------------------
+
+def mirror_map(nets, swaps):
+    """Each net's image in the other half: the pairs of SWAPS and --swap, a
+    net and the same name ending in b (dl, dlb), and two io nets whose names
+    differ in one digit, 0 against 1 (xio_o0, xio_o1). A net of no pair is
+    its own image."""
+    pairs = [pair for pair in swaps if pair[0] in nets or pair[1] in nets]
+    pairs += [(net, net + "b") for net in nets if net + "b" in nets]
+    for net in nets:
+        if not net.startswith("xio_"):
+            continue
+        for index, character in enumerate(net):
+            if character in SWAPPED_DIGITS:
+                image = net[:index] + SWAPPED_DIGITS[character] + net[index + 1:]
+                if character == "0" and image in nets:
+                    pairs.append((net, image))
+    image = {}
+    for first, second in pairs:
+        for net, other in ((first, second), (second, first)):
+            if net not in nets:
+                raise WireError(f"no net {net} in the netlist for its image {other}")
+            if image.get(net, other) != other:
+                raise WireError(f"{net} pairs with both {image[net]} and {other}")
+            image[net] = other
+    return image
+
+
+def mirror_differences(coupling, image):
+    """(coupling, value, its image, value) for every coupling whose image
+    differs, in farads, the largest difference first."""
+    rows = []
+    for key, value in coupling.items():
+        other = tuple(sorted(image.get(net, net) for net in key))
+        if other == key or (other in coupling and other < key):
+            continue
+        rows.append((key, value, other, coupling.get(other, 0.0)))
+    rows.sort(key=lambda row: (-abs(row[1] - row[3]), row[0]))
+    return rows
+
+
+# -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 
-def report(coupling, nets, groups):
+def report(coupling, nets, groups, image, count):
     sums = totals(coupling)
     lines = ["Wire capacitance per net", "", f"{'net':<24} {'fF':>9}"]
     for net in sorted(sums):
@@ -158,6 +208,12 @@ def report(coupling, nets, groups):
         own = "" if pair is None else f"{pair * 1e15:9.3f}"
         lines.append(f"{label:<32} {first * 1e15:9.3f} {second * 1e15:9.3f} "
                      f"{balance(first, second):9.1f} {own:>9}".rstrip())
+
+    lines += ["", "Mirror differences", "",
+              f"{'coupling':<32} {'fF':>9} {'image':<32} {'fF':>9} {'difference':>10}"]
+    for key, value, other, other_value in mirror_differences(coupling, image)[:count]:
+        lines.append(f"{'-'.join(key):<32} {value * 1e15:9.3f} {'-'.join(other):<32} "
+                     f"{other_value * 1e15:9.3f} {(value - other_value) * 1e15:10.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -167,13 +223,24 @@ def main(argv):
     parser.add_argument("--cell", default="core")
     parser.add_argument("--group", action="append",
                         help="AGGRESSOR:A,B or =A,B, in place of the default groups")
+    parser.add_argument("--swap", action="append", default=[],
+                        help="A,B: two more nets that are each other's image")
+    parser.add_argument("--mirror", type=int, default=20, metavar="N",
+                        help="mirror differences listed")
     args = parser.parse_args(argv)
 
     if not args.netlist.is_file():
         raise WireError(f"{args.netlist} not found")
     groups = [parse_group(text) for text in (args.group or GROUPS)]
+    swaps = list(SWAPS)
+    for text in args.swap:
+        pair = text.lower().split(",")
+        if len(pair) != 2 or not all(pair) or pair[0] == pair[1]:
+            raise WireError(f"swap {text}: expected two different nets")
+        swaps.append(tuple(pair))
     coupling, nets = read_wires(args.netlist.read_text(errors="replace"), args.cell.lower())
-    sys.stdout.write(report(coupling, nets, groups))
+    image = mirror_map(nets, swaps)
+    sys.stdout.write(report(coupling, nets, groups, image, args.mirror))
 
 
 if __name__ == "__main__":

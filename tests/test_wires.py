@@ -114,3 +114,54 @@ def test_default_groups_need_every_net():
     result = run(SMALL)
     assert result.returncode != 0
     assert "no net" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Mirror image
+# -----------------------------------------------------------------------------
+
+def mirror_rows(output):
+    return output.split("Mirror differences")[1].strip().splitlines()[1:]
+
+
+def test_mirror_differences():
+    result = run(SMALL, "--group", "=bl0,blb0")
+    assert result.returncode == 0, result.stderr
+    # bl0 has 5 fF to vss against 1 fF on blb0; bl0-blb0 and dl-dlb are their own images
+    assert [row.split() for row in mirror_rows(result.stdout)] == [
+        ["bl0-vss", "5.000", "blb0-vss", "1.000", "4.000"],
+        ["sae-xio_o0", "1.000", "sae-xio_o1", "0.400", "0.600"],
+        ["bl0-csel0", "0.500", "blb0-csel0", "0.250", "0.250"],
+    ]
+
+
+def test_mirror_differences_other_order(tmp_path):
+    path = tmp_path / "swapped.spice"
+    path.write_text(SMALL.read_text().replace("sae xio_o0 1.0f", "sae xio_o0 4e-16")
+                    .replace("xio_o1 sae 4e-16", "xio_o1 sae 1.0f"))
+    result = run(path, "--group", "=bl0,blb0", "--mirror", "2")
+    assert result.returncode == 0, result.stderr
+    assert mirror_rows(result.stdout)[1].split() == [
+        "sae-xio_o0", "0.400", "sae-xio_o1", "1.000", "-0.600"]
+    assert len(mirror_rows(result.stdout)) == 2
+
+
+def test_mirror_map_rules():
+    nets = {"dl", "dlb", "xio_o0", "xio_o1", "xio_wh0_b", "xio_wh1_b", "bl0", "blb0", "sae"}
+    image = wires.mirror_map(nets, wires.SWAPS)
+    assert image["dl"] == "dlb" and image["dlb"] == "dl"
+    assert image["xio_o1"] == "xio_o0" and image["xio_wh0_b"] == "xio_wh1_b"
+    assert image["blb0"] == "bl0"
+    assert "sae" not in image
+
+
+def test_mirror_conflict():
+    result = run(SMALL, "--group", "=bl0,blb0", "--swap", "xio_o0,dl")
+    assert result.returncode != 0
+    assert "pairs with both" in result.stderr
+
+
+def test_mirror_missing_net():
+    result = run(SMALL, "--group", "=bl0,blb0", "--swap", "sae,nothere")
+    assert result.returncode != 0
+    assert "no net nothere" in result.stderr
