@@ -961,6 +961,175 @@ whole-macro decks keep the operating point's start, because with a larger
 step the start alone did not keep them running (section 1.17) and at
 0.05 ns none of them stopped.
 
+1.23 Trip point of the drawn latch
+----------------------------------
+
+The io bench drives the schematic io from ideal sources, so it cannot see
+a built-in offset of the drawn latch. The trip bench (``benches/trip.sp``,
+a plain deck of ``signoff/core.toml``) runs the extracted slice with
+nominal devices. The word lines stay low and the cells start in alternate
+rows of 0 and 1, so both bit lines of a column leak alike. The core's own
+precharge is released by pre_b from an sg13g2_buf_4 at 2 ns, and csel0
+opens the drawn mux of column 0 at 2.4 ns from an sg13g2_buf_2, with
+csel0_b from an sg13g2_inv_2. A 0.4 ns current pulse from 2.8 ns then
+takes a charge from dl or from dlb while the mux is open, so the bit line
+shares it. SAE comes from an sg13g2_buf_2 and an sg13g2_buf_4 with 50 fF
+for the other slices and rises at 3.6 ns, and the mux closes 0.6 ns later,
+as the read-done path closes it in the macro. Every control starts at a
+1 kohm source with 80 ps edges. The split is dl - dlb at SAE's 50 %
+point, and the decision is q at 7 ns.
+
+The search first runs a trial with no charge, which gives the kickback and
+the overshoot. The ends of its span, 20 uA from either line (about 250 mV),
+must then read 0 and 1, or else the deck ends with exit 1, and 13 trials
+bisect the span to a bracket of about 0.06 mV. The search runs once with
+the output latch started at 0 and once at 1. The bench prints the figures
+in the following table.
+
+================ =================================================================
+Figure           Meaning
+================ =================================================================
+trip_mv          Middle of the final bracket, the start farther from zero
+trip_after_0_mv  The same from the output latch at 0, and trip_after_1_mv from 1
+kick_mv          Fall of a data line from SAE's 10 % point while the mux is open,
+                 larger of the two lines
+kick_diff_mv     Fall of dl less fall of dlb
+dl_over_mv       Highest data line from csel's 50 % point to SAE, less VDD
+================ =================================================================
+
+The row trip_point holds trip_mv within +-3 mV at typical, slow and fast.
+The bench gave the trip points in the following table on the layout of
+commit b3d8749, with the old latch, and on each layout drawn with the
+latch of section 1.21 (DRC clean, LVS matched). Each line was run with
+``signoff sim signoff/core.toml trip --corner CORNER``, extracted slice, on
+a clone of the layout's commit with the bench's commits of f37ab5c picked
+on top. The last line is the schematic (``--schematic``, commit f37ab5c).
+
+============ ================================== ========== ========== ==========
+Layout       Change                             Typical    Slow       Fast
+============ ================================== ========== ========== ==========
+b3d8749      Old latch                          +67.86 mV  +57.86 mV  +75.77 mV
+6c15824      Latch mirrored about the axis      -3.06 mV   -2.29 mV   -3.86 mV
+cd1a195      dl and dlb alike to pre_b          -3.11 mV   -2.27 mV   -3.85 mV
+1a3e821      dl and dlb wire alike              -2.37 mV   -1.63 mV   -3.12 mV
+43f6e23      Write driver flipped               -2.29 mV   -1.56 mV   -3.06 mV
+956552c      sae alike to o0 and o1             +0.88 mV   +0.59 mV   +1.32 mV
+schematic    Old latch                          -0.07 mV   --         --
+============ ================================== ========== ========== ==========
+
+The old layout carries a built-in offset of 58 to 76 mV, as the review
+found, and layout 956552c meets the row at every corner. The two starts of
+the output latch agree within 0.31 mV on every line, and within 0.06 mV
+with the new latch. The kickback and the overshoot are given in the
+following table for the old layout and for 956552c, at typical, slow and
+fast in that order.
+
+============ ======================= ======================= =======================
+Layout       kick_mv                 kick_diff_mv            dl_over_mv
+============ ======================= ======================= =======================
+b3d8749      264.1, 214.8, 292.9     -27.8, -25.1, -29.1     95.2, 84.8, 102.5
+956552c      284.2, 199.1, 326.7     +0.2, -0.4, +2.4        117.1, 109.9, 123.1
+schematic    400.0 (typical)         -0.3 (typical)          149.9 (typical)
+============ ======================= ======================= =======================
+
+The drawn devices are not the cause of the old offset. On copies of the
+typical run deck of the old layout (``ngspice -b``), every Cw line of the
+core averaged with its mirror image (o0 and o1, x0 and x1, dl and dlb, bl
+and blb, set and rst, qd and qdb, and the write gates and cells likewise)
+gave -0.27 mV. With every coupling mirrored but one group, the trip point
+moved as given in the following table.
+
+================================================== ============
+Group kept as drawn, old layout, typical           trip_mv
+================================================== ============
+sae to o0 and o1 (1.10 and 0.47 fF)                +115.8 mV
+tail to x0 and x1 (1.16 and 0.44 fF)               +1.6 mV
+sae to the other nets                              -3.2 mV
+tail to the other nets                             -3.1 mV
+qd, qdb, set, rst and the Q buffer to any net      -27.5 mV
+o0, o1, x0 and x1 to the other nets                -26.4 mV
+dl and dlb to the other nets                       -2.6 mV
+write gates                                        -0.2 mV
+bit lines and the rest                             -0.5 mV
+================================================== ============
+
+The coupling of sae to o0 and o1 set the offset, and the output latch and
+the other couplings of the latch nodes took back about 40 % of it (for
+instance, dl coupled 0.03 fF to o0 and dlb 0.59 fF to o1, and qd 0.04 fF
+to x0 where qdb coupled 0.39 fF to x1). The same method on the fast run
+deck of layout 6c15824 gave -0.05 mV with every coupling mirrored, -2.41
+mV with sae to o0 and o1 as drawn (1.527 and 1.564 fF), -0.96 mV with the
+data lines' other couplings as drawn (dl 0.18 fF more to vss and 0.08 fF
+more to pre_b than dlb), -0.50 mV with the other couplings of o0, o1, x0
+and x1, and under 0.25 mV for every other group. With the new latch sae
+moves the trip point by about 64 mV per fF of difference between o0 and
+o1. Layouts cd1a195 to 43f6e23 evened out the data lines, and 956552c
+evened out sae, which now couples 1.656 fF to o0 and 1.632 fF to o1.
+
+``make wires`` (``scripts/wires.py``) sums the Cw lines of each net and
+compares named pairs, and it lists the couplings that differ most from
+their mirror images. For the old layout and for 956552c it gave the
+figures in the following table (extraction of the typical trip runs
+above). Balance is the difference over the larger of the two.
+
+======================= ================= ======== ================= ========
+Pair                    b3d8749           Balance  956552c           Balance
+======================= ================= ======== ================= ========
+bl0, blb0 wire          10.697, 9.987 fF  +6.6 %   7.431, 7.649 fF   -2.9 %
+bl1, blb1 wire          10.051, 9.070 fF  +9.8 %   7.599, 7.649 fF   -0.7 %
+bl0 to blb0             3.109 fF          --       0.260 fF          --
+dl, dlb wire            9.626, 9.783 fF   -1.6 %   13.118, 13.106 fF +0.1 %
+dl to dlb               0.943 fF          --       3.120 fF          --
+csel0 to bl0, blb0      0.390, 0.061 fF   +84.5 %  0.095, 0.095 fF   0.0 %
+csel0_b to bl0, blb0    0.290, 0.081 fF   +71.9 %  0.104, 0.104 fF   0.0 %
+csel1 to bl1, blb1      0.358, 0.066 fF   +81.6 %  0.095, 0.095 fF   0.0 %
+csel1_b to bl1, blb1    0.278, 0.077 fF   +72.2 %  0.104, 0.104 fF   0.0 %
+sae to o0, o1           1.099, 0.468 fF   +57.4 %  1.656, 1.632 fF   +1.5 %
+sae to x0, x1           0.026, 0.029 fF   -12.1 %  0.650, 0.650 fF   +0.1 %
+sae to dl, dlb          0.371, 0.175 fF   +52.9 %  0.155, 0.147 fF   +5.3 %
+tail to x0, x1          1.163, 0.440 fF   +62.2 %  1.656, 1.594 fF   +3.7 %
+tail to dl, dlb         0.045, 0.245 fF   -81.4 %  0.086, 0.085 fF   +0.3 %
+o0, o1 wire             5.407, 5.476 fF   -1.3 %   8.026, 7.984 fF   +0.5 %
+x0, x1 wire             4.346, 4.367 fF   -0.5 %   6.121, 6.080 fF   +0.7 %
+======================= ================= ======== ================= ========
+
+The mux is still open at SAE, so the falling drains of the input pair and
+the tail pull both data lines and the bit line behind the open leg down,
+by 199 to 327 mV on the extracted slice. On the old layout dlb fell 25 to
+29 mV further than dl, because the rising sae coupled twice as much to dl
+and the falling tail five times as much to dlb. The new latch, whose input
+pair is twice as wide and whose x nodes carry gate capacitors, kicks about
+as hard, but both lines now fall within 2.4 mV of each other, so the
+kickback is common to the pair and no longer moves the trip point. Neither
+latch isolates the data lines, and only closing the mux at SAE would keep
+the kick off the bit lines. Precharge ends before csel rises, so the data
+lines float when the mux opens and are lifted above VDD by 85 to 103 mV on
+the old layout and 110 to 123 mV on 956552c. A probe of the two typical
+run decks (``ngspice -b``) split the lift. On the old layout the rise of
+pre_b lifted the lines by 30 to 38 mV and the rise of csel0 by 52 to 62 mV
+more.
+On 956552c dl and dlb couple 1.16 fF each to pre_b, which lifts them by
+87 mV, and csel0 adds 30 mV. The lift is common to both lines and does not
+move the trip point, but it raises the input pair's common mode at SAE.
+
+The bench met the following failures on the way.
+
+1. The operating point left the output latch and every cell at 0.59 V on
+   both nodes. A first search on that start gave +67.67 mV at typical on
+   the old layout. ``.ic`` lines now start the cells in alternate rows and
+   the output latch at each value in turn (``alterparam`` and ``reset``),
+   which gave +67.86 mV after a 0 and +67.61 mV after a 1.
+2. With SAE high for 1.4 ns, at slow a latch 8 mV from its trip point had
+   not yet moved q, which keeps the old value, so the searches read
+   +44.18 mV from a 1 and +75.94 mV from a 0. Each trial now runs to 7 ns,
+   and the two starts give +57.55 and +57.86 mV.
+3. ngspice ignores an ``.ic`` on a node that is not there and only warns,
+   so a renamed output latch would lose its start. Each trial now checks
+   q at time 0 against the start and ends with exit 1 otherwise.
+4. A span narrowed to 5 uA (about 65 mV) on the typical run deck of the
+   old layout ended with exit 1 and "a 0 at 5 uA, so no flip lies in the
+   span", as it must.
+
 2 Crossing cases
 ================
 
