@@ -1014,21 +1014,26 @@ cd1a195      dl and dlb alike to pre_b          -3.11 mV   -2.27 mV   -3.85 mV
 1a3e821      dl and dlb wire alike              -2.37 mV   -1.63 mV   -3.12 mV
 43f6e23      Write driver flipped               -2.29 mV   -1.56 mV   -3.06 mV
 956552c      sae alike to o0 and o1             +0.88 mV   +0.59 mV   +1.32 mV
+46915cf      o0 and o1 wire shortened           +0.29 mV   +0.18 mV   +0.42 mV
+5ded4b1      Tail of the second cut (W 2 um)    +0.36 mV   +0.19 mV   +0.55 mV
+e505694      o0 and o1 wire 6.13 and 6.10 fF    +0.31 mV   +0.14 mV   +0.44 mV
 schematic    Old latch                          -0.07 mV   --         --
 ============ ================================== ========== ========== ==========
 
 The old layout carries a built-in offset of 58 to 76 mV, as the review
-found, and layout 956552c meets the row at every corner. The two starts of
-the output latch agree within 0.31 mV on every line, and within 0.06 mV
-with the new latch. The kickback and the overshoot are given in the
-following table for the old layout and for 956552c, at typical, slow and
-fast in that order.
+found, and every layout from 956552c on meets the row at every corner,
+within 0.55 mV with the second cut of the latch (section 1.21). The two
+starts of the output latch agree within 0.31 mV on every line, and within
+0.06 mV with the new latch. The kickback and the overshoot are given in
+the following table for the old layout, for 956552c and for e505694, at
+typical, slow and fast in that order.
 
 ============ ======================= ======================= =======================
 Layout       kick_mv                 kick_diff_mv            dl_over_mv
 ============ ======================= ======================= =======================
 b3d8749      264.1, 214.8, 292.9     -27.8, -25.1, -29.1     95.2, 84.8, 102.5
 956552c      284.2, 199.1, 326.7     +0.2, -0.4, +2.4        117.1, 109.9, 123.1
+e505694      292.6, 247.1, 345.9     +2.7, -0.3, +3.4        116.9, 109.7, 122.9
 schematic    400.0 (typical)         -0.3 (typical)          149.9 (typical)
 ============ ======================= ======================= =======================
 
@@ -1064,47 +1069,49 @@ more to pre_b than dlb), -0.50 mV with the other couplings of o0, o1, x0
 and x1, and under 0.25 mV for every other group. With the new latch sae
 moves the trip point by about 64 mV per fF of difference between o0 and
 o1. Layouts cd1a195 to 43f6e23 evened out the data lines, and 956552c
-evened out sae, which now couples 1.656 fF to o0 and 1.632 fF to o1.
+evened out sae, which couples 1.656 fF to o0 and 1.632 fF to o1 there and
+1.338 and 1.327 fF in e505694.
 
 ``make wires`` (``scripts/wires.py``) sums the Cw lines of each net and
 compares named pairs, and it lists the couplings that differ most from
-their mirror images. For the old layout and for 956552c it gave the
+their mirror images. For the old layout and for e505694 it gave the
 figures in the following table (extraction of the typical trip runs
 above). Balance is the difference over the larger of the two.
 
 ======================= ================= ======== ================= ========
-Pair                    b3d8749           Balance  956552c           Balance
+Pair                    b3d8749           Balance  e505694           Balance
 ======================= ================= ======== ================= ========
 bl0, blb0 wire          10.697, 9.987 fF  +6.6 %   7.431, 7.649 fF   -2.9 %
 bl1, blb1 wire          10.051, 9.070 fF  +9.8 %   7.599, 7.649 fF   -0.7 %
 bl0 to blb0             3.109 fF          --       0.260 fF          --
-dl, dlb wire            9.626, 9.783 fF   -1.6 %   13.118, 13.106 fF +0.1 %
+dl, dlb wire            9.626, 9.783 fF   -1.6 %   13.117, 13.105 fF +0.1 %
 dl to dlb               0.943 fF          --       3.120 fF          --
 csel0 to bl0, blb0      0.390, 0.061 fF   +84.5 %  0.095, 0.095 fF   0.0 %
 csel0_b to bl0, blb0    0.290, 0.081 fF   +71.9 %  0.104, 0.104 fF   0.0 %
 csel1 to bl1, blb1      0.358, 0.066 fF   +81.6 %  0.095, 0.095 fF   0.0 %
 csel1_b to bl1, blb1    0.278, 0.077 fF   +72.2 %  0.104, 0.104 fF   0.0 %
-sae to o0, o1           1.099, 0.468 fF   +57.4 %  1.656, 1.632 fF   +1.5 %
-sae to x0, x1           0.026, 0.029 fF   -12.1 %  0.650, 0.650 fF   +0.1 %
-sae to dl, dlb          0.371, 0.175 fF   +52.9 %  0.155, 0.147 fF   +5.3 %
-tail to x0, x1          1.163, 0.440 fF   +62.2 %  1.656, 1.594 fF   +3.7 %
-tail to dl, dlb         0.045, 0.245 fF   -81.4 %  0.086, 0.085 fF   +0.3 %
-o0, o1 wire             5.407, 5.476 fF   -1.3 %   8.026, 7.984 fF   +0.5 %
-x0, x1 wire             4.346, 4.367 fF   -0.5 %   6.121, 6.080 fF   +0.7 %
+sae to o0, o1           1.099, 0.468 fF   +57.4 %  1.338, 1.327 fF   +0.8 %
+sae to x0, x1           0.026, 0.029 fF   -12.1 %  0.844, 0.843 fF   +0.1 %
+sae to dl, dlb          0.371, 0.175 fF   +52.9 %  0.157, 0.148 fF   +5.8 %
+tail to x0, x1          1.163, 0.440 fF   +62.2 %  1.654, 1.593 fF   +3.7 %
+tail to dl, dlb         0.045, 0.245 fF   -81.4 %  0.083, 0.083 fF   -0.6 %
+o0, o1 wire             5.407, 5.476 fF   -1.3 %   6.125, 6.104 fF   +0.3 %
+x0, x1 wire             4.346, 4.367 fF   -0.5 %   6.230, 6.186 fF   +0.7 %
 ======================= ================= ======== ================= ========
 
 The mux is still open at SAE, so the falling drains of the input pair and
 the tail pull both data lines and the bit line behind the open leg down,
-by 199 to 327 mV on the extracted slice. On the old layout dlb fell 25 to
+by 199 to 346 mV on the extracted slice. On the old layout dlb fell 25 to
 29 mV further than dl, because the rising sae coupled twice as much to dl
 and the falling tail five times as much to dlb. The new latch, whose input
-pair is twice as wide and whose x nodes carry gate capacitors, kicks about
-as hard, but both lines now fall within 2.4 mV of each other, so the
-kickback is common to the pair and no longer moves the trip point. Neither
+pair is twice as wide and whose x nodes carry gate capacitors, kicks as
+hard, and harder with the second cut's wider tail (247 mV at slow and
+346 mV at fast), but both lines now fall within 3.4 mV of each other, so
+the kickback is common to the pair and no longer moves the trip point. Neither
 latch isolates the data lines, and only closing the mux at SAE would keep
 the kick off the bit lines. Precharge ends before csel rises, so the data
 lines float when the mux opens and are lifted above VDD by 85 to 103 mV on
-the old layout and 110 to 123 mV on 956552c. A probe of the two typical
+the old layout and by 110 to 123 mV on every new one. A probe of the two typical
 run decks (``ngspice -b``) split the lift. On the old layout the rise of
 pre_b lifted the lines by 30 to 38 mV and the rise of csel0 by 52 to 62 mV
 more.
