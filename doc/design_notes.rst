@@ -1055,8 +1055,10 @@ About 34 fC of the 78 fC added is the gate capacitors on x (a trial with
 them at W 2 um drew 11 fC less). Most of the rest is the larger gates of
 the cross-coupled NMOS and the larger drains on x. With a read every 20 ns
 in all eight bits, as in the supply bench, it adds about 31 uA at typical
-(estimate, 78 fC x 8 / 20 ns). The supply row was not run with the new
-latch.
+(estimate, 78 fC x 8 / 20 ns). With the latch drawn in the slice (section
+1.25) the supply bench gave 243.7 uA against 213.1 uA before (``signoff sim
+signoff/raglan.toml supply --corner typical``, commit 777dd5f, extracted
+slice), 30.6 uA more, so the supply row stays open.
 
 The kickback was taken from a second side deck, not committed. The bit
 lines are ideal sources behind the column's mux legs (NMOS W 1.2 um, PMOS W

@@ -352,10 +352,9 @@ which were fixed at commit d3d217d.
 The slice drawn at pitch, its extraction, control, the io and the flow's
 constraints were read against their netlists, with short runs at one corner
 and a run of the supply bench with other transient settings. The findings
-below are those taken up so far. RV-10 to RV-13, RV-15 to RV-17 and RV-19 (the
-latch's offset and the slice's balance, the sense point and the read path's
-supply, the level generator in retention and during an access, and the
-layout script's router) are not fixed yet.
+below are those taken up so far. RV-10, RV-12, RV-13 and RV-15 (the sense
+point and the read path's supply, and the level generator in retention and
+during an access) are not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +365,20 @@ layout script's router) are not fixed yet.
      - Severity
      - Fix
      - Covered by
+   * - RV-11
+     - The whole latch's offset sigma was 36 to 39 mV (io bench, 100
+       samples, schematic) against 12 mV, because the cross-coupled NMOS
+       decided before the input pair had built any gain.
+     - Major
+     - Input pair W 4 um at L 0.25 um, cross-coupled NMOS W 3 um at L
+       0.35 um, an NMOS gate capacitor on each drain of the pair and a
+       stronger drain reset (design notes, section 1.21). It costs about
+       78 fC a read and an io, 30.6 uA on the supply row (243.7 uA at
+       typical on the extracted slice, commit 777dd5f), which stays in
+       ``signoff/pending``.
+     - Rows ``sense_offset`` (at most 12.0 mV) and ``sense_resolve`` (0
+       errors at 75 mV), five corners, 100 samples: 7.60 to 10.08 mV at
+       commit 9ba10e6.
    * - RV-14
      - D had to be held 0.3 to 0.7 ns after CLK, because the data latches
        closed only when precharge ended, while the sequencer holds its
@@ -384,6 +397,32 @@ layout script's router) are not fixed yet.
        ``input_hold`` and ``input_setup`` (inputs bench at ss and ff, both
        temperatures): at most 0.020 ns of hold and 0.606 ns of setup.
        Flow rows with ``-max 0.61`` and ``-min -0.02`` at the macro's pins.
+   * - RV-16
+     - The drawn latch turned at +58 to +76 mV of split on the extracted
+       slice with nominal devices (trip bench, commit f37ab5c), because sae
+       coupled 1.10 fF to o0 and 0.47 fF to o1.
+     - Major
+     - The latch drawn as one half and its mirror image, the input pair
+       A B B A in one diffusion with a dummy at each end, sae and the tail
+       on mirrored routes, data lines with equal loads (design notes,
+       sections 1.25 and 1.26).
+     - Row ``trip_point`` of ``signoff/core.toml`` (within 3 mV at
+       typical, slow and fast): +0.31, +0.14 and +0.44 mV on layout
+       e505694.
+   * - RV-17
+     - bl0 coupled 3.1 fF to blb0, the lines of a pair differed by up to
+       10 %, and csel coupled six times as much to one line as to the
+       other.
+     - Major
+     - The bit lines come straight down through column feet mirrored
+       about each column's centre, so vsrc and vdd lie between bl and blb
+       everywhere (design notes, section 1.25). The replica word line
+       still carries its 10 fF wire estimate.
+     - ``make wires`` on the extraction of layout e505694: 0.26 fF from
+       bl to blb, pairs within 2.9 %, csel equal on both lines. The
+       data lines (13.1 fF against 6 fF), latch nodes (6.1 to 6.2 fF
+       against 3 fF) and area (783 um^2 against 700 um^2) are recorded as
+       missed.
    * - RV-18
      - CI took 5,293 s of its 120-minute limit, most of it five pattern
        benches of 51 to 54 minutes and the io bench's 500 samples.
@@ -398,6 +437,15 @@ layout script's router) are not fixed yet.
      - Each bench's time in the CI log. The clean-clone run of commit
        25945a5 took 2,448 s on 8 cores, stated in the README, with every
        row of every configuration kept.
+   * - RV-19
+     - The layout script packed its metal 3 tracks and searched riser
+       lanes, so no drawn route was written anywhere a reader could check.
+     - Minor
+     - Each row pair is a table of devices and their x, beside a table of
+       the nets on each track of its channels, and one table lists every
+       riser. The script is 974 lines against 1,055.
+     - ``make gds``, DRC clean, LVS match, the planted fault caught and
+       ``make rules`` with 0 violations on layout e505694.
    * - RV-20
      - On a fresh clone ``make levels`` stopped at once, because the
        macro's configuration reads the slice's layout and nothing built it.
