@@ -1515,6 +1515,24 @@ The bench met the following failures on the way.
    old layout ended with exit 1 and "a 0 at 5 uA, so no flip lies in the
    span", as it must.
 
+1.27 Turnaround deck at ff -40 C with the new slice
+----------------------------------------------------
+
+On the clean-clone run of commit 54d3542, with the new latch drawn in the
+slice, the turnaround bench at fast, -40 C (row
+``turnaround_wrong_bits_cold``) stopped at 0.16 ns with a time step too
+small on node lvl0, before the first clock edge, and gave no figure. It is
+the failure of the access deck in section 1.20. The operating point leaves
+every cell at its metastable point and the eight slices leave it together.
+The turnaround deck now starts the array as the access deck does, every
+cell holding the inverse of the first word written to it, and runs through
+``scripts/slice_bench.py``, which renames the ``.ic`` lines after the
+extraction. Every first write then flips its cells, so the check is no
+weaker. On the working tree of commit 54d3542 with this change it read 32
+of 32 bits at fast, -40 C and at typical (``signoff sim
+signoff/raglan.toml turnaround --corner fast --at temp=-40`` and ``--corner
+typical``, extracted slice).
+
 2 Crossing cases
 ================
 

@@ -436,9 +436,10 @@ def turnaround():
                 'echo "turnaround_correct_bits = $&ok_all"',
                 'echo "wrong_bits = $&wrong"']
     return (header("turnaround", "Raglan-Wordline input turnaround testbench",
-                   "Inputs moving just after CLK rises")
+                   "Inputs moving just after CLK rises", inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + deck_control(control))
+            + macro(seq) + "* array start, so that every first write flips its cells\n"
+            + flipped_start(seq) + deck_control(control))
 
 
 def cell_node(word, bit):
@@ -462,7 +463,8 @@ def flipped_start(seq):
     """Every cell holding the inverse of the first word written to it, and 0
     where nothing is written, so that each first write flips its cells. The
     operating point alone leaves every cell at its metastable point, from
-    which the access deck stopped with a time step too small at ff -40 C."""
+    which the access and turnaround decks stopped with a time step too small
+    at ff -40 C."""
     first = {}
     for kind, word, data, _ in seq.ops:
         if kind == "write":
