@@ -19,8 +19,12 @@ sequencer in SystemVerilog runs the screen at a chosen level and reports
 the failing addresses.
 
 Each figure below names the run that made it and says whether it comes
-from the schematic, the extracted bit slice or the model. Two runs recur:
+from the schematic, the extracted bit slice or the model. Three runs recur:
 
+* CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26,
+  with the sense amplifier sized for matching and the slice drawn from
+  route tables. The rows of section 8 and the figures of the io and of the
+  slice come from it.
 * CI b6357be: `.ci/run` on a clean clone of commit b6357be, 2026-12-26,
   which ran `signoff run` on `signoff/raglan.toml` and `signoff/core.toml`.
   Every whole-macro bench (pattern, levels, access, supply, wake) simulates
@@ -55,14 +59,14 @@ VDD, VSS   supply    1.08 V to 1.32 V
 ========== ========= =====================================================
 
 The cycle is 10 ns (100 MHz) with a 50 % duty. The timing figures are given
-in the following table (CI b6357be, extracted slice in the access bench,
+in the following table (CI 620c664, extracted slice in the access bench,
 schematic in the rowpath bench, which has no slice).
 
 ============================== ========== ===================================
 Parameter                      Value      Condition
 ============================== ========== ===================================
-CLK to Q, read                 3.48 ns    ss, 1.08 V, 85 C, worst bit
-CLK to Q, signoff/core.toml    3.43 ns    ss, 1.08 V, 85 C, worst bit
+CLK to Q, read                 3.85 ns    ss, 1.08 V, 85 C, worst bit
+CLK to Q, signoff/core.toml    3.81 ns    ss, 1.08 V, 85 C, worst bit
 CLK to word line at 50 %       1.28 ns    ss, 1.08 V, -40 C (rowpath bench)
 Word line to SAE               0.70 ns    ff, 1.32 V, 85 C, shortest
 Address settled before WLEN    0.19 ns    ss, smallest slack
@@ -92,7 +96,7 @@ Hold, A                        -0.029 ns  -0.034 ns  0.020 ns   0.020 ns
 Hold, D                        -0.009 ns  -0.009 ns  0.000 ns   0.000 ns
 Hold, EN                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
 Hold, WE                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
-CLK to Q, read, worst bit      3.266 ns   3.483 ns   1.498 ns   1.728 ns
+CLK to Q, read, worst bit      3.560 ns   3.852 ns   1.655 ns   1.926 ns
 ============================== ========== ========== ========== ==========
 
 The setup and hold figures come from the inputs bench, which runs control
@@ -100,17 +104,18 @@ with the row decoder, the word-line drivers, se_delay and estimated array
 loads on the schematic, with every pin driven through 1 kohm with 80 ps
 edges, and finds each figure by bisection to 10 ps (``signoff sim
 signoff/raglan.toml inputs --corner slow --at temp=-40``, likewise at 85 C
-and at fast, commit c8c7096). Each cycle is judged on the access that
+and at fast, commit c8c7096, with the same worst figure at each point in CI
+620c664). Each cycle is judged on the access that
 follows, which must take the right word line, column and data and start
 at most 50 ps later than with settled inputs. EN and WE need the longer setup because they
 also open the data latches, whose D must pass before CLK closes them. CLK
-to Q comes from the access bench on the extracted slice (``signoff sim
-signoff/raglan.toml access --corner slow --at temp=-40``, likewise, commit
-c8c7096). At ff -40 C the bench stopped before the first clock edge while
-every cell left its metastable start, so the access deck now starts each
-cell in a defined state, and the figure there comes from ``signoff sim
-signoff/raglan.toml access --corner fast --at temp=-40`` on that deck
-(design notes, section 1.20). The sequencer's flow takes the worst setup
+to Q comes from the access bench on the extracted slice, at slow from CI
+620c664 and at fast from ``signoff sim signoff/raglan.toml access --corner
+fast --at temp=-40,85`` on a working tree equal to commit 620c664 but for
+its design notes, with 24 of 24 bits read at each point. The access deck
+starts each cell in a defined state, because from the operating point's
+metastable start it stopped at ff -40 C before the first clock edge (design
+notes, section 1.20). The sequencer's flow takes the worst setup
 and hold as its output budgets (section 7).
 
 A synchronous driver may move every input 0.1 ns after CLK rises. The
@@ -260,18 +265,22 @@ Read SNM                         164.3 mV mean,       ff, 1.32 V, 85 C,
                                  16.0 mV sigma        100 samples
 Hold current per bit             0.914 nA             ff, 1.32 V, 85 C,
                                                       retention, 10 samples
-Supply current                   210.9 uA             typical, write and read
+Supply current                   243.7 uA             typical, write and read
                                                       alternating at 100 MHz,
                                                       90 % code, extracted
                                                       slice (limit 200 uA,
-                                                      open)
-Sense-amplifier offset           39.4 mV sigma        sf, 100 samples (row
-                                                      38.3 mV, open)
-Slice area                       719 um^2             14.59 um by 49.31 um,
+                                                      open), CI 620c664
+Sense-amplifier offset           10.1 mV sigma        fast, 100 samples, CI
+                                                      620c664 (row 12 mV)
+Sense-amplifier trip point       +0.44 mV             fast, extracted slice,
+                                                      nominal devices, CI
+                                                      620c664 (row 3 mV)
+Slice area                       783 um^2             14.59 um by 53.67 um,
                                                       two columns of 16 cells
-                                                      over one io
-Slice wiring                     198.7 fF             data lines 9.6 and
-                                                      9.8 fF
+                                                      over one io, CI 620c664
+Slice wiring                     207.1 fF             data lines 13.1 fF each,
+                                                      bit line to its
+                                                      complement 0.26 fF
 ================================ ==================== =======================
 
 Only the bit slice is drawn, so no area is given for the whole macro.
@@ -286,29 +295,44 @@ The drawn bit slice is shown below (`make plot-layout`).
 A read is three stages in series: CLK to the selected word line, the word
 line to SAE through the replica word line and the delay chain, and SAE to
 Q. The access-time model (`model/access.py`) sums them. Its figures at the
-slow corner, -40 C are given in the following table (CI b6357be; the first
-two stages from the rowpath bench, the third from the access bench on the
-extracted slice).
+slow corner, -40 C are given in the following table (the first two stages
+from the rowpath bench of CI b6357be, whose blocks have not changed since,
+the third and the whole path from the access bench on the extracted slice
+of CI 620c664).
 
 ============================ ============ ==========
 Stage                        Model        Netlist
 ============================ ============ ==========
 CLK to word line at 50 %     1.283 ns     schematic
 Word line to SAE             1.149 ns     schematic
-SAE to Q, worst bit          0.782 ns     slice
-Sum                          3.214 ns     model
-Access bench, CLK to Q       3.272 ns     slice
+SAE to Q, worst bit          0.960 ns     slice
+Sum                          3.392 ns     model
+Access bench, CLK to Q       3.560 ns     slice
 ============================ ============ ==========
 
-The sum lies 58 ps below the whole-path bench. The row path's stages come
-from the rowpath bench, whose word lines carry no slice.
+The sum lies 168 ps below the whole-path bench. The row path's stages come
+from the rowpath bench, whose word lines carry no slice. The latch sized for
+matching takes 0.18 ns longer from SAE to Q than the old one (0.782 ns at
+CI b6357be), and the access at slow, 85 C is 3.85 ns against the limit of
+4.0 ns.
 
 The data-line split at SAE is what the sense amplifier must resolve. With
-the weak cell it is 377 mV at slow, -40 C on the extracted slice (CI
-b6357be), whose data lines carry 9.6 and 9.8 fF of wiring, against 233 mV
-on the old core with 23 to 24 fF. The io bench resolves 230 mV with no
-wrong decision at every corner, and the latch's offset sigma is at most
-39.4 mV (sf, io bench), so the weak cell's split is 9.6 sigmas.
+the weak cell it is 468 mV at slow, -40 C on the extracted slice (CI
+620c664), whose data lines carry 13.1 fF of wiring each. The io bench
+resolves 75 mV with no wrong decision at every corner, and the latch's
+offset sigma is at most 10.1 mV (fast, io bench, schematic), so the weak
+cell's split is 46 sigmas. On the extracted slice with nominal devices the
+latch turns within 0.44 mV of a zero split at typical, slow and fast (trip
+bench).
+
+The mux is still open when SAE rises, so the falling drains of the input
+pair pull both data lines and the selected bit pair down, by 247 to 346 mV
+on the extracted slice (trip bench, slow to fast, CI 620c664). Both lines
+fall within 3.4 mV of each other, so the kick does not move the decision.
+When precharge ends and csel rises the floating data lines are lifted 110
+to 123 mV above VDD, mostly by pre_b, which couples 1.16 fF to each line.
+The lift is common to both lines. Neither is isolated by the latch; closing
+the mux at SAE is what keeps the kick off the bit lines.
 
 7 March C- sequencer
 ====================
@@ -379,20 +403,24 @@ were measured.
 =========
 
 The rows of the sign-off configurations are given in the following table,
-all from CI b6357be, where `signoff/core.toml` ended `SIGNOFF PASS` and
-`signoff/raglan.toml` `SIGNOFF FAIL` on sense_offset, which now stands in
-`signoff/pending` beside supply_current (design notes, section 1.16). The
-figure of a row over several points is its worst. "Slice" means the drawn
-bit slice from its extraction in all 8 bits.
+all from CI 620c664, where `signoff/core.toml` ended `SIGNOFF PASS` and
+`signoff/raglan.toml` was held only by supply_current, which stands in
+`signoff/pending` (design notes, sections 1.15 and 1.21). The figure of a
+row over several points is its worst. "Slice" means the drawn bit slice
+from its extraction in all 8 bits.
 
 =========================== ================================ ========================= ======================= ==========
 Row                         Figure                           Limit                     Where                   Netlist
 =========================== ================================ ========================= ======================= ==========
 function_typical            256 bits                         256                       typical, 4 codes        slice
 function_every_corner       512 bits                         512                       5 corners               slice
-read_access                 3.48 ns                          at most 4 ns              ss 1.08 V 85 C          slice
-read_access (stretch)       3.48 ns                          at most 3 ns, missed      ss 1.08 V 85 C          slice
-read_access_extracted       3.43 ns                          at most 4 ns              ss 1.08 V 85 C          slice
+turnaround_wrong_bits       0 bits                           0                         5 corners, ff -40 C     slice
+input_hold                  0.020 ns                         at most 0.1 ns            ff -40 C                schematic
+input_setup                 0.606 ns                         at most 1.0 ns            ss -40 C                schematic
+read_access                 3.85 ns                          at most 4 ns              ss 1.08 V 85 C          slice
+read_access (stretch)       3.85 ns                          at most 3 ns, missed      ss 1.08 V 85 C          slice
+read_access_extracted       3.81 ns                          at most 4 ns              ss 1.08 V 85 C          slice
+trip_point                  +0.44 mV                         within 3 mV               tt, ss, ff, nominal     slice
 awnm_75 spread, mean        0.105, 357.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_83 spread, mean        0.101, 359.4 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
 awnm_90 spread, mean        0.125, 364.8 mV                  at most 0.222, above 0    ss, -40 and 85 C        schematic
@@ -401,37 +429,36 @@ tracking_90, _83, _75       0.749, 0.942, 1.019 V/V          at least 0.5 V/V   
 wnm_bend                    7.7 mV                           within 15 mV              ss 85 C                 schematic
 read SNM                    164.3 mV mean, 16.0 mV sigma     mean - 4 sigma >= 30 mV   ff 1.32 V 85 C          schematic
 hold_leakage                0.914 nA a bit, mean of 10       at most 1.5 nA            ff 1.32 V 85 C          schematic
-supply_current              210.9 uA, open                   at most 200 uA            typical, 90 % code      slice
+supply_current              243.7 uA, open                   at most 200 uA            typical, 90 % code      slice
 supply_level                0.8987                           within 1 % of 0.9         typical                 slice
-levels_level_*              0.9986, 0.8973, 0.8310, 0.7482   within 1 % of the code    typical                 slice
+levels_level_*              0.9986, 0.8972, 0.8310, 0.7482   within 1 % of the code    typical                 slice
 buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
 buffer_startup              0.37 %                           within 2 %                15 points               schematic
 level_settling              421 ns                           at most 1000 ns           ss                      schematic
 model_agreement             -10.4 mV                         within 15 mV              typical (5 corners)     model
 sae_after_wordline          0.70 ns                          at least 0.5 ns           ff                      schematic
-sense_resolve               0 errors at 230 mV               0                         5 corners, 100 samples  schematic
-sense_offset                39.4 mV sigma, open              at most 38.3 mV           sf, 100 samples         schematic
+sense_resolve               0 errors at 75 mV                0                         5 corners, 100 samples  schematic
+sense_offset                10.1 mV sigma                    at most 12 mV             ff, 100 samples         schematic
 wake_read                   256 bits                         256                       ss and ff               slice
 hold_data, hold_restore     0 cells, 0.69 ns                 0, at most 5 ns           5 corners               schematic
 row_select, control_phases  0 rows, 0 signals                0                         5 corners               schematic
 address_before_wlen         0.19 ns                          at least 0                ss                      schematic
-precharge_before_wordline   0.44 ns                          at least 0                ff                      schematic
-wordline_before_precharge   0.21 ns                          at least 0                ff                      schematic
+precharge_before_wordline   0.45 ns                          at least 0                ff                      schematic
+wordline_before_precharge   0.20 ns                          at least 0                ff                      schematic
 logic_bench                 0 tests                          0                         37 cases                RTL
 logic_reset                 0 outputs                        0                         Icarus                  RTL
 flow_route_violations       0 markers                        0                         ihp-sg13g2              routed
-flow_setup_slow, _fast      1.126, 2.702 ns                  at least 0                5 % derate              routed
-flow_hold_slow, _fast       0.291, 0.105 ns                  at least 0                5 % derate              routed
+flow_setup_slow, _fast      1.106, 2.694 ns                  at least 0                5 % derate              routed
+flow_hold_slow, _fast       0.286, 0.096 ns                  at least 0                5 % derate              routed
 =========================== ================================ ========================= ======================= ==========
 
-The rows of the inputs bench (input_hold and input_setup at every corner,
-and their hot and cold rows at slow and fast) were added after that run.
-At ss and ff, each at -40 and 85 C, the bench read at most 0.020 ns of hold
-and 0.606 ns of setup (section 2, schematic, commit c8c7096), against
-0.1 and 1.0 ns. At sf, -40 C and fs, 85 C it read 0.011 and 0.010 ns of
-hold and 0.462 and 0.322 ns of setup (commit e6d06bc). The typical corner
-of those rows has not been run.
+The sense amplifier's offset sigma at each corner was 8.64 mV at typical,
+7.60 mV at slow, 10.08 mV at fast, 7.79 mV at sf and 9.69 mV at fs, and its
+trip point on the slice +0.31, +0.14 and +0.44 mV at typical, slow and
+fast. At sf, -40 C and fs, 85 C the inputs bench read 0.011 and 0.010 ns
+of hold and 0.462 and 0.322 ns of setup (commit e6d06bc, outside CI). The
+typical corner of the inputs bench has not been run.
 
 The drawn bit slice passes DRC with no error and matches its schematic in
-LVS (254 devices). The crossing cases run outside CI are in the design
-notes, section 2, and were run on the earlier core.
+LVS (258 devices). The crossing cases run outside CI are in the design
+notes, section 2, and were run on an earlier core.

@@ -66,7 +66,7 @@ first access may start one cycle after SLEEP falls.
 ## 3 Results
 
 The rows of the sign-off configurations are given in the following table,
-from CI 25945a5: `.ci/run` on a clean clone of commit 25945a5, 2026-12-26.
+from CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26.
 "Slice" means that the bench simulated the drawn bit slice from its
 capacitance extraction in all 8 bits, with the other blocks as schematics
 that carry estimated wire loads. The figure of a row over several points is
@@ -75,61 +75,62 @@ the timing at the pins, the model and the sequencer.
 
 | Row                          | Figure                         | Limit                    | Netlist    | Run          |
 |------------------------------|--------------------------------|--------------------------|------------|--------------|
-| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI 25945a5   |
-| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI 25945a5   |
-| turnaround_wrong_bits, _cold | 0 bits, 5 corners and ff -40 C | 0                        | slice      | CI 25945a5   |
-| input_hold                   | 0.020 ns, ff -40 C             | at most 0.1 ns           | schematic  | CI 25945a5   |
-| input_setup                  | 0.606 ns, ss -40 C             | at most 1.0 ns           | schematic  | CI 25945a5   |
-| read_access                  | 3.48 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 25945a5   |
-| read_access_extracted        | 3.44 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 25945a5   |
-| read_access (stretch)        | 3.48 ns, missed                | at most 3.0 ns           | slice      | CI 25945a5   |
-| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI 25945a5   |
-| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI 25945a5   |
-| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 25945a5   |
-| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 25945a5   |
-| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 25945a5   |
-| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI 25945a5   |
-| supply_current               | 213.1 uA, open                 | at most 200 uA           | slice      | CI 25945a5   |
-| supply_level, levels_level_* | within 0.3 % of each code      | within 1 %               | slice      | CI 25945a5   |
-| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 25945a5   |
-| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 25945a5   |
-| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 25945a5   |
-| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI 25945a5   |
-| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 25945a5   |
-| sense_resolve                | 0 errors at 230 mV             | 0                        | schematic  | CI 25945a5   |
-| sense_offset                 | 39.4 mV sigma at sf, open      | at most 38.3 mV          | schematic  | CI 25945a5   |
-| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI 25945a5   |
-| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI 25945a5   |
-| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI 25945a5 |
-| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI 25945a5   |
-| flow rows                    | 0 markers, slacks 0.096 ns and more | at least 0          | routed     | CI 25945a5   |
-| core DRC, LVS                | 0 errors, match                | 0, match                 | layout     | CI 25945a5   |
-| core area                    | 719 um^2, 14.59 um wide        | none                     | layout     | CI 25945a5   |
+| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI 620c664   |
+| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI 620c664   |
+| turnaround_wrong_bits, _cold | 0 bits, 5 corners and ff -40 C | 0                        | slice      | CI 620c664   |
+| input_hold                   | 0.020 ns, ff -40 C             | at most 0.1 ns           | schematic  | CI 620c664   |
+| input_setup                  | 0.606 ns, ss -40 C             | at most 1.0 ns           | schematic  | CI 620c664   |
+| read_access                  | 3.85 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 620c664   |
+| read_access_extracted        | 3.81 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 620c664   |
+| read_access (stretch)        | 3.85 ns, missed                | at most 3.0 ns           | slice      | CI 620c664   |
+| trip_point                   | +0.44 mV, ff, nominal devices  | within 3 mV              | slice      | CI 620c664   |
+| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI 620c664   |
+| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI 620c664   |
+| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 620c664   |
+| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 620c664   |
+| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 620c664   |
+| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI 620c664   |
+| supply_current               | 243.7 uA, open                 | at most 200 uA           | slice      | CI 620c664   |
+| supply_level, levels_level_* | within 0.31 % of each code     | within 1 %               | slice      | CI 620c664   |
+| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 620c664   |
+| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 620c664   |
+| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 620c664   |
+| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI 620c664   |
+| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 620c664   |
+| sense_resolve                | 0 errors at 75 mV              | 0                        | schematic  | CI 620c664   |
+| sense_offset                 | 10.1 mV sigma at ff            | at most 12 mV            | schematic  | CI 620c664   |
+| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI 620c664   |
+| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI 620c664   |
+| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI 620c664 |
+| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI 620c664   |
+| flow rows                    | 0 markers, slacks 0.096 ns and more | at least 0          | routed     | CI 620c664   |
+| core DRC, LVS                | 0 errors, match (258 devices)  | 0, match                 | layout     | CI 620c664   |
+| core area                    | 783 um^2, 14.59 um wide        | none                     | layout     | CI 620c664   |
 
-Two rows are open in `signoff/pending` with their reasons, and nothing
-else failed. supply_current stands at 213.1 uA after three recorded
-attempts (design notes, section 1.15), 2.2 uA of it added by the input
-stage that needs at most 0.1 ns of hold at the pins (section 1.19).
-sense_offset, whose latch did not change, gave 39.4 mV at sf against its
-38.3 mV, because the mismatch draws moved with the new order of the io's
-devices (section 1.16). In that run `signoff/core.toml` ended `SIGNOFF
-PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`.
+One row is open in `signoff/pending` with its reason, and nothing else
+failed. supply_current stands at 243.7 uA after three recorded attempts
+(design notes, section 1.15). The input stage that needs at most 0.1 ns of
+hold at the pins added 2.2 uA (section 1.19), and the sense amplifier sized
+for a 12 mV offset sigma added 30.6 uA (section 1.21). The sense amplifier
+is drawn as a mirror image about the slice's axis, with its input pair
+common-centroid between dummies, and turns within 0.44 mV of zero on the
+extracted slice (sections 1.25 and 1.26). In that run `signoff/core.toml`
+ended `SIGNOFF PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`.
 
-The clean-clone run of 25945a5 took 2,448 s on 8 cores, against 5,293 s
-for b6357be, and stayed over the aim of 30 minutes. The tests, the layout
-and its rules took under a minute. The five pattern benches on the
-extracted slice started first and ran 32 to 33 minutes side by side (9,647
-s in all), the longest of them setting the run's length, while the other
-benches shared the remaining cores (inputs 2,741 s over 4 runs, io 1,535 s
-over 500 samples, levels 1,165 s, wake 1,033 s, turnaround 862 s, butterfly
-503 s, supply 460 s). The io bench now finds each offset in a third of its
-former time (design notes, section 1.18). A larger maximum transient step
-was tried for the whole-macro decks and dropped, because every setting
-above 0.05 ns stopped at least one deck (section 1.17). The commits after
-25945a5 change the documents, the command benches' shared ngspice start-up
-and CI's table of bench times. A clean-clone run of bcc5ce7, which holds
-all of them but a note in the design notes, took 2,333 s with the same
-verdicts and the same two open rows.
+The clean-clone run of 620c664 took 2,447 s (40 min 47 s) on 8 cores,
+over the aim of 30 minutes and under the hour. The tests, the layout and
+its rules took under a minute. The five pattern benches on the extracted
+slice started first and ran up to 1,947 s each side by side (9,454 s in
+all), the longest of them setting the run's length, while the other benches
+shared the remaining cores (inputs 2,424 s over 4 runs, io 1,743 s over 500
+samples, levels 1,165 s, wake 980 s, turnaround 886 s, butterfly 560 s,
+supply 456 s), and `signoff/core.toml` took 438 s beside them with the trip
+bench's three runs (380 s). Two runs of the access bench at fast, made for
+the datasheet outside CI, shared the machine for about 7 minutes of it. An
+earlier clean-clone run of 54d3542 took 2,211 s and ended with exit 1,
+because the turnaround deck at ff -40 C stopped from the metastable array
+start; the deck now starts the array in a defined state (design notes,
+section 1.27).
 
 ## 4 Use
 
