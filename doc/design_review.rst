@@ -222,7 +222,9 @@ the last column are from the schematic.
      - Rows ``sae_after_wordline``, ``sense_resolve`` and ``sense_offset``
        (io bench, 100 samples at every corner), ``read_access``. The access
        bench reads a weak cell (read current about -3 sigma), and the io
-       bench resolves 230 mV, under its 233 mV on the extracted core.
+       bench resolved 230 mV, under its 233 mV on the extracted core, and
+       resolves 75 mV since the latch was sized for matching (design
+       notes, section 1.21).
    * - RV-8
      - The 'tool:' row of read_access_extracted was a configuration fault.
        ``signoff/core.toml`` listed every block of the macro with no layout
