@@ -130,7 +130,9 @@ the datasheet outside CI, shared the machine for about 7 minutes of it. An
 earlier clean-clone run of 54d3542 took 2,211 s and ended with exit 1,
 because the turnaround deck at ff -40 C stopped from the metastable array
 start; the deck now starts the array in a defined state (design notes,
-section 1.27).
+section 1.27). A clean-clone run of c7425a7, whose commits after 620c664 change
+only the README, the datasheet and the review table, took 2,674 s with the
+same figures and verdicts.
 
 ## 4 Use
 
