@@ -75,7 +75,7 @@ reset:
 # Outside CI, one bench at a time on one core, several hours in all. Each
 # case and its figures go to build/crossings/summary.txt, failed runs too.
 crossings: setup
-	@echo "crossings: 21 crossing cases one at a time on one core, several hours"
+	@echo "crossings: 45 crossing cases one at a time on one core, several hours"
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF)
 
 # -----------------------------------------------------------------------------

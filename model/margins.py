@@ -3,12 +3,17 @@
 # =============================================================================
 """WNM against word-line level, AWNM, and the write-failure probability.
 
-The equations follow Accelerated Evaluation Method for the SRAM Cell Write
-Margin using Word Line Voltage Shift, Sections II to IV. Voltages are in V.
+alpha, AWNM and P_WF follow Accelerated Evaluation Method for the SRAM Cell
+Write Margin using Word Line Voltage Shift, Sections III and IV. WNM at a
+level other than the fit levels comes from the cell's write curves carried
+over the word line. Voltages are in V.
 """
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
+
+import numpy as np
 
 # Word-line levels of the codes, as fractions of VDD
 LEVEL_FRACTION = {100: 1.0, 90: 0.9, 83: 2.5 / 3, 75: 0.75}
@@ -80,9 +85,8 @@ def bend(line, wl, wnm):
 # Tracking limit of the access device
 # -----------------------------------------------------------------------------
 # WNM tracks the access threshold while the access device is saturated at
-# the write trip (Vds >= vdss there). Above that level the device is linear,
-# its transconductance falls by Vds/vdss against the saturated one, and the
-# slope of WNM over the word line falls with it.
+# the write trip (Vds >= vdss there). The limit is where Vds and vdss at the
+# trip, each a line through the fit levels, meet.
 
 @dataclass(frozen=True)
 class TripPoint:
@@ -91,11 +95,6 @@ class TripPoint:
     wl: float
     vds: float
     vdss: float
-
-
-def _through(point_a, point_b, name, wl):
-    value_a, value_b = getattr(point_a, name), getattr(point_b, name)
-    return value_a + (value_b - value_a) * (wl - point_a.wl) / (point_b.wl - point_a.wl)
 
 
 def saturation_limit(point_a, point_b):
@@ -115,50 +114,107 @@ def saturation_limit(point_a, point_b):
     return wl
 
 
-@dataclass(frozen=True)
-class WnmModel:
-    """WNM over the word line from the two fit levels.
+# -----------------------------------------------------------------------------
+# Write curves over the word-line level
+# -----------------------------------------------------------------------------
+# Each half is carried from the fit levels WL1 and WL2 as the input x that
+# holds each output v:
+#
+#     x(v, WL) = x(v, WL1) + (WL - WL1) (x(v, WL1) - x(v, WL2)) / (WL1 - WL2)
+#
+# and WNM is the extractor's on the carried curves. At a fixed output every
+# drain and source in the half is fixed, so the input that balances the
+# access device moves with that device's current, close to linear in the
+# word line. The output at a fixed input is not: with the load fully on, the
+# bl-side node falls faster and faster as the load nears saturation. Once
+# that node passes the tangent point of the two curves, the smallest square
+# sits at the end of the bl-side curve, and WNM rises faster than the line
+# through the fit levels.
 
-    dWNM/dWL = alpha min(1, Vds/vdss), with Vds and vdss of the access
-    device at the trip taken as lines through the fit levels, integrated
-    from the anchor level.
+CARRY_POINTS = 2001
+
+
+@dataclass(frozen=True, eq=False)
+class WriteCurves:
+    """Write curves of one cell at one level, in V.
+
+    q is the bl-side half's output and qb the blb-side half's, each against
+    the same input sweep.
     """
 
-    alpha: float
-    anchor_wl: float
-    anchor_wnm: float
-    trip_a: TripPoint
-    trip_b: TripPoint
-    steps: int = 200
+    wl: float
+    sweep: np.ndarray
+    q: np.ndarray
+    qb: np.ndarray
 
-    def slope(self, wl):
-        vds = _through(self.trip_a, self.trip_b, "vds", wl)
-        vdss = _through(self.trip_a, self.trip_b, "vdss", wl)
-        if vdss <= 0:
-            raise ModelError(f"vdss {vdss:.3f} V at {wl:.3f} V")
-        return self.alpha * min(1.0, max(vds, 0.0) / vdss)
+
+def write_curves(wl, sweep, q, qb):
+    wl = _finite("wl", wl)
+    arrays = [np.asarray(a, dtype=float) for a in (sweep, q, qb)]
+    if any(a.ndim != 1 or a.size != arrays[0].size for a in arrays) or arrays[0].size < 10:
+        raise ModelError("write curves need one sweep of 10 or more points for both halves")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ModelError("write curves hold nan or inf")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise ModelError("the sweep of the write curves is not increasing")
+    return WriteCurves(wl, *arrays)
+
+
+def input_for_output(sweep, output, levels):
+    """Input at which a falling transfer curve gives each output level."""
+    order = np.argsort(output, kind="stable")
+    output, sweep = output[order], sweep[order]
+    keep = np.concatenate(([True], np.diff(output) > 0))
+    return np.interp(levels, output[keep], sweep[keep])
+
+
+def carry_half(sweep, near, far, shift):
+    """Output over the sweep with the input at each output moved by shift
+    times its change from the far to the near fit level."""
+    low, high = max(near.min(), far.min()), min(near.max(), far.max())
+    if not high > low:
+        raise ModelError("the fit levels' curves share no output range")
+    levels = np.linspace(low, high, CARRY_POINTS)
+    x_near = input_for_output(sweep, near, levels)
+    x_far = input_for_output(sweep, far, levels)
+    x = x_near + shift * (x_near - x_far)
+    order = np.argsort(x, kind="stable")
+    return np.interp(sweep, x[order], levels[order])
+
+
+@dataclass(frozen=True, eq=False)
+class WnmModel:
+    """WNM over the word line from one cell's write curves at the fit levels.
+
+    margin gives WNM from (sweep, q, qb), the butterfly extractor's own.
+    """
+
+    near: WriteCurves
+    far: WriteCurves
+    margin: Callable
+
+    def curves(self, wl):
+        # Below the upper fit level the carried bl-side curve would stop short
+        # of the zero input, since its top is the upper level's.
+        wl = _finite("wl", wl)
+        if wl < max(self.near.wl, self.far.wl):
+            raise ModelError(f"WL {wl:.3f} V lies below the upper fit level")
+        shift = (wl - self.near.wl) / (self.near.wl - self.far.wl)
+        sweep = self.near.sweep
+        return WriteCurves(wl, sweep, carry_half(sweep, self.near.q, self.far.q, shift),
+                           carry_half(sweep, self.near.qb, self.far.qb, shift))
 
     def wnm(self, wl):
-        wl = _finite("wl", wl)
-        step = (wl - self.anchor_wl) / self.steps
-        total = 0.0
-        for i in range(self.steps):
-            low = self.anchor_wl + i * step
-            total += 0.5 * (self.slope(low) + self.slope(low + step)) * step
-        return self.anchor_wnm + total
+        curves = self.curves(wl)
+        return _finite("model WNM", self.margin(curves.sweep, curves.q, curves.qb))
 
 
-def build_model(alpha, anchor_wl, anchor_wnm, trip_a, trip_b):
-    for name, value in (("alpha", alpha), ("anchor_wl", anchor_wl),
-                        ("anchor_wnm", anchor_wnm)):
-        _finite(name, value)
-    for trip in (trip_a, trip_b):
-        for name in ("wl", "vds", "vdss"):
-            _finite(name, getattr(trip, name))
-    if trip_a.wl == trip_b.wl:
+def build_model(near, far, margin):
+    if near.wl == far.wl:
         raise ModelError("the model needs two different fit levels")
-    return WnmModel(alpha=float(alpha), anchor_wl=float(anchor_wl),
-                    anchor_wnm=float(anchor_wnm), trip_a=trip_a, trip_b=trip_b)
+    if near.sweep.size != far.sweep.size or np.any(near.sweep != far.sweep):
+        raise ModelError("the fit levels' curves are on different sweeps")
+    return WnmModel(near=near, far=far, margin=margin)
 
 
 # -----------------------------------------------------------------------------

@@ -22,11 +22,12 @@ CROSSED_CONFIG = "scripts/crossings.toml"
 OUT = pathlib.Path("build/crossings")
 SUMMARY = OUT / "summary.txt"
 
-SHORT_BENCHES = {"butterfly", "hold", "io", "rowpath", "loop", "startup", "lvlstep"}
+SHORT_BENCHES = {"butterfly", "hold", "io", "rowpath", "loop", "startup", "lvlstep", "model"}
 FAST_LOW_SUPPLY_BENCHES = ["access", "levels", "rowpath", "loop", "startup"]
 PASSIVE_BENCHES = ["loop", "lvlstep", "startup", "access"]
 PASSIVE_CORNERS = ["slow_passive_best", "fast_passive_worst"]
 HOLD_SAMPLES = 100
+MODEL_SAMPLES = 20
 
 # A whole-macro bench at slow can run close to an hour, and signoff enforces
 # each bench's own limit. This only stops a run that hangs outside ngspice.
@@ -155,6 +156,13 @@ def all_cases():
 
     cases.append(Case(f"hold_fast_{HOLD_SAMPLES}", 6, "hold", "fast", samples=HOLD_SAMPLES,
                       purpose=f"hold leakage at fast with {HOLD_SAMPLES} mismatch samples"))
+
+    for corner in ("typical", "slow", "fast"):
+        for vdd in ("1.08", "1.32"):
+            for temp in ("-40", "85"):
+                cases.append(Case(f"model_{corner}_{vdd}_{temp}", 7, "model", corner,
+                                  at=[f"vdd={vdd}", f"temp={temp}"], samples=MODEL_SAMPLES,
+                                  purpose=f"margin model at {corner}, {vdd} V, {temp} C"))
 
     # one run per command, short benches first, then levels at slow and sf
     unique, seen = [], {}

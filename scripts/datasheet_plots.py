@@ -137,14 +137,15 @@ def plot_butterflies(spec, where, out):
 
 
 def plot_wnm_levels(spec, where, out, count=12):
-    """WNM against level for samples, with the model fitted at 83 and 75 %."""
+    """WNM against level for samples, with the model fitted at 83 and 75 %
+    drawn from 83 % up."""
     figure, axis = plt.subplots(**FIGURE)
     errors = []
     for index, folder in enumerate(samples(spec, "butterfly", where)[:count]):
         cell = model_bench.read_cell(folder, trip_levels=margins.FIT_LEVELS)
         wl, wnm, vdd = cell["wl"], cell["wnm"], cell["vdd"]
         _, model = model_bench.fit_model(cell)
-        grid = [wl[75] + (vdd - wl[75]) * i / 40 for i in range(41)]
+        grid = [wl[83] + (vdd - wl[83]) * i / 40 for i in range(41)]
         fraction = [100 * v / vdd for v in grid]
         axis.plot([100 * wl[level] / vdd for level in LEVELS],
                   [1e3 * wnm[level] for level in LEVELS], "o", color="C0", markersize=3,

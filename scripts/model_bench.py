@@ -80,9 +80,10 @@ def simulate(folder, header, netlist):
 # -----------------------------------------------------------------------------
 
 def read_cell(folder, trip_levels=LEVELS):
-    """WL, VDD, the WNM of sample and reference at each level, and the sample's
-    access device at the write trip of each of trip_levels, from one folder."""
-    cell = {"wl": {}, "wnm": {}, "wnm_reference": {}, "trip": {}, "vdd": None}
+    """WL, VDD, the WNM of sample and reference at each level, the sample's
+    write curves, and its access device at the write trip of each of
+    trip_levels, from one folder."""
+    cell = {"wl": {}, "wnm": {}, "wnm_reference": {}, "curves": {}, "trip": {}, "vdd": None}
     try:
         for level in LEVELS:
             sweep = butterfly.load_sweep(os.path.join(folder, f"write_{level}.dat"))
@@ -90,6 +91,8 @@ def read_cell(folder, trip_levels=LEVELS):
                                                         sweep["qb_sample"])
             cell["wnm_reference"][level] = butterfly.write_margin(
                 sweep["sweep"], sweep["q_reference"], sweep["qb_reference"])
+            cell["curves"][level] = margins.write_curves(sweep["wl"], sweep["sweep"],
+                                                         sweep["q_sample"], sweep["qb_sample"])
             cell["wl"][level] = sweep["wl"]
             cell["vdd"] = sweep["vdd"]
             if level not in trip_levels:
@@ -109,11 +112,11 @@ def read_cell(folder, trip_levels=LEVELS):
 
 
 def fit_model(cell):
-    """Line of the reference and the sample's model, from the fit levels alone."""
+    """Line of the reference, and the sample's model from its fit-level curves."""
     line = margins.fit_line(cell["wl"], cell["wnm_reference"])
     near, far = margins.FIT_LEVELS
-    model = margins.build_model(line.alpha, cell["wl"][near], cell["wnm"][near],
-                                cell["trip"][near], cell["trip"][far])
+    model = margins.build_model(cell["curves"][near], cell["curves"][far],
+                                butterfly.write_margin)
     return line, model
 
 
@@ -127,7 +130,11 @@ def compare(folder):
     line, model = fit_model(cell)
     near, far = margins.FIT_LEVELS
     check = margins.CHECK_LEVEL
-    awnm_model = margins.awnm(model.wnm(wl[check]), line.alpha, vdd, wl[check])
+    try:
+        wnm_model = model.wnm(wl[check])
+    except butterfly.InputError as error:
+        raise BenchError(f"model curves at {check} %: {error}") from error
+    awnm_model = margins.awnm(wnm_model, line.alpha, vdd, wl[check])
     awnm_line = margins.awnm(wnm[near], line.alpha, vdd, wl[near])
     limit = margins.saturation_limit(trip[near], trip[far])
 
@@ -142,7 +149,7 @@ def compare(folder):
         figures[f"wnm_{level}_mv"] = 1e3 * wnm[level]
     for level in LEVELS[1:]:
         figures[f"headroom_{level}_mv"] = 1e3 * (trip[level].vds - trip[level].vdss)
-    figures["wnm_model_90_mv"] = 1e3 * model.wnm(wl[check])
+    figures["wnm_model_90_mv"] = 1e3 * wnm_model
     figures["awnm_model_mv"] = 1e3 * awnm_model
     figures["awnm_90_mv"] = 1e3 * awnm_transistors
     figures["awnm_error_mv"] = 1e3 * (awnm_model - awnm_transistors)

@@ -27,8 +27,28 @@ VDD = curves.VDD
 WL = {level: VDD * fraction for level, fraction in margins.LEVEL_FRACTION.items()}
 
 
-def saturated(level):
-    return margins.TripPoint(wl=WL[level], vds=0.6, vdss=0.2)
+def written_curves(wl):
+    """Write curves whose input at a fixed output moves linearly with WL.
+
+    The bl-side half falls from VDD with its input moved by 1.18 V per volt
+    of word line, so at 90 % its top lies well below VDD and the smallest
+    square sits at the end of its curve. The blb-side half moves by 0.3 V/V
+    the other way.
+    """
+    sweep = curves.SWEEP
+    q = VDD / (1 + np.exp((sweep + 1.18 * wl - 1.223) / 0.1))
+    qb = VDD / (1 + np.exp((sweep - 0.3 * wl - 0.3) / 0.05))
+    return q, qb
+
+
+def model_of(curve_family, levels=(83, 75)):
+    near, far = (margins.write_curves(WL[level], curves.SWEEP, *curve_family(WL[level]))
+                 for level in levels)
+    return margins.build_model(near, far, curves.butterfly.write_margin)
+
+
+def extracted(wl):
+    return curves.butterfly.write_margin(curves.SWEEP, *written_curves(wl))
 
 
 # -----------------------------------------------------------------------------
@@ -52,19 +72,6 @@ def test_awnm_adds_alpha_times_the_lift():
     assert margins.awnm(0.10, 1.5, 1.2, 0.9) == pytest.approx(0.10 + 1.5 * 0.3)
 
 
-def test_saturated_model_follows_the_line():
-    model = margins.build_model(1.5, WL[83], 0.20, saturated(83), saturated(75))
-    assert model.wnm(WL[90]) == pytest.approx(0.20 + 1.5 * (WL[90] - WL[83]), abs=1e-9)
-    assert margins.saturation_limit(saturated(83), saturated(75)) == math.inf
-
-
-def test_linear_access_halves_the_slope():
-    # Vds = vdss / 2 at both levels, so the slope is alpha / 2 throughout
-    half = [margins.TripPoint(wl=WL[level], vds=0.1, vdss=0.2) for level in (83, 75)]
-    model = margins.build_model(1.6, WL[83], 0.20, *half)
-    assert model.wnm(WL[90]) == pytest.approx(0.20 + 0.8 * (WL[90] - WL[83]), abs=1e-9)
-
-
 def test_saturation_limit_in_both_orders():
     # headroom 0.2 V at 75 %, 0.1 V at 83 %, so zero at 0.75 + 2 x 0.0833 of VDD
     low = margins.TripPoint(wl=WL[75], vds=0.5, vdss=0.3)
@@ -72,6 +79,81 @@ def test_saturation_limit_in_both_orders():
     expected = WL[75] + 2 * (WL[83] - WL[75])
     assert margins.saturation_limit(low, high) == pytest.approx(expected)
     assert margins.saturation_limit(high, low) == pytest.approx(expected)
+
+
+def test_saturated_at_every_level_has_no_limit():
+    saturated = [margins.TripPoint(wl=WL[level], vds=0.6, vdss=0.2) for level in (83, 75)]
+    assert margins.saturation_limit(*saturated) == math.inf
+
+
+# -----------------------------------------------------------------------------
+# WNM from the carried write curves
+# -----------------------------------------------------------------------------
+
+def test_input_for_output_of_a_line():
+    sweep = np.linspace(0, 1, 101)
+    levels = np.array([0.2, 0.5, 0.9])
+    assert margins.input_for_output(sweep, 1 - sweep, levels) == pytest.approx(1 - levels)
+
+
+def test_parallel_lines_carried_to_a_known_margin():
+    # bl-side q = h - input with h = 0.5 V at 75 % and 0.4 V at 83 %, so
+    # h = 0.32 V at 90 %; against qb = 0.9 V - input, WNM = (0.9 - h) / 2.
+    def lines(wl):
+        h = 0.5 - (wl - WL[75])
+        return np.maximum(h - curves.SWEEP, 0), np.maximum(0.9 - curves.SWEEP, 0)
+
+    model = model_of(lines)
+    assert model.wnm(WL[90]) == pytest.approx(0.29, abs=0.002)
+
+
+def test_model_meets_the_curves_at_the_upper_fit_level():
+    model = model_of(written_curves)
+    assert model.wnm(WL[83]) == pytest.approx(extracted(WL[83]), abs=5e-4)
+
+
+@pytest.mark.parametrize("levels", [(83, 75), (75, 83)])
+def test_carried_curves_give_the_margin_above_the_line(levels):
+    model = model_of(written_curves, levels)
+    line = extracted(WL[83]) + (extracted(WL[83]) - extracted(WL[75])) * (
+        (WL[90] - WL[83]) / (WL[83] - WL[75]))
+    assert model.wnm(WL[90]) == pytest.approx(extracted(WL[90]), abs=0.001)
+    assert extracted(WL[90]) - line > 0.05
+
+
+def test_below_the_upper_fit_level_fails():
+    with pytest.raises(margins.ModelError):
+        model_of(written_curves).wnm(WL[75])
+
+
+def test_fit_levels_on_different_sweeps_fail():
+    near = margins.write_curves(WL[83], curves.SWEEP, *written_curves(WL[83]))
+    far = margins.write_curves(WL[75], curves.SWEEP + 0.0005, *written_curves(WL[75]))
+    with pytest.raises(margins.ModelError):
+        margins.build_model(near, far, curves.butterfly.write_margin)
+
+
+def test_curves_with_no_shared_output_fail():
+    low = np.full_like(curves.SWEEP, 0.1)
+    near = margins.write_curves(WL[83], curves.SWEEP, low, low)
+    far = margins.write_curves(WL[75], curves.SWEEP, low + 0.5, low + 0.5)
+    with pytest.raises(margins.ModelError):
+        margins.build_model(near, far, curves.butterfly.write_margin).wnm(WL[90])
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "reversed"])
+def test_garbled_curves_fail(broken):
+    q, qb = written_curves(WL[83])
+    sweep = curves.SWEEP
+    if broken == "nan":
+        q = q.copy()
+        q[10] = np.nan
+    elif broken == "short":
+        q = q[:-1]
+    else:
+        sweep = sweep[::-1]
+    with pytest.raises(margins.ModelError):
+        margins.write_curves(WL[83], sweep, q, qb)
 
 
 # -----------------------------------------------------------------------------
@@ -127,28 +209,30 @@ def test_too_few_samples_fail():
 # Bench on a folder with a known answer
 # -----------------------------------------------------------------------------
 
-def model_folder(folder, bend_90=0.0):
-    """WNM = 0.5 V - lift for both cells, alpha = 1, access saturated.
+def model_folder(folder, moved_90=0.0):
+    """Both cells on the carried family at every level.
 
-    The sample's WNM at 90 % is moved by bend_90, so the model's AWNM there
-    less the transistors' is -bend_90.
+    The sample's curves at 90 % are those of a word line moved_90 higher,
+    so the model's AWNM there less the transistors' is the WNM at 90 % less
+    the WNM at 90 % plus moved_90.
     """
     folder.mkdir(parents=True, exist_ok=True)
     for level, wl in WL.items():
-        held = 0.1 + (VDD - wl)
-        reference = curves.step(0.6, high=held)
-        sample = curves.step(0.6, high=held - (bend_90 if level == 90 else 0.0))
-        curves.sweep_file(folder / f"write_{level}.dat", sample, curves.step(0.6),
-                          reference, curves.step(0.6), wl)
+        reference = written_curves(wl)
+        sample = written_curves(wl + (moved_90 if level == 90 else 0.0))
+        curves.sweep_file(folder / f"write_{level}.dat", *sample, *reference, wl)
         curves.write_table(folder / f"vdss_{level}.dat", [np.full_like(curves.SWEEP, 0.05)])
 
 
-@pytest.mark.parametrize("bend_90", [0.0, 0.02, -0.02])
-def test_bench_reports_the_bend_with_its_sign(tmp_path, bend_90):
-    model_folder(tmp_path, bend_90)
+@pytest.mark.parametrize("moved_90", [0.0, 0.02, -0.02])
+def test_bench_reports_the_miss_with_its_sign(tmp_path, moved_90):
+    model_folder(tmp_path, moved_90)
     figures, _ = model_bench.compare(str(tmp_path))
-    assert figures["alpha"] == pytest.approx(1.0, abs=0.01)
-    assert figures["awnm_error_mv"] == pytest.approx(-1e3 * bend_90, abs=3)
+    alpha = (extracted(WL[83]) - extracted(WL[75])) / (WL[83] - WL[75])
+    expected = 1e3 * (extracted(WL[90]) - extracted(WL[90] + moved_90))
+    assert figures["alpha"] == pytest.approx(alpha, rel=1e-3)
+    assert figures["awnm_error_mv"] == pytest.approx(expected, abs=1.0)
+    assert abs(expected) > 20 or moved_90 == 0
 
 
 def test_bench_fails_on_a_missing_sweep(tmp_path):
