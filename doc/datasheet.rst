@@ -221,34 +221,49 @@ and it reaches AWNM = 0 at -mu/sigma.
 ---------
 
 The margin model (`model/margins.py`) fits alpha on the reference cell at
-83 and 75 %, and carries WNM from the 83 % point to any level with the
-slope alpha min(1, Vds/vdss). Vds and vdss are those of the access device
-at the write trip, taken as lines through the two fit levels, so the slope
-falls as the device leaves saturation. The model row compares its AWNM at
-90 % with the transistors', sample by sample, at every corner. The results
-are given in the following table (CI 8eaa8c4, model against schematic
-cells).
+83 and 75 %, and predicts each cell's WNM at a higher level from its write
+curves at those two levels. Each half of the cell is carried over the word
+line as the input that holds each output, on the line through the two fit
+levels, and WNM is taken from the carried curves by the butterfly
+extractor. At a fixed output every drain and source of the half is fixed,
+so the input that balances the access device moves almost linearly with
+the word line. The model therefore follows the rise of WNM above the
+straight line near 90 %, where the bl-side node, with the load fully on,
+falls below the tangent point of the two curves and the smallest square
+moves to the end of the bl-side curve (design notes, section 1.28).
 
-========== ================ ================ ====================== ===========
-Corner     Model less       Straight line    Samples the model puts alpha
-           transistors,     less transistors out of saturation
-           mean of 20       (for reference)  at 90 %
-========== ================ ================ ====================== ===========
-typical    -10.4 mV         -10.3 mV         1 of 20                1.44 V/V
-slow       -1.4 mV          -1.4 mV          0 of 20                1.58 V/V
-fast       9.5 mV           11.3 mV          6 of 20                1.18 V/V
-sf         5.8 mV           5.8 mV           0 of 20                1.53 V/V
-fs         5.9 mV           26.5 mV          18 of 20               1.35 V/V
-========== ================ ================ ====================== ===========
+The model row compares the model's AWNM at 90 % with the transistors',
+sample by sample, at every corner and at typical, 1.08 V, -40 C, where WNM
+rises most above the straight line. The results are given in the following table (``signoff sim
+signoff/raglan.toml model --corner X --samples 20`` at each corner, commit
+eec124f, model against schematic cells).
 
-The limit is 15 mV either way. The model says where the tracking test fails:
-it puts the access device out of saturation at 90 % in some samples at
-typical, fast and fs, and in none at slow and sf, where the butterfly
-bench's tracking rows hold. At fast the butterfly bench found 21 of 100
-samples not tracking at 90 %. WNM against the level for 12
-samples at ss, -40 C, with the model fitted at 83 and 75 % beside them, is
-shown in the figure below (CI 8eaa8c4 sweeps, drawn by `make plots`; the
-model at 90 % lies 1.9 mV below the transistors on average).
+=================== ================ ================ ====================== ===========
+Corner              Model less       Straight line    Samples the model puts alpha
+                    transistors,     less transistors out of saturation
+                    mean of 20       (for reference)  at 90 %
+=================== ================ ================ ====================== ===========
+typical             -5.7 mV          -10.3 mV         1 of 20                1.44 V/V
+slow                -4.0 mV          -1.4 mV          0 of 20                1.58 V/V
+fast                -3.0 mV          11.3 mV          6 of 20                1.18 V/V
+sf                  -5.9 mV          5.8 mV           0 of 20                1.53 V/V
+fs                  -5.4 mV          26.5 mV          18 of 20               1.35 V/V
+tt, 1.08 V, -40 C   -7.3 mV          -15.4 mV         0 of 20                1.55 V/V
+=================== ================ ================ ====================== ===========
+
+The limit is 15 mV either way. At every crossing of typical, slow and fast
+with 1.08 and 1.32 V and -40 and 85 C the model lay between -7.3 and
+-3.0 mV of the transistors (design notes, section 2). The model also says
+where the tracking test fails. Vds and vdss of the access device at the
+write trip, each a line through the fit levels, put it out of saturation
+at 90 % in some samples at typical, fast and fs, and in none at slow and
+sf, where the butterfly bench's tracking rows hold. At fast the butterfly
+bench found 21 of 100 samples not tracking at 90 %. WNM against the level
+for 12 samples at ss, -40 C, with the model fitted at 83 and 75 % drawn
+from 83 % up, is shown in the figure below (``signoff sim
+signoff/raglan.toml butterfly --corner slow --samples 12``, commit eec124f,
+drawn by ``plot_wnm_levels`` of `scripts/datasheet_plots.py`; the model at
+90 % lies 3.2 mV below the transistors on average).
 
 .. image:: plots/wnm_levels.png
 
@@ -402,12 +417,17 @@ were measured.
 8 Results
 =========
 
-The rows of the sign-off configurations are given in the following table,
-all from CI 620c664, where `signoff/core.toml` ended `SIGNOFF PASS` and
-`signoff/raglan.toml` was held only by supply_current, which stands in
-`signoff/pending` (design notes, sections 1.15 and 1.21). The figure of a
-row over several points is its worst. "Slice" means the drawn bit slice
-from its extraction in all 8 bits.
+The rows of the sign-off configurations are given in the following table.
+The two model rows come from the model bench runs of section 4.3 on commit
+eec124f, and every other row from CI 620c664, where `signoff/core.toml`
+ended `SIGNOFF PASS` and `signoff/raglan.toml` was held only by
+supply_current, which stands in `signoff/pending` (design notes, sections
+1.15 and 1.21). The planted fault of the first cut's load does not fail
+the model row, whose model carries such a cell's write curves within 15 mV,
+and stands in `signoff/pending` as a fault not caught (design notes,
+section 1.28). The figure of a row
+over several points is its worst. "Slice" means the drawn bit slice from
+its extraction in all 8 bits.
 
 =========================== ================================ ========================= ======================= ==========
 Row                         Figure                           Limit                     Where                   Netlist
@@ -435,7 +455,8 @@ levels_level_*              0.9986, 0.8972, 0.8310, 0.7482   within 1 % of the c
 buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
 buffer_startup              0.37 %                           within 2 %                15 points               schematic
 level_settling              421 ns                           at most 1000 ns           ss                      schematic
-model_agreement             -10.4 mV                         within 15 mV              typical (5 corners)     model
+model_agreement             -5.7 mV                          within 15 mV              typical (5 corners)     model
+model_agreement_cold        -7.3 mV                          within 15 mV              tt 1.08 V -40 C         model
 sae_after_wordline          0.70 ns                          at least 0.5 ns           ff                      schematic
 sense_resolve               0 errors at 75 mV                0                         5 corners, 100 samples  schematic
 sense_offset                10.1 mV sigma                    at most 12 mV             ff, 100 samples         schematic

@@ -345,10 +345,10 @@ model --corner fs --samples 20`` on the working tree ahead of commit
 At fs the access device leaves saturation at the write trip between 83 and
 90 % (its Vds - vdss at the trip is -59 to -224 mV at 90 % in every sample),
 so its transconductance, and the slope of WNM over the level, fall there.
-The model now carries WNM from the 83 % point with the slope
+The model then carried WNM from the 83 % point with the slope
 alpha min(1, Vds/vdss), where Vds and vdss at the trip are lines through the
-two fit levels. It reads nothing at 90 % but the transistors' figure that it
-is compared with. At commit 53c7460 the means were -10.4, -1.4, 9.5, 5.8 and
+two fit levels, until the change of section 1.28. It read nothing at 90 %
+but the transistors' figure that it is compared with. At commit 53c7460 the means were -10.4, -1.4, 9.5, 5.8 and
 5.9 mV at typical, slow, fast, sf and fs (model, against schematic cells),
 and the straight line, printed beside it as ``line_error_mv``, gave 26.5 mV
 at fs. The planted cell fault (the first cut's load) still fails the row by
@@ -1533,13 +1533,78 @@ of 32 bits at fast, -40 C and at typical (``signoff sim
 signoff/raglan.toml turnaround --corner fast --at temp=-40`` and ``--corner
 typical``, extracted slice).
 
+1.28 Margin model at typical, 1.08 V and -40 C
+----------------------------------------------
+
+At typical, 1.08 V and -40 C the model's mean AWNM at 90 % lay 15.35 mV
+below the transistors' over seeds 1 to 20, against the specification's
+15 mV (row ``model_agreement_cold``, ``signoff sim signoff/raglan.toml
+model --corner typical --samples 20``, commit bf4c373, schematic cell). The
+model row had run only at the five configured corners, where its worst was
+-10.4 mV at typical.
+
+The reference cell's WNM there is 13.7, 153.2 and 283.3 mV at 75, 83 and
+90 %, a slope of 1.55 V/V below 83 % and 1.81 V/V above. A sweep of the
+reference cell in steps of 1 % of VDD showed the cause. Up to 84 % the
+smallest square touches both curves near their tangent point. With the
+load fully on (zero input), the bl-side node lies at 0.87, 0.70 and 0.43 V
+at 75, 83 and 90 % and falls faster and faster as the load nears
+saturation. From 85 % it has passed the tangent point, so the smallest
+square sits at the end of the bl-side curve, and WNM rises at up to
+2.0 V/V (88 to 89 %). At 90 % the square sits at that end in 273 of the
+300 sample runs of the twelve crossings and the typical, sf and fs
+corners, and at 83 % in 127. The old slope,
+alpha min(1, Vds/vdss), could fall above the 83 % level but never rise.
+
+Three forms were tried on the sweeps saved from those runs of the model
+bench at commit b4a3746, which for the first were repeated with the input
+swept from -0.4 V (model, against schematic cells, 20 samples at each
+point):
+
+1. The straight line plus the square of a line through the root of the end
+   square's excess over the tangent square at 75 and 83 %, with the
+   bl-side curve continued below zero input to find the tangent square
+   where the end has passed it. It gave +9.8 mV at the crossing but +17.6
+   to +28.2 mV at the other typical crossings, because the excess grows
+   more slowly than a square once the end has passed the tangent point.
+2. Each half's output at a fixed input carried linearly over the level.
+   It gave -43.8 to +33.0 mV, because the bl-side node at zero input lay
+   up to 95 mV from its line at 90 %.
+3. Each half's input at a fixed output carried linearly over the level,
+   with WNM from the extractor on the carried curves. It gave -7.3 to
+   -3.0 mV at every point. At a fixed output every drain and source of the
+   half is fixed, and the input that balances the access device moves
+   with that device's current, close to linear in the word line.
+
+The model is now the third form (`model/margins.py`), with alpha still
+fitted on the reference cell at 83 and 75 %. At commit eec124f it gave
+-5.7, -4.0, -3.0, -5.9 and -5.4 mV at typical, slow, fast, sf and fs, and
+-7.3 mV at typical, 1.08 V, -40 C (``signoff sim signoff/raglan.toml model
+--corner X --samples 20``). It falls 3 to 7 mV short of the transistors
+at every point, which fits an access current that grows a little faster
+than linearly with the word line while the device is saturated.
+
+The planted fault of the first cut's load leaves the access device linear
+at the write trip at every lowered level at fast, and the old model missed
+it by -30.6 and -34.9 mV at fast and fs. The new model carries such a
+cell too, within -12.1 and -14.8 mV at fast and fs, so that fault no longer
+fails the model row and stands in ``signoff/pending``. The access device's body netlisted on the
+word line makes WNM fall from 83 to 90 % at fast and fs in every sample,
+which the carried curves cannot follow, and it is now the model row's
+planted fault (+42.8 and +44.3 mV at fast and fs, +17.2 mV at typical, on a
+copy of the working tree of commit bf4c373 with the new model). On the
+same copy, access lengths of 0.26 and 0.5 um kept the model within 5.6 mV
+at every corner, and an access width of 0.3 um gave -17.5 mV at sf and
+-17.1 mV at slow.
+
 2 Crossing cases
 ================
 
 The crossing cases run outside CI, one bench at a time on one core, with
 ``make crossings`` (``scripts/crossings.py``), which writes each run's
 figures and rows to ``build/crossings/summary.txt``. The cases below were
-run at commit e71bc1e on the schematic, in three streams side by side. The
+run at commit e71bc1e on the schematic, in three streams side by side, and
+the model cases at commit eec124f, one after another. The
 passive corners (``scripts/crossings.toml``) put resistors and capacitors at
 one extreme and transistors at the other. Every row that names the slow
 corner already runs at -40 C in CI, so slow and cold needs no run of its
@@ -1598,6 +1663,15 @@ specified at another corner, and its miss is explained below the table.
    * - supply
      - fs (1.32 V, 85 C)
      - 222.2 uA, word-line level 0.9001 of VDD
+   * - model, 20 samples
+     - tt at 1.08 V -40 C, 1.08 V 85 C, 1.32 V -40 C and 1.32 V 85 C
+     - Model less transistors, mean: -7.3, -6.0, -5.1 and -4.1 mV
+   * - model, 20 samples
+     - ss at the same four points
+     - -4.0, -5.9, -3.4 and -4.6 mV
+   * - model, 20 samples
+     - ff at the same four points
+     - -6.2, -4.3, -3.6 and -3.0 mV
    * - wake
      - sf, fs
      - 256 of 256 bits at both

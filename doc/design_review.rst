@@ -254,6 +254,13 @@ the last column are from the schematic.
        ``supply_current`` stays open at 210.9 uA against 200 uA after three
        recorded attempts (``signoff/pending``). Slice 14.59 um wide and
        719 um^2, data lines 9.6 and 9.8 fF, latch nodes 4.4 to 5.5 fF.
+   * - RV-21
+     - Model mean AWNM 15.4 mV below the transistors' at typical, 1.08 V,
+       -40 C.
+     - Major
+     - Each half's write curve carried as the input at a fixed output
+       (design notes, section 1.28).
+     - Row ``model_agreement_cold``: -7.3 mV at commit eec124f.
 
 4 Review of the read word-line change
 =====================================

@@ -67,6 +67,8 @@ first access may start one cycle after SLEEP falls.
 
 The rows of the sign-off configurations are given in the following table,
 from CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26.
+The two model rows come from `signoff sim signoff/raglan.toml model
+--corner X --samples 20` at each corner on commit eec124f ("sim eec124f").
 "Slice" means that the bench simulated the drawn bit slice from its
 capacitance extraction in all 8 bits, with the other blocks as schematics
 that carry estimated wire loads. The figure of a row over several points is
@@ -95,7 +97,8 @@ the timing at the pins, the model and the sequencer.
 | buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 620c664   |
 | buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 620c664   |
 | level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 620c664   |
-| model_agreement              | -10.4 mV                       | within 15 mV             | model      | CI 620c664   |
+| model_agreement              | -5.7 mV, typical (5 corners)   | within 15 mV             | model      | sim eec124f  |
+| model_agreement_cold         | -7.3 mV, tt 1.08 V -40 C       | within 15 mV             | model      | sim eec124f  |
 | sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 620c664   |
 | sense_resolve                | 0 errors at 75 mV              | 0                        | schematic  | CI 620c664   |
 | sense_offset                 | 10.1 mV sigma at ff            | at most 12 mV            | schematic  | CI 620c664   |
@@ -108,8 +111,13 @@ the timing at the pins, the model and the sequencer.
 | core area                    | 783 um^2, 14.59 um wide        | none                     | layout     | CI 620c664   |
 
 One row is open in `signoff/pending` with its reason, and nothing else
-failed. supply_current stands at 243.7 uA after three recorded attempts
-(design notes, section 1.15). The input stage that needs at most 0.1 ns of
+failed in that run. supply_current stands at 243.7 uA after three recorded
+attempts (design notes, section 1.15). The planted fault of the first
+cut's load does not fail the model row, whose model carries such a cell's
+write curves within 15 mV, and stands in `signoff/pending` as a fault not
+caught. The model row's
+planted fault is the access device's body on the word line (design notes,
+section 1.28). The input stage that needs at most 0.1 ns of
 hold at the pins added 2.2 uA (section 1.19), and the sense amplifier sized
 for a 12 mV offset sigma added 30.6 uA (section 1.21). The sense amplifier
 is drawn as a mirror image about the slice's axis, with its input pair
