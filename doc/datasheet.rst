@@ -278,8 +278,10 @@ Parameter                        Value                Condition
 ================================ ==================== =======================
 Read SNM                         164.3 mV mean,       ff, 1.32 V, 85 C,
                                  16.0 mV sigma        100 samples
-Hold current per bit             0.914 nA             ff, 1.32 V, 85 C,
-                                                      retention, 10 samples
+Hold current per bit, array      0.914 nA             ff, 1.32 V, 85 C,
+                                                      retention, a column of
+                                                      16 cells with its hold
+                                                      bias, 10 samples
 Supply current                   243.7 uA             typical, write and read
                                                       alternating at 100 MHz,
                                                       90 % code, extracted
@@ -297,6 +299,11 @@ Slice wiring                     207.1 fF             data lines 13.1 fF each,
                                                       bit line to its
                                                       complement 0.26 fF
 ================================ ==================== =======================
+
+This is the array's current. The level generator's output divider and
+reference ladder are not switched off at code 00 or in retention and draw
+more than the whole array, and no run of the project measures the macro in
+retention.
 
 Only the bit slice is drawn, so no area is given for the whole macro.
 
@@ -448,7 +455,7 @@ AWNM spread (stretch)       0.125                            at most 0.167      
 tracking_90, _83, _75       0.749, 0.942, 1.019 V/V          at least 0.5 V/V          ss, 100 samples, 85 C   schematic
 wnm_bend                    7.7 mV                           within 15 mV              ss 85 C                 schematic
 read SNM                    164.3 mV mean, 16.0 mV sigma     mean - 4 sigma >= 30 mV   ff 1.32 V 85 C          schematic
-hold_leakage                0.914 nA a bit, mean of 10       at most 1.5 nA            ff 1.32 V 85 C          schematic
+hold_leakage                0.914 nA a bit, array            at most 1.5 nA            ff 1.32 V 85 C          schematic
 supply_current              243.7 uA, open                   at most 200 uA            typical, 90 % code      slice
 supply_level                0.8987                           within 1 % of 0.9         typical                 slice
 levels_level_*              0.9986, 0.8972, 0.8310, 0.7482   within 1 % of the code    typical                 slice

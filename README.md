@@ -61,7 +61,8 @@ made until VWL has settled (row `level_settling`, 1 us).
 
 In retention (SLEEP high) the bit-line precharge is released, the input
 flip-flops are cleared and the array source is lifted by about 0.1 V. The
-first access may start one cycle after SLEEP falls.
+level generator's divider and reference ladder stay on. The first access
+may start one cycle after SLEEP falls.
 
 ## 3 Results
 
@@ -91,7 +92,7 @@ the timing at the pins, the model and the sequencer.
 | tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 620c664   |
 | wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 620c664   |
 | read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 620c664   |
-| hold_leakage                 | 0.914 nA a bit                 | at most 1.5 nA           | schematic  | CI 620c664   |
+| hold_leakage                 | 0.914 nA a bit, array          | at most 1.5 nA           | schematic  | CI 620c664   |
 | supply_current               | 243.7 uA, open                 | at most 200 uA           | slice      | CI 620c664   |
 | supply_level, levels_level_* | within 0.31 % of each code     | within 1 %               | slice      | CI 620c664   |
 | buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 620c664   |
