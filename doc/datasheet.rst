@@ -425,16 +425,17 @@ were measured.
 =========
 
 The rows of the sign-off configurations are given in the following table.
-The two model rows come from the model bench runs of section 4.3 on commit
-eec124f, and every other row from CI 620c664, where `signoff/core.toml`
-ended `SIGNOFF PASS` and `signoff/raglan.toml` was held only by
-supply_current, which stands in `signoff/pending` (design notes, sections
-1.15 and 1.21). The planted fault of the first cut's load does not fail
-the model row, whose model carries such a cell's write curves within 15 mV,
-and stands in `signoff/pending` as a fault not caught (design notes,
-section 1.28). The figure of a row
-over several points is its worst. "Slice" means the drawn bit slice from
-its extraction in all 8 bits.
+The two model rows come from CI 07473c9 (`.ci/run` on a clean clone of
+commit 07473c9, 2026-12-27), whose model bench runs gave the figures of
+section 4.3 again, and every other row from CI 620c664, where
+`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/raglan.toml` was
+held only by supply_current, which stands in `signoff/pending` (design
+notes, sections 1.15 and 1.21). The planted fault of the first cut's load
+does not fail the model row, whose model carries such a cell's write
+curves within 15 mV, and stands in `signoff/pending` as a fault not caught
+(design notes, section 1.28). The figure of a row over several points is
+its worst. "Slice" means the drawn bit slice from its extraction in all 8
+bits.
 
 =========================== ================================ ========================= ======================= ==========
 Row                         Figure                           Limit                     Where                   Netlist
@@ -462,7 +463,7 @@ levels_level_*              0.9986, 0.8972, 0.8310, 0.7482   within 1 % of the c
 buffer_phase_margin         82.8 deg                         at least 55 deg           30 points               schematic
 buffer_startup              0.37 %                           within 2 %                15 points               schematic
 level_settling              421 ns                           at most 1000 ns           ss                      schematic
-model_agreement             -5.7 mV                          within 15 mV              typical (5 corners)     model
+model_agreement             -5.9 mV                          within 15 mV              sf (5 corners)          model
 model_agreement_cold        -7.3 mV                          within 15 mV              tt 1.08 V -40 C         model
 sae_after_wordline          0.70 ns                          at least 0.5 ns           ff                      schematic
 sense_resolve               0 errors at 75 mV                0                         5 corners, 100 samples  schematic

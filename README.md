@@ -68,8 +68,8 @@ may start one cycle after SLEEP falls.
 
 The rows of the sign-off configurations are given in the following table,
 from CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26.
-The two model rows come from `signoff sim signoff/raglan.toml model
---corner X --samples 20` at each corner on commit eec124f ("sim eec124f").
+The two model rows come from CI 07473c9, the same job on a clean clone of
+commit 07473c9, 2026-12-27, in which every other row gave the figure below.
 "Slice" means that the bench simulated the drawn bit slice from its
 capacitance extraction in all 8 bits, with the other blocks as schematics
 that carry estimated wire loads. The figure of a row over several points is
@@ -98,8 +98,8 @@ the timing at the pins, the model and the sequencer.
 | buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 620c664   |
 | buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 620c664   |
 | level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 620c664   |
-| model_agreement              | -5.7 mV, typical (5 corners)   | within 15 mV             | model      | sim eec124f  |
-| model_agreement_cold         | -7.3 mV, tt 1.08 V -40 C       | within 15 mV             | model      | sim eec124f  |
+| model_agreement              | -5.9 mV, sf (5 corners)        | within 15 mV             | model      | CI 07473c9   |
+| model_agreement_cold         | -7.3 mV, tt 1.08 V -40 C       | within 15 mV             | model      | CI 07473c9   |
 | sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 620c664   |
 | sense_resolve                | 0 errors at 75 mV              | 0                        | schematic  | CI 620c664   |
 | sense_offset                 | 10.1 mV sigma at ff            | at most 12 mV            | schematic  | CI 620c664   |
@@ -142,6 +142,15 @@ start; the deck now starts the array in a defined state (design notes,
 section 1.27). A clean-clone run of c7425a7, whose commits after 620c664 change
 only the README, the datasheet and the review table, took 2,674 s with the
 same figures and verdicts.
+
+The clean-clone run of 07473c9 took 3,768 s (62 min 48 s) on 8 cores and
+ended with exit 0, over the hour. Its decks are those of 620c664 but for the
+model bench (320 runs, 533 s in all), and they took 1.4 to 1.8 times as
+much CPU time as in that run (pattern 13,598 s against 9,454 s, longest
+2,782 s; inputs 4,416 s; io 3,194 s). `signoff/core.toml` ended `SIGNOFF
+PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`, held by
+supply_current and the planted fault of the first cut's load, both in
+`signoff/pending`.
 
 ## 4 Use
 
