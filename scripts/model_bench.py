@@ -81,8 +81,8 @@ def simulate(folder, header, netlist):
 
 def read_cell(folder, trip_levels=LEVELS):
     """WL, VDD, the WNM of sample and reference at each level, the sample's
-    write curves, and its access device at the write trip of each of
-    trip_levels, from one folder."""
+    write curves at the fit levels, and its access device at the write trip
+    of each of trip_levels, from one folder."""
     cell = {"wl": {}, "wnm": {}, "wnm_reference": {}, "curves": {}, "trip": {}, "vdd": None}
     try:
         for level in LEVELS:
@@ -91,8 +91,9 @@ def read_cell(folder, trip_levels=LEVELS):
                                                         sweep["qb_sample"])
             cell["wnm_reference"][level] = butterfly.write_margin(
                 sweep["sweep"], sweep["q_reference"], sweep["qb_reference"])
-            cell["curves"][level] = margins.write_curves(sweep["wl"], sweep["sweep"],
-                                                         sweep["q_sample"], sweep["qb_sample"])
+            if level in margins.FIT_LEVELS:
+                cell["curves"][level] = margins.write_curves(
+                    sweep["wl"], sweep["sweep"], sweep["q_sample"], sweep["qb_sample"])
             cell["wl"][level] = sweep["wl"]
             cell["vdd"] = sweep["vdd"]
             if level not in trip_levels:
