@@ -5,7 +5,10 @@
 * scripts/input_timing.py, which adds the title line, the pin sources and
 * the transient.
 
-.options klu method=gear reltol=1e-4
+* The trapezoidal rule ran each transient in three quarters of Gear's time
+* and moved no worst figure. reltol stays tight because 1e-3 shifted the
+* settled delays by 40 ps.
+.options klu method=trap reltol=1e-4
 
 * supplies
 * VWL comes from a plain supply here because the level generator has its own benches.

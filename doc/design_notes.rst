@@ -1597,6 +1597,32 @@ same copy, access lengths of 0.26 and 0.5 um kept the model within 5.6 mV
 at every corner, and an access width of 0.3 um gave -17.5 mV at sf and
 -17.1 mV at slow.
 
+1.29 Inputs bench over its time-out
+-----------------------------------
+
+In CI of commit be87b06 the inputs bench at slow, -40 C had not finished
+after its 20 minutes, so input_hold and input_setup gave no value and the
+run failed (exit 1 after 3,713 s). In a clean-clone run of the same commit
+here that point took 1,188 s, eight transients of about 150 s each on a
+loaded machine. The bisection ran one step more than it needed. Halving
+1.28 ns seven times leaves 10 ps give or take a rounding, and a search
+whose low end had moved came out a hair wider and took an eighth step, to
+5 ps. Each transient also ran Gear integration at a relative tolerance of
+1e-4.
+
+The search now compares its width with a small tolerance and stops after
+seven steps, and the deck uses the trapezoidal rule. ``signoff sim
+signoff/raglan.toml inputs --corner slow,fast --at temp=-40,85 -j 4`` ran
+on two working trees of be87b06 side by side, nine runs on 8 cores, both
+with the search fixed. With Gear the bench took 3,454 s of CPU, 16 min at
+slow, -40 C, and gave the figures of the CI run. With the trapezoidal rule
+it took 2,622 s, 12 min 34 s at slow, -40 C. The worst setup (0.6064 ns,
+ss -40 C) and hold (0.0197 ns, ff -40 C) did not move, and single figures
+moved by at most one 10 ps step (hold of D at ss -40 C from -0.0087 to
++0.0014 ns). A relative tolerance of 1e-3 ran one transient 1.8 times
+faster but moved the settled delays of wlen, wden, rden and the word line
+by 37 to 44 ps, so the tolerance stays.
+
 2 Crossing cases
 ================
 

@@ -395,7 +395,9 @@ class Search:
         self.measured = None
 
     def done(self):
-        return self.high - self.low <= self.resolution
+        # Halving 1.28 ns seven times leaves 10 ps give or take a rounding,
+        # so the width is compared with a small tolerance.
+        return self.high - self.low <= self.resolution * (1 + 1e-9)
 
     def middle(self):
         return 0.5 * (self.low + self.high)

@@ -150,6 +150,17 @@ def test_bisection_finds_a_known_threshold(threshold):
     assert search.unchecked() is None
 
 
+@pytest.mark.parametrize("low, high", [(-0.3, 0.98), (-0.5, 0.78)])
+@pytest.mark.parametrize("passed", [True, False])
+def test_search_to_ten_picoseconds_takes_seven_steps(low, high, passed):
+    search = timing.Search(low, high)
+    steps = 0
+    while not search.done():
+        search.update(passed, search.middle())
+        steps += 1
+    assert steps == 7
+
+
 def test_search_that_passes_everywhere_does_not_bracket():
     search = timing.Search(-0.5, 0.78)
     while not search.done():
