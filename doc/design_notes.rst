@@ -1623,6 +1623,36 @@ moved by at most one 10 ps step (hold of D at ss -40 C from -0.0087 to
 faster but moved the settled delays of wlen, wden, rden and the word line
 by 37 to 44 ps, so the tolerance stays.
 
+1.30 Pattern deck from a defined array start
+--------------------------------------------
+
+The clean-clone runs of commits 07473c9 and be87b06 took 3,768 and
+3,882 s, and CI of be87b06 3,713 s, over the hour. In CI be87b06 the
+benches of both configurations took about 28,500 s of CPU on 8 cores, so
+the run was bound by the cores, and the five pattern runs took half of it
+(14,267 s). Each pattern run
+stepped at most 0.05 ns through its 1,300 ns and accepted 28,582 to 29,132
+time points. Run alone at typical (commit be87b06, ``rusage all``), it
+took 2,495 s, 2,254 s of it in device evaluation, with 28,968 accepted
+and 453 rejected points at 3.5 iterations a point. The step limit set
+nine tenths of the points.
+
+The pattern deck now starts every cell holding the inverse of its
+checkerboard value, as the access and turnaround decks do (sections 1.20
+and 1.27), so every first write flips its cells. It runs through
+``scripts/slice_bench.py``, which renames the ``.ic`` lines after the
+extraction. Variants of the deck with that start ran at slow with
+``signoff sim`` on a copy of commit be87b06, six side by side, extracted
+slice. The trapezoidal rule and Gear both ran at 0.1 and 0.15 ns with 512
+of 512 bits, while the trapezoidal rule at 0.2 ns stopped at 66.8 ns and
+Gear at 0.2 ns at 1,077.8 ns, both with a time step too small. With the
+trapezoidal rule at 0.15 ns the deck then stopped at sf at 36.4 ns, so the
+deck runs at 0.1 ns, with the trapezoidal rule as before. At 0.1 ns it
+read 512 of 512 bits at typical, slow, fast, sf and fs, with 16,456 to
+17,491 accepted points against 28,582 to 29,132, and took 1,396 to
+1,684 s a corner beside the other runs, where the runs of the clean clone
+of be87b06 took 2,841 to 3,045 s on a fuller machine.
+
 2 Crossing cases
 ================
 

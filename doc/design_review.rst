@@ -438,11 +438,10 @@ during an access) are not fixed yet.
      - Major
      - The io bench finds each offset in 12 transients at a 50 ps maximum
        step, a third of its CPU time, with the same samples (design notes,
-       section 1.18). A larger maximum step for the whole-macro decks was
-       tried at 0.1 to 0.5 ns with both integration methods, and with a
-       defined start of the array, and every setting stopped at least one
-       deck, so the step stays at 0.05 ns with every figure unchanged
-       (section 1.17).
+       section 1.18). The pattern deck starts its array in a defined
+       state and steps at most 0.1 ns, with 40 to 42 % fewer time points
+       (section 1.30). The other whole-macro decks keep 0.05 ns, because
+       larger steps stopped at least one of them (section 1.17).
      - Each bench's time in the CI log. The clean-clone run of commit
        25945a5 took 2,448 s on 8 cores, stated in the README, with every
        row of every configuration kept.

@@ -18,10 +18,12 @@ EDGE = 0.08            # ns, input edges
 SETUP = 0.5            # ns, inputs change this long after CLK falls
 PIN_HOLD = 0.1         # ns, turnaround bench: inputs change this long after CLK rises
 STEP = 0.05            # ns, transient step and check grid
-# A larger maximum step (0.1 to 0.5 ns, trapezoidal or Gear) stopped the
-# pattern and supply decks with a time step too small, as the cells left
-# the metastable point of the operating point and, at slow, in writes.
+# From the operating point's metastable array a larger maximum step stopped
+# the whole-macro decks with a time step too small. The pattern deck starts
+# its array in a defined state and runs at 0.1 ns at every corner, while
+# 0.15 ns stopped at sf and 0.2 ns at slow.
 MAX_STEP = 0.05        # ns, largest transient time step
+PATTERN_MAX_STEP = 0.1  # ns, the same for the pattern deck
 Q_LOAD = "10f"         # next stage on each Q
 PIN_LOAD = "10p"       # pad and probe on the VWL monitor pin
 
@@ -239,8 +241,8 @@ def vwl_ratio(tag, start, stop):
             f'echo "{name} = $&ratio"']
 
 
-def transient(seq):
-    return f"tran {STEP}n {seq.stop}n 0 {MAX_STEP}n"
+def transient(seq, max_step=MAX_STEP):
+    return f"tran {STEP}n {seq.stop}n 0 {max_step}n"
 
 
 def join_continuations(lines):
@@ -271,15 +273,16 @@ def pattern():
         for word in range(WORDS):
             seq.read(word, data_of(word))
     control = [saves(),
-               transient(seq)]
+               transient(seq, PATTERN_MAX_STEP)]
     control += vwl_ratio("", PERIOD, seq.stop)
     control += ["linearize"]
     control += check_reads(seq, "all")
     control += ['echo "correct_bits = $&ok_all"']
     return (header("pattern", "Raglan-Wordline checkerboard testbench",
-                   "Checkerboard and inverse, VDD code")
+                   "Checkerboard and inverse, VDD code", inner=True)
             + ".param lvc0 = 0\n.param lvc1 = 0\n\n"
-            + macro(seq) + deck_control(control))
+            + macro(seq) + "* array start, so that every first write flips its cells\n"
+            + flipped_start(seq) + deck_control(control))
 
 
 def levels():

@@ -49,6 +49,13 @@ def test_word_maps_to_row_and_column():
 
 
 def test_committed_decks_start_from_a_defined_state():
-    for name in ("access", "wake"):
+    for name in ("access", "wake", "turnaround", "pattern"):
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         assert len(start_values(text)) == gen_benches.WORDS * gen_benches.BITS, name
+
+
+def test_pattern_deck_starts_opposite_to_the_checkerboard():
+    values = start_values((ROOT / "benches" / "pattern.sp").read_text())
+    for word in range(gen_benches.WORDS):
+        for bit in range(gen_benches.BITS):
+            assert values[(word, bit)] == 1 - (gen_benches.checkerboard(word) >> bit & 1)

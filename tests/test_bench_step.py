@@ -48,15 +48,18 @@ def test_every_generated_deck_is_found():
 
 @pytest.mark.parametrize("path", generated_decks(), ids=lambda path: path.stem)
 def test_deck_steps(path):
+    expected = (gen_benches.PATTERN_MAX_STEP if path.stem == "pattern"
+                else gen_benches.MAX_STEP)
     for step, _, start, largest in transients(path.read_text()):
         assert step == f"{gen_benches.STEP}n"
         assert start == "0"
-        assert largest == f"{gen_benches.MAX_STEP}n"
+        assert largest == f"{expected}n"
 
 
 def test_step_values():
     assert gen_benches.STEP == 0.05
     assert gen_benches.MAX_STEP == 0.05
+    assert gen_benches.PATTERN_MAX_STEP == 0.1
 
 
 # -----------------------------------------------------------------------------

@@ -210,7 +210,7 @@ The sources are laid out as follows.
 | `cells/raglan_wordline.sp`  | Macro top, included by the benches                           |
 | `benches/`                  | ngspice testbenches, one a row                               |
 | `scripts/gen_benches.py`    | Generator of the whole-macro decks (pattern, levels, access, supply, wake, turnaround) |
-| `scripts/slice_bench.py`    | Runs access and wake with the slice's inner names of the netlist |
+| `scripts/slice_bench.py`    | Runs the decks that name cells inside the slice (pattern, access, wake, turnaround) |
 | `scripts/input_timing.py`   | Setup and hold of the inputs at the pins, by bisection       |
 | `scripts/butterfly.py`      | Butterfly extractor, read SNM, WNM and AWNM                  |
 | `layout/draw_core.py`       | Layout of the bit slice with the kit's PCells (klayout.db)   |
