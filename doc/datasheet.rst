@@ -19,12 +19,14 @@ sequencer in SystemVerilog runs the screen at a chosen level and reports
 the failing addresses.
 
 Each figure below names the run that made it and says whether it comes
-from the schematic, the extracted bit slice or the model. Three runs recur:
+from the schematic, the extracted bit slice or the model. Four runs recur:
 
+* CI 6224f22: `.ci/run` on a clean clone of commit 6224f22, 2026-12-27.
+  The rows of section 8 and the setup and hold at the pins come from it.
 * CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26,
   with the sense amplifier sized for matching and the slice drawn from
-  route tables. The rows of section 8 and the figures of the io and of the
-  slice come from it.
+  route tables. The figures of the io and of the slice come from it, and
+  CI 6224f22 gave the same figures for every row.
 * CI b6357be: `.ci/run` on a clean clone of commit b6357be, 2026-12-26,
   which ran `signoff run` on `signoff/raglan.toml` and `signoff/core.toml`.
   Every whole-macro bench (pattern, levels, access, supply, wake) simulates
@@ -88,24 +90,22 @@ CLK rises.
 ============================== ========== ========== ========== ==========
 Parameter                      ss -40 C   ss 85 C    ff -40 C   ff 85 C
 ============================== ========== ========== ========== ==========
-Setup, A                       0.089 ns   0.074 ns   0.020 ns   0.030 ns
-Setup, D                       0.129 ns   0.129 ns   0.045 ns   0.050 ns
-Setup, EN                      0.606 ns   0.587 ns   0.247 ns   0.257 ns
-Setup, WE                      0.596 ns   0.572 ns   0.243 ns   0.253 ns
-Hold, A                        -0.029 ns  -0.034 ns  0.020 ns   0.020 ns
-Hold, D                        -0.009 ns  -0.009 ns  0.000 ns   0.000 ns
-Hold, EN                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
-Hold, WE                       -0.036 ns  -0.041 ns  0.003 ns   -0.007 ns
+Setup, A                       0.079 ns   0.069 ns   0.020 ns   0.030 ns
+Setup, D                       0.129 ns   0.129 ns   0.050 ns   0.050 ns
+Setup, EN                      0.606 ns   0.586 ns   0.247 ns   0.257 ns
+Setup, WE                      0.597 ns   0.576 ns   0.238 ns   0.257 ns
+Hold, A                        -0.029 ns  -0.029 ns  0.020 ns   0.020 ns
+Hold, D                        0.001 ns   -0.009 ns  0.010 ns   0.000 ns
+Hold, EN                       -0.036 ns  -0.036 ns  0.003 ns   -0.007 ns
+Hold, WE                       -0.036 ns  -0.036 ns  0.003 ns   -0.007 ns
 CLK to Q, read, worst bit      3.560 ns   3.852 ns   1.655 ns   1.926 ns
 ============================== ========== ========== ========== ==========
 
 The setup and hold figures come from the inputs bench, which runs control
 with the row decoder, the word-line drivers, se_delay and estimated array
 loads on the schematic, with every pin driven through 1 kohm with 80 ps
-edges, and finds each figure by bisection to 10 ps (``signoff sim
-signoff/raglan.toml inputs --corner slow --at temp=-40``, likewise at 85 C
-and at fast, commit c8c7096, with the same worst figure at each point in CI
-620c664). Each cycle is judged on the access that
+edges, and finds each figure by bisection to 10 ps (inputs bench at slow
+and fast, -40 and 85 C, in CI 6224f22). Each cycle is judged on the access that
 follows, which must take the right word line, column and data and start
 at most 50 ps later than with settled inputs. EN and WE need the longer setup because they
 also open the data latches, whose D must pass before CLK closes them. CLK
@@ -425,15 +425,13 @@ were measured.
 =========
 
 The rows of the sign-off configurations are given in the following table.
-The two model rows come from CI 07473c9 (`.ci/run` on a clean clone of
-commit 07473c9, 2026-12-27), whose model bench runs gave the figures of
-section 4.3 again, and every other row from CI 620c664, where
-`signoff/core.toml` ended `SIGNOFF PASS` and `signoff/raglan.toml` was
-held only by supply_current, which stands in `signoff/pending` (design
-notes, sections 1.15 and 1.21). The planted fault of the first cut's load
-does not fail the model row, whose model carries such a cell's write
-curves within 15 mV, and stands in `signoff/pending` as a fault not caught
-(design notes, section 1.28). The figure of a row over several points is
+Every row comes from CI 6224f22, whose model bench runs gave the figures
+of section 4.3 again, and where `signoff/core.toml` ended `SIGNOFF PASS`
+and `signoff/raglan.toml` was held only by supply_current, which stands in
+`signoff/pending` (design notes, sections 1.15 and 1.21). The planted
+fault of the first cut's load does not fail the model row, whose model
+carries such a cell's write curves within 15 mV, and stands in
+`signoff/pending` as a fault not caught (design notes, section 1.28). The figure of a row over several points is
 its worst. "Slice" means the drawn bit slice from its extraction in all 8
 bits.
 

@@ -1621,7 +1621,9 @@ ss -40 C) and hold (0.0197 ns, ff -40 C) did not move, and single figures
 moved by at most one 10 ps step (hold of D at ss -40 C from -0.0087 to
 +0.0014 ns). A relative tolerance of 1e-3 ran one transient 1.8 times
 faster but moved the settled delays of wlen, wden, rden and the word line
-by 37 to 44 ps, so the tolerance stays.
+by 37 to 44 ps, so the tolerance stays. In CI 6224f22 the bench took
+1,862 s over its four points, 475 s at slow, -40 C, with the figures of the
+trapezoidal run above.
 
 1.30 Pattern deck from a defined array start
 --------------------------------------------
@@ -1651,7 +1653,9 @@ deck runs at 0.1 ns, with the trapezoidal rule as before. At 0.1 ns it
 read 512 of 512 bits at typical, slow, fast, sf and fs, with 16,456 to
 17,491 accepted points against 28,582 to 29,132, and took 1,396 to
 1,684 s a corner beside the other runs, where the runs of the clean clone
-of be87b06 took 2,841 to 3,045 s on a fuller machine.
+of be87b06 took 2,841 to 3,045 s on a fuller machine. In CI 6224f22 the
+five runs read 512 of 512 bits each and took 8,098 s in all, the longest
+1,663 s, and the whole run took 2,346 s.
 
 2 Crossing cases
 ================

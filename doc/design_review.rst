@@ -443,7 +443,7 @@ during an access) are not fixed yet.
        (section 1.30). The other whole-macro decks keep 0.05 ns, because
        larger steps stopped at least one of them (section 1.17).
      - Each bench's time in the CI log. The clean-clone run of commit
-       25945a5 took 2,448 s on 8 cores, stated in the README, with every
+       6224f22 took 2,346 s on 8 cores, stated in the README, with every
        row of every configuration kept.
    * - RV-19
      - The layout script packed its metal 3 tracks and searched riser

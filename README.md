@@ -67,9 +67,7 @@ may start one cycle after SLEEP falls.
 ## 3 Results
 
 The rows of the sign-off configurations are given in the following table,
-from CI 620c664: `.ci/run` on a clean clone of commit 620c664, 2026-12-26.
-The two model rows come from CI 07473c9, the same job on a clean clone of
-commit 07473c9, 2026-12-27, in which every other row gave the figure below.
+from CI 6224f22: `.ci/run` on a clean clone of commit 6224f22, 2026-12-27.
 "Slice" means that the bench simulated the drawn bit slice from its
 capacitance extraction in all 8 bits, with the other blocks as schematics
 that carry estimated wire loads. The figure of a row over several points is
@@ -78,38 +76,38 @@ the timing at the pins, the model and the sequencer.
 
 | Row                          | Figure                         | Limit                    | Netlist    | Run          |
 |------------------------------|--------------------------------|--------------------------|------------|--------------|
-| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI 620c664   |
-| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI 620c664   |
-| turnaround_wrong_bits, _cold | 0 bits, 5 corners and ff -40 C | 0                        | slice      | CI 620c664   |
-| input_hold                   | 0.020 ns, ff -40 C             | at most 0.1 ns           | schematic  | CI 620c664   |
-| input_setup                  | 0.606 ns, ss -40 C             | at most 1.0 ns           | schematic  | CI 620c664   |
-| read_access                  | 3.85 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 620c664   |
-| read_access_extracted        | 3.81 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 620c664   |
-| read_access (stretch)        | 3.85 ns, missed                | at most 3.0 ns           | slice      | CI 620c664   |
-| trip_point                   | +0.44 mV, ff, nominal devices  | within 3 mV              | slice      | CI 620c664   |
-| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI 620c664   |
-| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI 620c664   |
-| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 620c664   |
-| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 620c664   |
-| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 620c664   |
-| hold_leakage                 | 0.914 nA a bit, array          | at most 1.5 nA           | schematic  | CI 620c664   |
-| supply_current               | 243.7 uA, open                 | at most 200 uA           | slice      | CI 620c664   |
-| supply_level, levels_level_* | within 0.31 % of each code     | within 1 %               | slice      | CI 620c664   |
-| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 620c664   |
-| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 620c664   |
-| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 620c664   |
-| model_agreement              | -5.9 mV, sf (5 corners)        | within 15 mV             | model      | CI 07473c9   |
-| model_agreement_cold         | -7.3 mV, tt 1.08 V -40 C       | within 15 mV             | model      | CI 07473c9   |
-| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 620c664   |
-| sense_resolve                | 0 errors at 75 mV              | 0                        | schematic  | CI 620c664   |
-| sense_offset                 | 10.1 mV sigma at ff            | at most 12 mV            | schematic  | CI 620c664   |
-| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI 620c664   |
-| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI 620c664   |
-| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI 620c664 |
-| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI 620c664   |
-| flow rows                    | 0 markers, slacks 0.096 ns and more | at least 0          | routed     | CI 620c664   |
-| core DRC, LVS                | 0 errors, match (258 devices)  | 0, match                 | layout     | CI 620c664   |
-| core area                    | 783 um^2, 14.59 um wide        | none                     | layout     | CI 620c664   |
+| function_typical             | 256 bits, 4 codes              | 256                      | slice      | CI 6224f22   |
+| function_every_corner        | 512 bits, 5 corners            | 512                      | slice      | CI 6224f22   |
+| turnaround_wrong_bits, _cold | 0 bits, 5 corners and ff -40 C | 0                        | slice      | CI 6224f22   |
+| input_hold                   | 0.020 ns, ff -40 C             | at most 0.1 ns           | schematic  | CI 6224f22   |
+| input_setup                  | 0.606 ns, ss -40 C             | at most 1.0 ns           | schematic  | CI 6224f22   |
+| read_access                  | 3.85 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 6224f22   |
+| read_access_extracted        | 3.81 ns, ss 1.08 V 85 C        | at most 4.0 ns           | slice      | CI 6224f22   |
+| read_access (stretch)        | 3.85 ns, missed                | at most 3.0 ns           | slice      | CI 6224f22   |
+| trip_point                   | +0.44 mV, ff, nominal devices  | within 3 mV              | slice      | CI 6224f22   |
+| awnm_75, _83, _90 spread     | 0.105, 0.101, 0.125            | at most 0.222            | schematic  | CI 6224f22   |
+| awnm_75, _83, _90 mean       | 357.8, 359.4, 364.8 mV         | above 0                  | schematic  | CI 6224f22   |
+| tracking_90, _83, _75        | 0.749, 0.942, 1.019 V/V        | at least 0.5 V/V         | schematic  | CI 6224f22   |
+| wnm_bend                     | 7.7 mV                         | within 15 mV             | schematic  | CI 6224f22   |
+| read SNM, mean - 4 sigma     | 100.4 mV                       | at least 30 mV           | schematic  | CI 6224f22   |
+| hold_leakage                 | 0.914 nA a bit, array          | at most 1.5 nA           | schematic  | CI 6224f22   |
+| supply_current               | 243.7 uA, open                 | at most 200 uA           | slice      | CI 6224f22   |
+| supply_level, levels_level_* | within 0.31 % of each code     | within 1 %               | slice      | CI 6224f22   |
+| buffer_phase_margin          | 82.8 deg                       | at least 55 deg          | schematic  | CI 6224f22   |
+| buffer_startup               | 0.37 %                         | within 2 %               | schematic  | CI 6224f22   |
+| level_settling               | 421 ns                         | at most 1000 ns          | schematic  | CI 6224f22   |
+| model_agreement              | -5.9 mV, sf (5 corners)        | within 15 mV             | model      | CI 6224f22   |
+| model_agreement_cold         | -7.3 mV, tt 1.08 V -40 C       | within 15 mV             | model      | CI 6224f22   |
+| sae_after_wordline           | 0.70 ns, ff                    | at least 0.5 ns          | schematic  | CI 6224f22   |
+| sense_resolve                | 0 errors at 75 mV              | 0                        | schematic  | CI 6224f22   |
+| sense_offset                 | 10.1 mV sigma at ff            | at most 12 mV            | schematic  | CI 6224f22   |
+| wake_read                    | 256 bits, ss and ff            | 256                      | slice      | CI 6224f22   |
+| hold_data, hold_restore      | 0 cells, 0.69 ns               | 0, at most 5 ns          | schematic  | CI 6224f22   |
+| rowpath rows                 | 0 wrong rows, 0 phase errors, slacks 0.19 ns and more | at least 0 | schematic | CI 6224f22 |
+| logic_bench, logic_reset     | 0 failures, 0 unknown outputs  | 0                        | RTL        | CI 6224f22   |
+| flow rows                    | 0 markers, slacks 0.096 ns and more | at least 0          | routed     | CI 6224f22   |
+| core DRC, LVS                | 0 errors, match (258 devices)  | 0, match                 | layout     | CI 6224f22   |
+| core area                    | 783 um^2, 14.59 um wide        | none                     | layout     | CI 6224f22   |
 
 One row is open in `signoff/pending` with its reason, and nothing else
 failed in that run. supply_current stands at 243.7 uA after three recorded
@@ -126,31 +124,22 @@ common-centroid between dummies, and turns within 0.44 mV of zero on the
 extracted slice (sections 1.25 and 1.26). In that run `signoff/core.toml`
 ended `SIGNOFF PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`.
 
-The clean-clone run of 620c664 took 2,447 s (40 min 47 s) on 8 cores,
+The clean-clone run of 6224f22 took 2,346 s (39 min 6 s) on 8 cores,
 over the aim of 30 minutes and under the hour. The tests, the layout and
-its rules took under a minute. The five pattern benches on the extracted
-slice started first and ran up to 1,947 s each side by side (9,454 s in
-all), the longest of them setting the run's length, while the other benches
-shared the remaining cores (inputs 2,424 s over 4 runs, io 1,743 s over 500
-samples, levels 1,165 s, wake 980 s, turnaround 886 s, butterfly 560 s,
-supply 456 s), and `signoff/core.toml` took 438 s beside them with the trip
-bench's three runs (380 s). Two runs of the access bench at fast, made for
-the datasheet outside CI, shared the machine for about 7 minutes of it. An
-earlier clean-clone run of 54d3542 took 2,211 s and ended with exit 1,
-because the turnaround deck at ff -40 C stopped from the metastable array
-start; the deck now starts the array in a defined state (design notes,
-section 1.27). A clean-clone run of c7425a7, whose commits after 620c664 change
-only the README, the datasheet and the review table, took 2,674 s with the
-same figures and verdicts.
-
-The clean-clone run of 07473c9 took 3,768 s (62 min 48 s) on 8 cores and
-ended with exit 0, over the hour. Its decks are those of 620c664 but for the
-model bench (320 runs, 533 s in all), and they took 1.4 to 1.8 times as
-much CPU time as in that run (pattern 13,598 s against 9,454 s, longest
-2,782 s; inputs 4,416 s; io 3,194 s). `signoff/core.toml` ended `SIGNOFF
-PASS` and `signoff/raglan.toml` ended `SIGNOFF OPEN`, held by
-supply_current and the planted fault of the first cut's load, both in
-`signoff/pending`.
+its rules took under a minute. The benches of both configurations took
+18,660 s of CPU side by side, so the run is bound by the cores. The five
+pattern benches on the extracted slice ran up to 1,663 s each (8,098 s in
+all), and the other long benches were io (2,253 s over 500 samples),
+inputs (1,862 s over 4 runs, longest 476 s), levels (1,181 s), wake
+(1,128 s) and turnaround (1,080 s). `signoff/core.toml` took 409 s beside
+them. Runs of the decks before 6224f22 took 3,713 to 3,882 s, and the
+inputs bench at slow, -40 C once ran past its 20-minute time-out. The
+pattern deck now starts its array in a defined state and steps at most
+0.1 ns, and the inputs bench takes seven transients a point with the
+trapezoidal rule (design notes, sections 1.29 and 1.30). The run's speed
+also varies with the machine: decks that did not change took 1.2 to
+1.4 times as long in the clean-clone run of be87b06 (levels 1,647 s
+against 1,181 s, io 2,707 s against 2,253 s).
 
 ## 4 Use
 
