@@ -1632,9 +1632,10 @@ The clean-clone runs of commits 07473c9 and be87b06 took 3,768 and
 3,882 s, and CI of be87b06 3,713 s, over the hour. In CI be87b06 the
 benches of both configurations took about 28,500 s of CPU on 8 cores, so
 the run was bound by the cores, and the five pattern runs took half of it
-(14,267 s). Each pattern run
-stepped at most 0.05 ns through its 1,300 ns and accepted 28,582 to 29,132
-time points. Run alone at typical (commit be87b06, ``rusage all``), it
+(14,267 s). Each pattern run stepped at most 0.05 ns through its
+1,300 ns and accepted 28,582 to 29,132 time points in the clean-clone run
+of be87b06. Run in ngspice by itself at typical (that run's netlist with
+``rusage all`` added, other runs on the machine for part of the time), it
 took 2,495 s, 2,254 s of it in device evaluation, with 28,968 accepted
 and 453 rejected points at 3.5 iterations a point. The step limit set
 nine tenths of the points.
